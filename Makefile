@@ -1,0 +1,46 @@
+# Isaram: 16x16 8T SRAM hard macro on SKY130.
+#   make        builds every netlist, then simulates the pattern at typical and prints its result
+#   make test   pytest for the measurement code, signoff run on each configuration, then signoff/pending
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD      := build
+LEAVES     := bitcell8t row_decoder precharge write_driver sense_amp header
+NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+PYTHON     ?= python3
+
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists pd_seq stimulus pattern test pytest signoff clean
+all: pattern
+
+netlists: $(NETLISTS) pd_seq
+
+# The whole-macro benches' stimulus is committed; this writes it again from its generator.
+stimulus:
+	$(PYTHON) tools/gen_stimulus.py --out benches
+
+# The main job: the checkerboard pattern on the whole macro at the typical corner.
+pattern: netlists
+	signoff sim signoff/isaram.toml pattern --corner tt
+
+# The test command: the measurement code's tests, sign-off of every configuration, open items.
+# SIGNOFF_JOBS: runs side by side; a whole-macro run holds about 3.1 GB, so six fit in 24 GB.
+SIGNOFF_JOBS ?= 6
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@rc=0; for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; \
+	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
+
+# Leaf cells: xschem writes each schematic as a .subckt with its pins in the schematic's pin order.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# pd_seq: SystemVerilog synthesised by Yosys to sky130_fd_sc_hd, then written as SPICE (rules in synth/pd_seq.mk).
+-include synth/pd_seq.mk

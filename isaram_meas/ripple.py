@@ -1,0 +1,106 @@
+"""Reads under supply ripple: errors, least read margins at sense enable, phase coverage.
+
+The ripple on VDD has a period a little longer than the clock's, so it slips against sense
+enable by a fixed step each cycle. Coverage folds each read's SAE rise onto the ripple
+period (time since the ripple's last rising edge) and counts the steps of BIN_NS that no
+read falls in, as gaps between neighbouring phases; every step must hold a read, or the run
+has a gap (finding R11).
+
+    python3 -m isaram_meas.ripple EXPECT WAVES
+prints errors, read1_margin_mv, read0_margin_mv, phases_covered, phase_bins, phase_gaps.
+"""
+import sys
+
+from .expect import read_expect
+from .pattern import VDD_NAME, count_errors
+from .waves import WaveError, read_wrdata
+
+BIN_NS = 1.0
+RIPPLE_NAME = "v(ripple)"
+SAE_NAME = "v(xdut.sae)"
+RBL_NAME = "v(xdut.rbl{bit})"
+RREF_NAME = "v(xdut.xsc{bit}.rref)"
+SAMPLE_AFTER_EDGE_S = 30e-9
+
+
+def sae_rise(waves, t_sample):
+    """The SAE rise that belongs to the read sampled at t_sample."""
+    level = waves.at(VDD_NAME, t_sample) / 2
+    rises = waves.crossings(SAE_NAME, level, rising=True,
+                            start=t_sample - SAMPLE_AFTER_EDGE_S, stop=t_sample)
+    if len(rises) != 1:
+        raise WaveError(f"{len(rises)} SAE rises before the sample at {t_sample * 1e9:.1f} ns, one expected")
+    return rises[0]
+
+
+def margins(waves, rows):
+    """Least V(RBL)-V(RREF) over bits reading 1 and V(RREF)-V(RBL) over bits reading 0, in mV."""
+    m1, m0 = [], []
+    for t, _addr, word in rows:
+        ts = sae_rise(waves, t)
+        for bit in range(16):
+            diff = waves.at(RBL_NAME.format(bit=bit), ts) - waves.at(RREF_NAME.format(bit=bit), ts)
+            (m1 if (word >> bit) & 1 else m0).append(diff * 1e3)
+    if not m1 or not m0:
+        raise WaveError("the reads hold no 1 or no 0 to take a margin on")
+    return min(m1), min(-x for x in m0)
+
+
+def phase_coverage(sae_times, ripple_edges, bin_ns=BIN_NS):
+    """(steps covered, steps in a ripple period) for SAE rises against the ripple's rising edges.
+
+    Each SAE rise is folded onto the ripple period (time since the last rising edge before
+    it). The reads should sweep the period in steps of bin_ns; a step with no read shows as a
+    gap between neighbouring folded phases (taken round the period) of about two steps or
+    more. Gaps are counted in whole steps, so SAE moving by a few ps with the ripple, which
+    can carry two reads into one fixed bin, is no gap.
+    """
+    if len(ripple_edges) < 3:
+        raise WaveError("fewer than three ripple edges: no period to fold on")
+    steps = [b - a for a, b in zip(ripple_edges, ripple_edges[1:])]
+    period = sum(steps) / len(steps)
+    if max(steps) - min(steps) > 0.01 * period:
+        raise WaveError("the ripple's rising edges are not periodic")
+    nbins = int(round(period * 1e9 / bin_ns))
+    phases = []
+    for t in sae_times:
+        before = [e for e in ripple_edges if e <= t]
+        if before:
+            phases.append((t - before[-1]) * 1e9)
+    if not phases:
+        raise WaveError("no SAE rise after the first ripple edge")
+    phases.sort()
+    period_ns = period * 1e9
+    gaps = [b - a for a, b in zip(phases, phases[1:])] + [phases[0] + period_ns - phases[-1]]
+    missing = sum(max(0, int(round(g / bin_ns)) - 1) for g in gaps)
+    return nbins - missing, nbins
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m isaram_meas.ripple EXPECT WAVES", file=sys.stderr)
+        return 2
+    try:
+        rows = read_expect(argv[0])
+        waves = read_wrdata(argv[1])
+        errors = count_errors(waves, rows)
+        m1, m0 = margins(waves, rows)
+        rip = waves.vector(RIPPLE_NAME)
+        mid = (max(rip) + min(rip)) / 2
+        edges = waves.crossings(RIPPLE_NAME, mid, rising=True)
+        covered, nbins = phase_coverage([sae_rise(waves, t) for t, _a, _w in rows], edges)
+    except WaveError as err:
+        print(f"ripple: {err}", file=sys.stderr)
+        return 1
+    print(f"errors = {errors}")
+    print(f"read1_margin_mv = {m1:.2f}")
+    print(f"read0_margin_mv = {m0:.2f}")
+    print(f"phases_covered = {covered}")
+    print(f"phase_bins = {nbins}")
+    print(f"phase_gaps = {nbins - covered}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+"""Known-answer tests of the project's measurement code (isaram_meas)."""
+import os
+
+import pytest
+
+from isaram_meas import pattern, ripple, wake
+from isaram_meas.expect import read_expect
+from isaram_meas.waves import WaveError, Waves, read_wrdata
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+NS = 1e-9
+
+
+def make_waves(times, vectors):
+    names = ["time"] + list(vectors)
+    cols = {"time": list(times)}
+    cols.update({k: list(v) for k, v in vectors.items()})
+    return Waves(names, cols)
+
+
+def q_waves(times, words, vdd=VDD, mid=None):
+    """Q0..Q15 holding words[i] from times[i] until 0.1 ns before times[i+1]."""
+    steps = []
+    for i, t in enumerate(times):
+        steps.append((t, i))
+        if i + 1 < len(times):
+            steps.append((times[i + 1] - 0.1 * NS, i))
+    tt = [t for t, _ in steps]
+    vec = {"v(vdd)": [vdd] * len(tt)}
+    for bit in range(16):
+        vec[f"v(q{bit})"] = [vdd * ((words[i] >> bit) & 1) for _, i in steps]
+    for i, bit in mid or []:
+        for k, (_, j) in enumerate(steps):
+            if j == i:
+                vec[f"v(q{bit})"][k] = vdd / 2
+    return make_waves(tt, vec)
+
+
+def write_waves(path, waves):
+    with open(path, "w") as fh:
+        fh.write(" ".join(waves.names) + "\n")
+        for i in range(len(waves.time)):
+            fh.write(" ".join(f"{waves.columns[n][i]:.8e}" for n in waves.names) + "\n")
+
+
+# ---- pattern errors -------------------------------------------------------------------------
+
+def test_pattern_counts_no_error_on_right_words():
+    rows = read_expect(os.path.join(CASES, "two_reads_expect.txt"))
+    w = q_waves([0, 60 * NS, 100 * NS, 120 * NS], [0, 0x5555, 0xAAAA, 0xAAAA])
+    assert pattern.count_errors(w, rows) == 0
+
+
+def test_pattern_counts_each_wrong_bit_and_a_mid_level_bit():
+    rows = read_expect(os.path.join(CASES, "two_reads_expect.txt"))
+    # read 1 has bit 3 flipped; read 2 has bit 7 at mid-rail
+    w = q_waves([0, 60 * NS, 100 * NS, 120 * NS], [0, 0x5555 ^ 0x0008, 0xAAAA, 0xAAAA],
+                mid=[(2, 7)])
+    assert pattern.count_errors(w, rows) == 2
+
+
+def test_pattern_whole_inverted_word_is_sixteen_errors():
+    rows = read_expect(os.path.join(CASES, "two_reads_expect.txt"))
+    w = q_waves([0, 60 * NS, 100 * NS, 120 * NS], [0, 0xAAAA, 0xAAAA, 0xAAAA])
+    assert pattern.count_errors(w, rows) == 16
+
+
+def test_pattern_sample_outside_the_run_fails():
+    rows = read_expect(os.path.join(CASES, "two_reads_expect.txt"))
+    w = q_waves([0, 60 * NS, 90 * NS], [0, 0x5555, 0xAAAA])
+    with pytest.raises(WaveError):
+        pattern.count_errors(w, rows)
+
+
+def test_pattern_cli_prints_figures(tmp_path, capsys):
+    w = q_waves([0, 60 * NS, 100 * NS, 120 * NS], [0, 0x5555, 0xAAAA, 0xAAAA])
+    path = tmp_path / "q.txt"
+    write_waves(path, w)
+    assert pattern.main([os.path.join(CASES, "two_reads_expect.txt"), str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 0" in out and "reads_checked = 2" in out
+
+
+@pytest.mark.parametrize("case", ["garbled_waves.txt", "short_row_waves.txt", "no_such_file.txt"])
+def test_pattern_cli_fails_on_bad_waves(case):
+    assert pattern.main([os.path.join(CASES, "two_reads_expect.txt"), os.path.join(CASES, case)]) != 0
+
+
+def test_garbled_expect_fails():
+    with pytest.raises(WaveError):
+        read_expect(os.path.join(CASES, "garbled_expect.txt"))
+
+
+def test_missing_vector_fails():
+    w = make_waves([0, 1], {"v(vdd)": [VDD, VDD]})
+    with pytest.raises(WaveError):
+        w.at("v(q0)", 0.5)
+
+
+# ---- ripple: phase coverage and margins -----------------------------------------------------
+
+def test_coverage_41ns_ripple_against_40ns_clock_covers_every_bin():
+    sae = [(5.5 + 40 * k) * NS for k in range(48)]
+    edges = [41 * k * NS for k in range(50)]
+    covered, nbins = ripple.phase_coverage(sae, edges)
+    assert (covered, nbins) == (41, 41)
+
+
+def test_coverage_40ns_ripple_against_40ns_clock_has_gaps():
+    sae = [(5.5 + 40 * k) * NS for k in range(48)]
+    edges = [40 * k * NS for k in range(50)]
+    covered, nbins = ripple.phase_coverage(sae, edges)
+    assert covered == 1 and nbins == 40
+
+
+def test_coverage_sae_moving_with_the_ripple_is_no_gap():
+    # SAE sits at a step boundary and moves by 30 ps either way from read to read: fixed
+    # 1 ns bins would see two reads in one bin and an empty neighbour
+    sae = [(5.0 + 0.03 * (-1) ** k + 40 * k) * NS for k in range(48)]
+    edges = [41 * k * NS for k in range(50)]
+    covered, nbins = ripple.phase_coverage(sae, edges)
+    assert (covered, nbins) == (41, 41)
+
+
+def test_coverage_one_read_missing_is_one_gap():
+    sae = [(5.5 + 40 * k) * NS for k in range(41) if k != 20]
+    edges = [41 * k * NS for k in range(50)]
+    covered, nbins = ripple.phase_coverage(sae, edges)
+    assert nbins - covered == 1
+
+
+def test_coverage_too_few_reads_leaves_a_gap():
+    sae = [(5.5 + 40 * k) * NS for k in range(30)]
+    edges = [41 * k * NS for k in range(50)]
+    covered, nbins = ripple.phase_coverage(sae, edges)
+    assert nbins - covered == 11
+
+
+def _margin_waves(first, second):
+    """Two reads of word 0x0001 (bit 0 reads 1, bits 1..15 read 0); SAE rises at 45 and 85 ns.
+
+    first/second: (rbl0 - rref0) in volts at each SAE; every 0 bit sits 200 mV under RREF."""
+    t = [0, 44 * NS, 46 * NS, 50 * NS, 84 * NS, 86 * NS, 120 * NS]
+    sae = [0, 0, VDD, 0, 0, VDD, 0]
+    vec = {"v(vdd)": [VDD] * 7, "v(xdut.sae)": sae}
+    rref = 1.7
+    for bit in range(16):
+        vec[f"v(xdut.xsc{bit}.rref)"] = [rref] * 7
+        if bit == 0:
+            vec[f"v(xdut.rbl{bit})"] = [rref + first] * 4 + [rref + second] * 3
+        else:
+            vec[f"v(xdut.rbl{bit})"] = [rref - 0.2] * 7
+    return make_waves(t, vec)
+
+
+def _rows():
+    return [(70 * NS, 0, 0x0001), (110 * NS, 1, 0x0001)]
+
+
+@pytest.mark.parametrize("first,second", [(0.030, 0.020), (0.020, 0.030)])
+def test_read1_margin_is_the_least_in_either_order(first, second):
+    m1, m0 = ripple.margins(_margin_waves(first, second), _rows())
+    assert m1 == pytest.approx(20.0)
+    assert m0 == pytest.approx(200.0)
+
+
+def test_read1_margin_sign():
+    m1, _ = ripple.margins(_margin_waves(-0.010, 0.030), _rows())
+    assert m1 == pytest.approx(-10.0)
+
+
+# ---- wake -----------------------------------------------------------------------------------
+
+def _wake_waves(settle_ns):
+    """PD falls at 100 ns, READY rises at 230 ns, CLK rises at 200 and 240 ns (and falls at 220),
+    Q goes from 0 to 0x5555 with its 50% point at settle_ns."""
+    t = [0, 99 * NS, 101 * NS, 199 * NS, 201 * NS, 219 * NS, 221 * NS, 229 * NS, 231 * NS,
+         239 * NS, 241 * NS, (settle_ns - 0.5) * NS, (settle_ns + 0.5) * NS, 300 * NS]
+    n = len(t)
+    pd = [VDD, VDD, 0] + [0] * (n - 3)
+    ready = [0] * 8 + [VDD] * (n - 8)
+    clk = [0, 0, 0, 0, VDD, VDD, 0, 0, 0, 0, VDD, VDD, VDD, VDD]
+    vec = {"v(vdd)": [VDD] * n, "v(pd)": pd, "v(ready)": ready, "v(clk)": clk,
+           "v(xdut.vddp)": [VDD - 0.004] * n}
+    for bit in range(16):
+        one = (0x5555 >> bit) & 1
+        vec[f"v(q{bit})"] = [0] * 12 + [VDD * one] * 2
+    return make_waves(t, vec)
+
+
+def test_wake_time_known_answer():
+    rows = [(270 * NS, 0, 0x5555)]
+    t_wake, gap = wake.wake_time(_wake_waves(243.5), rows)
+    assert t_wake * 1e9 == pytest.approx(143.5, abs=0.05)
+    assert gap * 1e3 == pytest.approx(4.0)
+
+
+def test_wake_time_moves_with_the_settling():
+    rows = [(270 * NS, 0, 0x5555)]
+    early, _ = wake.wake_time(_wake_waves(243.5), rows)
+    late, _ = wake.wake_time(_wake_waves(250.0), rows)
+    assert (late - early) * 1e9 == pytest.approx(6.5, abs=0.05)
+
+
+def test_wake_wrong_word_fails():
+    rows = [(270 * NS, 0, 0xAAAA)]
+    with pytest.raises(WaveError):
+        wake.wake_time(_wake_waves(243.5), rows)
+
+
+def test_read_wrdata_round_trip(tmp_path):
+    w = q_waves([0, 1 * NS, 2 * NS], [0, 0xFFFF, 0x0001])
+    path = tmp_path / "w.txt"
+    write_waves(path, w)
+    back = read_wrdata(str(path))
+    assert back.at("v(q0)", 1.5 * NS) == pytest.approx(VDD)
+    assert back.at("v(q1)", 1.95 * NS) == pytest.approx(VDD / 2)

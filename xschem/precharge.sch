@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -900 -600 0 0 {name=p1 lab=PRE_B}
+C {devices/iopin.sym} -900 -560 0 0 {name=p2 lab=VREF}
+C {devices/iopin.sym} -900 -520 0 0 {name=p3 lab=RBL}
+C {devices/iopin.sym} -900 -480 0 0 {name=p4 lab=RREF}
+C {devices/iopin.sym} -900 -440 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -900 -400 0 0 {name=p6 lab=VSS}
+T {precharge: RBL precharge from VDD and the sampled column reference RREF (PRE_B low = precharge on)} -900 -740 0 0 0.25 0.25 {}
+T {RREF floats with RBL while PRE_B is high, so a supply step or the latch's kick after PRE_B rises is common mode} -900 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -400 0 0 {name=MPRE L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 -430 2 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -420 -400 0 0 {name=l2 lab=PRE_B}
+C {devices/lab_pin.sym} -380 -370 2 0 {name=l3 lab=RBL}
+C {devices/lab_pin.sym} -380 -400 2 0 {name=l4 lab=VDD}
+T {MPRE: restores RBL from 0 V to VDD in the 20 ns low phase (tau about 0.1 ns into 25 fF); from VDD, not VDDP (R4)} -340 -410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MREF L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -430 2 0 {name=l5 lab=VREF}
+C {devices/lab_pin.sym} 280 -400 0 0 {name=l6 lab=PRE_B}
+C {devices/lab_pin.sym} 320 -370 2 0 {name=l7 lab=RREF}
+C {devices/lab_pin.sym} 320 -400 2 0 {name=l8 lab=VDD}
+T {MREF: identical to MPRE on the same PRE_B: switch charge and feed-through land on RBL and RREF alike (R2)} 360 -410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 0 0 {name=CRA model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 -230 2 0 {name=l9 lab=RBL}
+C {devices/lab_pin.sym} -400 -170 2 0 {name=l10 lab=VDD}
+T {CRA: kit MIM, about 35 fF: the line, not the latch's 11 fF input gate, sets the kick at SAE, so a 1 fF difference of the two lines moves the trip point by about 4 mV, not 20; to VDD, so a supply step moves RBL and RREF alike} -340 -210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CRB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -230 2 0 {name=l11 lab=RREF}
+C {devices/lab_pin.sym} 300 -170 2 0 {name=l12 lab=VDD}
+T {CRB: kit MIM identical to CRA: the reference line's share to VDD equals the bitline's} 360 -210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CREF model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 -30 2 0 {name=l13 lab=RREF}
+C {devices/lab_pin.sym} -400 30 2 0 {name=l14 lab=VSS}
+T {CREF: kit MIM, about 8 fF: stands in for the 16 read-port drains and the array's RBL wire, so C_RREF matches C_RBL to VSS as well as to VDD (R2)} -340 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CVR model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -30 2 0 {name=l15 lab=VREF}
+C {devices/lab_pin.sym} 300 30 2 0 {name=l16 lab=VDD}
+T {CVR: kit MIM, about 115 fF a column to VDD: with the samples' own share to VDD, VREF follows a fast VDD step within 5 mV in 50, as RBL does} 360 -10 0 0 0.15 0.15 {}
