@@ -17,7 +17,7 @@
 
 * ---- power-down sequencer (VDD) and the buffers of its wide nets --------------------------
 xseq CLK RST_N PD hdr_b_s iso_s RDY_I READY VDD VSS pd_seq
-* HDR_B drives the header's gates: buf_4 is ample (the header slows its own turn-on).
+* HDR_B drives the header: buf_4 is ample, since the header's own gate resistor sets its soft start.
 xbhdr hdr_b_s VSS VSS VDD VDD HDR_B sky130_fd_sc_hd__buf_4
 * ISO fans out to 32 wordline clamps, 16 output gates and the PRE_B gate: buf_8 and its wire.
 xbiso iso_s VSS VSS VDD VDD ISO sky130_fd_sc_hd__buf_8

@@ -12,7 +12,7 @@ This is the first cut: every block at transistor level on the schematic, nothing
 ```
  VDD (always on) ──┬──────────────┬─────────────────────┬──────────────────────────────┐
                    │              │                     │                              │
- PD,RST_N,CLK ─► pd_seq ─ HDR_B ─► header ─► VDDP (gated periphery; discharged while off)
+ PD,RST_N,CLK ─► pd_seq ─ HDR_B ─► header ─► VDDP (gated periphery; soft start, discharged while off)
   (kit clock gate ─ ISO ───────────────────────┐         │                              │
    stops its clock)─ RDY_I ─► READY             │         ▼                              ▼
  A,WE,CE,D ─► timing_ctrl (VDDP): input flops, decode-then-enable timing, SAE delay, WEN
@@ -43,8 +43,8 @@ built. Where a row holds at several corners, the worst corner is given and the o
 | offset_sigma_stretch | ≤ 4 mV | 5.69 | tt | missed (stretch) |
 | rbl_swing: read-0 swing at SAE | ≥ 250 mV | 585 | ss_cold | met |
 | ripple_errors: pattern under 50 mV pp ripple | 0 bits | 0 at every corner | all five | met |
-| wake_time: release to first correct read | ≤ 200 ns | 162.6 (tt 161.2, ff_hot 160.7, sf_hot 161.7); no figure at fs_cold | ss_cold | pending |
-| retention_errors: bits lost over 2 us off | 0 bits | 40 at tt, 64 at ss_cold, 0 at ff_hot and sf_hot, none counted at fs_cold | | pending |
+| wake_time: release to first correct read | ≤ 200 ns | 162.61 (tt 161.19, ff_hot 160.68, fs_cold 161.69, sf_hot 161.67) | ss_cold | met |
+| retention_errors: bits lost over 2 us off | 0 bits | 0 at every corner | all five | met |
 | pd_current: power-down current | ≤ 5 uA | 1.33 (VDDP 0.49 mV) | ff_hot | met |
 | read_power: continuous 25 MHz reads | ≤ 400 uW | 210.8 (tap apart: 37 uA) | tt | met |
 | model_agreement | ≤ 15 % | model not built | tt | pending |
@@ -60,6 +60,8 @@ built. Where a row holds at several corners, the worst corner is given and the o
 | *own* sa_iso_current (R7) | ≤ 100 nA | 31.9 | ff_hot | met |
 | *own* sa_iso_q (R7) | ≤ 100 mV | 0.00005 | ff_hot | met |
 | *own* write_margin: shortest WWL pulse that writes both ways | ≤ 5 ns | 0.18 | fs_cold | met |
+| *own* header_settle: HDR_B falling to VDDP at 99 % | ≤ 36 ns | 29.9 (tt 20.0, ff_hot 14.2, fs_cold 23.7, sf_hot 22.1) | ss_cold | met |
+| *own* header_inrush: peak current into a collapsed VDDP | ≤ 5 mA | 2.84 (tt 2.04, ss_cold 1.35, fs_cold 1.64, sf_hot 1.63) | ff_hot | met |
 
 The last line of that run was `SIGNOFF FAIL`, for the wake rows at fs_cold, which were not yet
 in signoff/pending; with them listed the rerun (commit 6631c97) ended `SIGNOFF OPEN`, exit 0, not signed off. What stays

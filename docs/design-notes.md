@@ -112,14 +112,25 @@ clamp could not hold WWL down; the cells were opened onto write bitlines still n
 Fix: the WWL clamps are W 3 L 0.15 (ISO is high only while every enable is held low, so they
 meet a driver only in that moment). Wake at ff_hot then: 0 errors, t_wake_ns 160.7.
 
-**Open: words lost over a wake from a collapsed VDDP.** Clean-clone CI run (schematic), wake
-bench with the W 3 WWL clamps: ff_hot and sf_hot read every word back; tt lost rows 12, 10, 9
-and 8 (read as ffff, ffff, ffff and aaaa), ss_cold rows 1, 3, 12 and 11 (each read as its
-inverse); at fs_cold the first read after the wake left every Q unchanged. With the W 0.42 L 1
-clamps tt and ss_cold kept every word and ff_hot lost nine rows; before the header discharged
-VDDP (VDDP fell only to 0.76 V in the 2 us at tt) tt kept every word too. So the loss comes
-with the periphery going down to or coming up from 0 V while the array holds its data, and
-the clamp strength moves it between corners; the wordline and write-bitline waveforms of that
-moment have not been looked at yet. Next: a leaf bench of the decoder, one write driver and a
-row of cells through a VDDP collapse and ramp at every corner, saving WWL, WBL/WBLB and the
-cell nodes.
+**Words lost over a wake from a collapsed VDDP.** Clean-clone CI run (schematic), wake bench
+with the W 3 WWL clamps: ff_hot and sf_hot read every word back; tt lost rows 12, 10, 9 and 8
+(read as ffff, ffff, ffff and aaaa), ss_cold rows 1, 3, 12 and 11 (each read as its inverse),
+and at fs_cold the first read after the wake was already wrong (cells of rows 1 and 8 had
+flipped, so it gave no wake time). Saving the wordlines, write bitlines and cell nodes
+(`signoff sim` of the wake at tt and fs_cold with extra .save lines, not committed) showed no
+wordline above 7 mV, yet cells flipping within one time step of about 0.9 ns in which the
+header took VDDP from 0 to 1.8 V; a cell node stood at 1.95 V, above VDD, at the next point.
+With a breakpoint every 10 ps over that window (same run otherwise, 6641 points instead of a
+few) tt read every word back and none of the ten saved cell nodes moved by more than 5 mV: the loss was the solver
+stepping across a sub-nanosecond VDDP step, not the circuit. A throwaway leaf deck (not committed) of the
+decoder, the write drivers and the array through a 0.1 ns VDDP ramp kept every bit too. Cause, on the
+design side: the buf_4 drove the 1200 um of header gates hard, so VDDP rose in well under 1 ns
+with a peak of about 30 mA from VDD, a step the supply of a chip should not see either. Fix:
+the header is soft-started, a 0.35 x 20 um poly resistor (about 15 kohm) in front of the main
+gates and a W 2 pfet on HDR_B itself; the new bench header_ramp gives a VDDP rise of 7.3 to
+12.6 ns (10-90 %), 99 % 14.2 to 29.9 ns after HDR_B falls (ISO falls 40 ns after it), and a
+peak of 1.3 to 2.8 mA (`signoff sim` header_ramp at all five corners, schematic). The wake
+bench then read every word back at all five corners, t_wake_ns 160.68 to 162.61
+(`signoff sim` wake at each corner, schematic), and standby at ff_hot was unchanged (1.33 uA).
+The loss at ff_hot with the W 0.42 L 1 clamps (the note before) may have had the same cause;
+it was not rerun with fine steps, and the W 3 clamps stay.
