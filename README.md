@@ -29,7 +29,7 @@ This is the first cut: every block at transistor level on the schematic, nothing
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-25 (`.ci/run`, `signoff run signoff/isaram.toml`,
-commit a9ec3db; the rerun on the next commit changed only signoff/pending), all on the
+commit 5adff47), all on the
 **schematic** with estimated wire loads: nothing is drawn or extracted yet, and the model is not
 built. Where a row holds at several corners, the worst corner is given and the others follow.
 
@@ -37,25 +37,25 @@ built. Where a row holds at several corners, the worst corner is given and the o
 |---|---|---|---|---|
 | function_tt: pattern read errors | 0 bits | 0 | tt | met |
 | function: pattern read errors | 0 bits | 0 at every corner | all five | met |
-| access_time: clock edge to valid Q | ≤ 6 ns | 3.85 (tt 2.28, ff_hot 1.78, fs_cold 2.76, sf_hot 2.85) | ss_cold | met on the schematic; the row asks for the extracted column (not drawn yet) |
-| access_time_stretch | ≤ 3 ns | 3.85 | ss_cold | missed (stretch) |
+| access_time: clock edge to valid Q | ≤ 6 ns | 3.87 (tt 2.28, ff_hot 1.79, fs_cold 2.76, sf_hot 2.83) | ss_cold | met on the schematic; the row asks for the extracted column (not drawn yet) |
+| access_time_stretch | ≤ 3 ns | 3.87 | ss_cold | missed (stretch) |
 | offset_sigma: sense amp offset, untrimmed | ≤ 8 mV | 5.69, sigma of 30 samples | tt | met on the schematic; the row asks for extracted mismatch |
 | offset_sigma_stretch | ≤ 4 mV | 5.69 | tt | missed (stretch) |
-| rbl_swing: read-0 swing at SAE | ≥ 250 mV | 585 | ss_cold | met |
+| rbl_swing: read-0 swing at SAE | ≥ 250 mV | 587 | ss_cold | met |
 | ripple_errors: pattern under 50 mV pp ripple | 0 bits | 0 at every corner | all five | met |
 | wake_time: release to first correct read | ≤ 200 ns | 162.61 (tt 161.19, ff_hot 160.68, fs_cold 161.69, sf_hot 161.67) | ss_cold | met |
 | retention_errors: bits lost over 2 us off | 0 bits | 0 at every corner | all five | met |
 | pd_current: power-down current | ≤ 5 uA | 1.33 (VDDP 0.49 mV) | ff_hot | met |
-| read_power: continuous 25 MHz reads | ≤ 400 uW | 210.8 (tap apart: 37 uA) | tt | met |
+| read_power: continuous 25 MHz reads | ≤ 400 uW | 210.6 (tap apart: 37 uA) | tt | met |
 | model_agreement | ≤ 15 % | model not built | tt | pending |
 | seq_* (bench, reset, slack, routing) | | not built | | pending |
 | *own* ripple_phase_gaps | 0 steps | 0 (41 of 41 covered) | tt | met |
-| *own* ripple_read1_margin | ≥ 24 mV | 86.1 | sf_hot | met |
-| *own* ripple_read1_after_offset | ≥ 70 mV | 86.1 | sf_hot | met |
+| *own* ripple_read1_margin | ≥ 24 mV | 82.6 (tt 93.2, ff_hot 103.6, fs_cold 86.6, sf_hot 86.0) | ss_cold | met |
+| *own* ripple_read1_after_offset | ≥ 70 mV | 82.6 | ss_cold | met |
 | *own* vref_step_loss: gap lost to a 50 mV step before PRE_B rises | ≤ 5 mV | 4.24 | fs_cold | met |
-| *own* access_read1_margin, with 1.5 fF of neighbour coupling | ≥ 24 mV | 79.1 | sf_hot | met |
-| *own* access_read0_margin | ≥ 24 mV | 314 | fs_cold | met |
-| *own* decode_enable_margin | ≥ 100 ps | 249 (ss_cold 477) | ff_hot | met |
+| *own* access_read1_margin, with 1.5 fF of neighbour coupling | ≥ 24 mV | 78.9 (sf_hot 79.1) | ss_cold | met |
+| *own* access_read0_margin | ≥ 24 mV | 316 | fs_cold | met |
+| *own* decode_enable_margin | ≥ 100 ps | 250 (ss_cold 482) | ff_hot | met |
 | *own* offset_mean | ±5 mV | −1.11, mean of 30 samples | tt | met |
 | *own* sa_iso_current (R7) | ≤ 100 nA | 31.9 | ff_hot | met |
 | *own* sa_iso_q (R7) | ≤ 100 mV | 0.00005 | ff_hot | met |
@@ -63,8 +63,8 @@ built. Where a row holds at several corners, the worst corner is given and the o
 | *own* header_settle: HDR_B falling to VDDP at 99 % | ≤ 36 ns | 29.9 (tt 20.0, ff_hot 14.2, fs_cold 23.7, sf_hot 22.1) | ss_cold | met |
 | *own* header_inrush: peak current into a collapsed VDDP | ≤ 5 mA | 2.84 (tt 2.04, ss_cold 1.35, fs_cold 1.64, sf_hot 1.63) | ff_hot | met |
 
-The last line of that run was `SIGNOFF FAIL`, for the wake rows at fs_cold, which were not yet
-in signoff/pending; with them listed the rerun (commit 6631c97) ended `SIGNOFF OPEN`, exit 0, not signed off. What stays
+The last line of that run was `SIGNOFF OPEN` (exit 0): not signed off, with every failing row
+(the model and pd_seq's bench and flow, not built yet) standing in `signoff/pending`. What stays
 open is in `signoff/pending`.
 
 ## Two commands
@@ -110,9 +110,9 @@ falls. `sense_col` is `PRE_B VREF RBL SAE ISO Q VDDP VDD VSS`.
 ## Run times
 
 Minutes of each run in the clean-clone CI run (8 cores, `signoff run -j 6`, so six runs share
-the machine; from each run folder's file times): pattern 15.5 to 17.7 a corner, ripple 14.2
-to 16.1, wake 11.9 to 13.7, standby 2.0, access 0.5 to 0.8, each offset sample 0.3 to 0.7,
-vref_step, sa_iso and write_margin under 0.5. The spec group took
-2602 s (43 minutes) and the whole `.ci/run` 44 minutes (45 in the rerun, which gave the same figures): over the plan's 30 minutes and its
-8 minutes a long run (R11). A run alone is faster (pattern at tt: 12 minutes). KLU is set for
-all runs in signoff/isaram.toml; without it the pattern at tt did not finish in 30 minutes.
+the machine; from each run folder's file times): pattern 14.5 to 17.2 a corner, ripple 16.5
+to 18.6, wake 13.8 to 15.6, standby 2.6, access 0.6 to 0.7; each offset sample, header_ramp, vref_step, sa_iso and
+write_margin under 0.5. The spec group took 2811 s, nearly all of `make test` (46 minutes as
+`.ci/run` prints it, whole minutes rounded down): over the plan's 30 minutes and its 8 minutes a long
+run (R11). A run alone is faster (pattern at tt: 12 to 15 minutes). KLU is set for all runs in
+signoff/isaram.toml; without it the pattern at tt did not finish in 30 minutes.

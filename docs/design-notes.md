@@ -134,3 +134,10 @@ bench then read every word back at all five corners, t_wake_ns 160.68 to 162.61
 (`signoff sim` wake at each corner, schematic), and standby at ff_hot was unchanged (1.33 uA).
 The loss at ff_hot with the W 0.42 L 1 clamps (the note before) may have had the same cause;
 it was not rerun with fine steps, and the W 3 clamps stay.
+Cost, from the clean-clone CI run of commit 5adff47 against the one before the change (both
+schematic): access_time at ss_cold 3.85 to 3.87 ns, the least ripple read-1 margin 86.1 mV
+(sf_hot) to 82.6 mV (ss_cold), the least access read-1 margin 79.1 to 78.9 mV; every other
+row moved by under 1 %. The likely cause, not checked apart: the main gates now sit behind
+15 kohm, so a read's burst on VDDP moves them through their own capacitance and the header's
+resistance with them. A switch that pulls HG hard to VSS once the ramp is over would take this
+back; it is not built.
