@@ -11,7 +11,7 @@ C {devices/iopin.sym} -600 -280 0 0 {name=p4 lab=VSS}
 T {header: VDD -> VDDP power switch of the periphery (HDR_B low = on), and VDDP decoupling.} -600 -700 0 0 0.25 0.25 {}
 T {Soft start: the four main gates (HG, about 2.1 pF) are fed from HDR_B through RG, so they fall with a time constant near 32 ns at tt,} -600 -660 0 0 0.25 0.25 {}
 T {and MT, a small switch on HDR_B itself, starts the charge: VDDP rises 10-90 % in about 10 ns at tt, peak 2.0 mA (30 mA with the gates driven hard).} -600 -620 0 0 0.25 0.25 {}
-T {Decap across the switch (VDD to VDDP): the block has no VSS pin; VDD is the stiff rail, so a burst on VDDP is} -600 -580 0 0 0.25 0.25 {}
+T {Decap across the switch (VDD to VDDP), not to VSS: VDD is the stiff rail, so a burst on VDDP is} -600 -580 0 0 0.25 0.25 {}
 T {drawn through the capacitor from VDD, and a step on VDD reaches VDDP at once (VDDP tracks VDD ripple).} -600 -540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=MH1 L=0.18 W=300 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -230 2 0 {name=l1 lab=VDD}
@@ -58,9 +58,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -400 0 0 0 {name=RG L=20 model=res_high_po
 C {devices/lab_pin.sym} -400 -30 2 0 {name=l27 lab=HDR_B}
 C {devices/lab_pin.sym} -400 30 2 0 {name=l28 lab=HG}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l29 lab=VSS}
-T {RG: high-resistance poly 0.35 x 20 um, about 15 kohm with the 2.1 pF of the main gates: tau 32 ns at tt. VDDP reaches 99 % 20 ns after HDR_B falls at tt} -360 -20 0 0 0.15 0.15 {}
-T {and 31 ns at ss_cold, before ISO falls one cycle (40 ns) later; the gates are within 0.19 V of 0 by READY (80 ns) and 0.07 V by the first read. Entry:} -360 0 0 0 0.15 0.15 {}
-T {the main switch turns off some 50 ns after HDR_B rises, while MDIS is already on (0.2 mA for that time). Figures from the header bench of the design notes (schematic, 8 pF of periphery)} -360 20 0 0 0.15 0.15 {}
+T {RG: high-resistance poly 0.35 x 20 um, about 15 kohm with the 2.1 pF of the main gates: tau 32 ns at tt. VDDP reaches 99 % 20.0 ns after HDR_B falls at tt} -360 -20 0 0 0.15 0.15 {}
+T {and 29.9 ns at ss_cold, before ISO falls one cycle (40 ns) later; the gates are within 0.19 V of 0 by READY (80 ns after HDR_B falls). Entry:} -360 0 0 0 0.15 0.15 {}
+T {the main gates rise with the same tau, so the switch turns off over some 50 ns (estimate) while MDIS is already on; VDDP is at 77 mV 300 ns after HDR_B rises.} -360 20 0 0 0.15 0.15 {}
+T {Figures from the header_ramp bench (benches/header_ramp.sp, signoff sim at tt and ss_cold; schematic, 8 pF of periphery) unless named an estimate} -360 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MT L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 2 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l31 lab=HDR_B}
