@@ -116,3 +116,11 @@ write_margin under 0.5. The spec group took 2811 s, nearly all of `make test` (4
 `.ci/run` prints it, whole minutes rounded down): over the plan's 30 minutes and its 8 minutes a long
 run (R11). A run alone is faster (pattern at tt: 12 to 15 minutes). KLU is set for all runs in
 signoff/isaram.toml; without it the pattern at tt did not finish in 30 minutes.
+
+Where the time goes: the pattern at tt alone (`signoff sim`, and the same deck straight in
+ngspice, on the tree of commit 1a7ebae) took 11.5 minutes, 688 s of ngspice time for 8970 time
+points over 2.8 us (77 ms a point for the whole macro on transistors), with 3.1 GB resident,
+most of it the kit's model library. Six runs side by side take some 19 of the machine's 23 GB,
+so eight would not fit. The 2.8 us are 70 clock cycles, nearly all of them the writes and reads
+that R1 asks for; no cut was found that keeps the bench's checks. The miss stands in
+`signoff/pending` (ci_time).
