@@ -29,7 +29,7 @@ This is the first cut: every block at transistor level on the schematic, nothing
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-25 (`.ci/run`, `signoff run signoff/isaram.toml`,
-commit 5adff47), all on the
+commit 5adff47; the clean-clone run of commit 6535e70 gave every figure the same), all on the
 **schematic** with estimated wire loads: nothing is drawn or extracted yet, and the model is not
 built. Where a row holds at several corners, the worst corner is given and the others follow.
 
@@ -109,18 +109,19 @@ falls. `sense_col` is `PRE_B VREF RBL SAE ISO Q VDDP VDD VSS`.
 
 ## Run times
 
-Minutes of each run in the clean-clone CI run (8 cores, `signoff run -j 6`, so six runs share
-the machine; from each run folder's file times): pattern 14.5 to 17.2 a corner, ripple 16.5
-to 18.6, wake 13.8 to 15.6, standby 2.6, access 0.6 to 0.7; each offset sample, header_ramp, vref_step, sa_iso and
-write_margin under 0.5. The spec group took 2811 s, nearly all of `make test` (46 minutes as
-`.ci/run` prints it, whole minutes rounded down): over the plan's 30 minutes and its 8 minutes a long
-run (R11). A run alone is faster (pattern at tt: 12 to 15 minutes). KLU is set for all runs in
+Minutes of each run in the clean-clone CI run of commit 6535e70 (8 cores, `signoff run -j 6`, so six
+runs share the machine; from each run folder's file times): pattern 12.4 to 14.7 a corner, ripple
+13.8 to 15.2, wake 11.7 to 13.6, standby 1.3, access 0.3 to 0.5; each offset sample, header_ramp,
+vref_step, sa_iso and write_margin under 0.5. The spec group took 2394 s, nearly all of `make test`
+(39 minutes as `.ci/run` prints it, whole minutes rounded down; 40 minutes for the whole `.ci/run`;
+the run of commit 5adff47, with the same benches, took 46): over the plan's 30 minutes and its 8 minutes a long
+run (R11). A run alone is not much faster (pattern at tt: 11.5 to 15 minutes in runs alone). KLU is set for all runs in
 signoff/isaram.toml; without it the pattern at tt did not finish in 30 minutes.
 
 Where the time goes: the pattern at tt alone (`signoff sim`, and the same deck straight in
 ngspice, on the tree of commit 1a7ebae) took 11.5 minutes, 688 s of ngspice time for 8970 time
-points over 2.8 us (77 ms a point for the whole macro on transistors), with 3.1 GB resident,
-most of it the kit's model library. Six runs side by side take some 19 of the machine's 23 GB,
+points over 2.8 us (77 ms a point for the whole macro on transistors), with 3.1 GB resident
+(likely most of it the kit's model library; not measured apart). Six runs side by side take some 19 of the machine's 23 GB,
 so eight would not fit. The 2.8 us are 70 clock cycles, nearly all of them the writes and reads
 that R1 asks for; no cut was found that keeps the bench's checks. The miss stands in
 `signoff/pending` (ci_time).

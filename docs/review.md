@@ -16,4 +16,4 @@ named in the column "run": the clean-clone CI run of 2026-12-25 (`signoff run si
 | R8 | Power-down current taken before VDDP settled; no wake from a collapsed VDDP | `standby` from a settled power-down state prints v(VDDP) beside i_pd_ua; the header discharges VDDP while off, so every wake starts from a collapsed VDDP; a header four times wider must move i_pd_ua: **not built yet** (signoff/pending: standby_header_x4) | i_pd_ua 1.33 with v(VDDP) 0.49 mV at ff_hot; wake from VDDP at 0 V: t_wake_ns 160.68 to 162.61 and 0 retention errors at all five corners; header_ramp: VDDP at 99 % 14.2 to 29.9 ns after HDR_B falls, peak 1.3 to 2.8 mA |
 | R9 | Power-down entry had no order against an access on the edge that samples PD | rtl/pd_seq.sv: READY falls after k, ISO at k+1, HDR_B at k+2, Q forced 0 only by ISO; `wake` writes one word and reads another on the PD edge and reads all after wake; seq_bench cases: **not built yet** (signoff/pending: seq_bench) | wake: PD on a write edge after a read, every word read back after the wake at all five corners (0 errors); an Icarus check of rtl/pd_seq.sv and its netlist outside the project (throwaway bench) showed the entry order and short PD pulses keeping HDR_B low |
 | R10 | The offset budget left no room for a 30-sample estimate; a minimum-length pair can't meet it | input pair W 4 L 1 (kit Vt sigma 1.7 mV a device), latch and reset devices of 1 um2; `offset` with 30 fixed-seed samples (rows offset_sigma, offset_mean); 300 samples outside CI: **not built yet** (signoff/pending: offset_300) | offset sigma 5.69 mV, mean −1.11 mV over 30 samples at tt (schematic) |
-| R11 | CI could not hold the long runs and a ripple phase sweep in about 30 minutes | ripple in one run a corner (41 ns ripple against the 40 ns clock, 48 consecutive reads); the phase-coverage measurement counts missing 1 ns steps, with known-answer tests (a 40 ns ripple must fail coverage; a missing read is one gap); minutes per run in the README | phase_gaps 0 (41 of 41 steps) at tt; `make test` took 46 minutes (spec group 2811 s), long runs 13.8 to 18.6 minutes with six side by side: the 30-minute aim is not met |
+| R11 | CI could not hold the long runs and a ripple phase sweep in about 30 minutes | ripple in one run a corner (41 ns ripple against the 40 ns clock, 48 consecutive reads); the phase-coverage measurement counts missing 1 ns steps, with known-answer tests (a 40 ns ripple must fail coverage; a missing read is one gap); minutes per run in the README | phase_gaps 0 (41 of 41 steps) at tt; `make test` took 46 minutes (spec group 2811 s), long runs 13.8 to 18.6 minutes with six side by side; in the clean-clone run of commit 6535e70, 39 minutes (spec group 2394 s), long runs 11.7 to 15.2 minutes: the 30-minute aim is not met (signoff/pending: ci_time) |
