@@ -44,3 +44,6 @@ clean:
 
 # pd_seq: SystemVerilog synthesised by Yosys to sky130_fd_sc_hd, then written as SPICE (rules in synth/pd_seq.mk).
 -include synth/pd_seq.mk
+
+# Records outside CI: crossings, offset300, ripple-mismatch, standby-header-x4.
+-include records/records.mk

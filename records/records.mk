@@ -1,0 +1,45 @@
+# -------------------------------------------------------------------------------------------
+# records.mk   Records outside CI: crossings, mismatch, header width
+# -------------------------------------------------------------------------------------------
+# Included by the top Makefile. Each target runs signoff sim and leaves its table under
+# build/records/NAME/spec/table.md; the figures go into the design notes by hand, with the
+# run that made them. RECORD_JOBS follows the machine, as SIGNOFF_JOBS does.
+
+RECORDS       := records/isaram_records.toml
+RECORD_OUT    := $(BUILD)/records
+RECORD_JOBS   ?= $(SIGNOFF_JOBS)
+CROSSINGS     := x_ss_cold,x_ff_hot_low,x_ss_pass_low,x_ff_pass_high
+SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin standby
+
+.PHONY: crossings offset300 ripple-mismatch standby-header-x4
+
+# ---- crossings: each block's shortest bench, offset with no mismatch -------------------------
+crossings: netlists
+	signoff sim $(RECORDS) $(SHORT_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/crossings
+	cat $(RECORD_OUT)/crossings/spec/table.md
+
+# ---- offset, 300 fixed-seed samples at tt (R10) -----------------------------------------------
+offset300: netlists
+	signoff sim signoff/isaram.toml offset --corner tt --samples 300 \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/offset300
+	cat $(RECORD_OUT)/offset300/spec/table.md
+
+# ---- ripple with three mismatch seeds at the 1.62 V corners (R3) ------------------------------
+ripple-mismatch: netlists
+	signoff sim $(RECORDS) ripple_mismatch --samples 3 \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/ripple_mismatch
+	cat $(RECORD_OUT)/ripple_mismatch/spec/table.md
+
+# ---- standby with a header four times wider (R8) ----------------------------------------------
+# The four main devices go from 60 to 240 fingers of 5 um; the rest of the header is unchanged.
+HEADER_X4 := $(RECORD_OUT)/header_x4
+standby-header-x4: netlists
+	@mkdir -p $(HEADER_X4) $(HOME)/.xschem
+	sed 's/W=300 nf=60/W=1200 nf=240/' xschem/header.sch > $(HEADER_X4)/header.sch
+	@test $$(grep -c 'W=1200 nf=240' $(HEADER_X4)/header.sch) -eq 4 || { echo "header_x4: expected 4 main devices"; exit 1; }
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(HEADER_X4)) -N header.spice $(HEADER_X4)/header.sch
+	signoff sim signoff/isaram.toml standby --corner ff_hot -D header_netlist=$(HEADER_X4)/header.spice \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/standby_header_x4
+	cat $(RECORD_OUT)/standby_header_x4/spec/table.md
