@@ -40,6 +40,9 @@ standby-header-x4: netlists
 	@test $$(grep -c 'W=1200 nf=240' $(HEADER_X4)/header.sch) -eq 4 || { echo "header_x4: expected 4 main devices"; exit 1; }
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(HEADER_X4)) -N header.spice $(HEADER_X4)/header.sch
+	signoff sim signoff/isaram.toml standby --corner ff_hot \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/standby_header_x1
 	signoff sim signoff/isaram.toml standby --corner ff_hot -D header_netlist=$(HEADER_X4)/header.spice \
 	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/standby_header_x4
-	cat $(RECORD_OUT)/standby_header_x4/spec/table.md
+	@echo "header as drawn:"; cat $(RECORD_OUT)/standby_header_x1/spec/table.md
+	@echo "header four times wider:"; cat $(RECORD_OUT)/standby_header_x4/spec/table.md
