@@ -16,20 +16,20 @@ SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin standby
 # ---- crossings: each block's shortest bench, offset with no mismatch -------------------------
 crossings: netlists
 	signoff sim $(RECORDS) $(SHORT_BENCHES) --corner $(CROSSINGS) --samples 0 \
-	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/crossings
-	cat $(RECORD_OUT)/crossings/spec/table.md
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/crossings; rc=$$?; \
+	  cat $(RECORD_OUT)/crossings/spec/table.md; exit $$rc
 
 # ---- offset, 300 fixed-seed samples at tt (R10) -----------------------------------------------
 offset300: netlists
 	signoff sim signoff/isaram.toml offset --corner tt --samples 300 \
-	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/offset300
-	cat $(RECORD_OUT)/offset300/spec/table.md
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/offset300; rc=$$?; \
+	  cat $(RECORD_OUT)/offset300/spec/table.md; exit $$rc
 
 # ---- ripple with three mismatch seeds at the 1.62 V corners (R3) ------------------------------
 ripple-mismatch: netlists
 	signoff sim $(RECORDS) ripple_mismatch --samples 3 \
-	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/ripple_mismatch
-	cat $(RECORD_OUT)/ripple_mismatch/spec/table.md
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/ripple_mismatch; rc=$$?; \
+	  cat $(RECORD_OUT)/ripple_mismatch/spec/table.md; exit $$rc
 
 # ---- standby with a header four times wider (R8) ----------------------------------------------
 # The four main devices go from 60 to 240 fingers of 5 um; the rest of the header is unchanged.
