@@ -1,19 +1,6 @@
-// pd_seq: power-down sequencer of Isaram. On the always-on VDD; drives the header (HDR_B),
-// the isolation of every VDDP-to-VDD crossing (ISO), the timing controller's ready (RDY_I)
-// and the READY pin.
-//
-// The three outputs are the state flops; every edge changes at most one of them, so no
-// output glitches and a late reset release costs at most one edge:
-//   RUN   hdr_b=0 iso=0 rdy=1   the next edge may start an access
-//   HOLD  hdr_b=0 iso=0 rdy=0   the access of the last READY edge completes
-//   ISOL  hdr_b=0 iso=1 rdy=0   periphery isolated, header on
-//   OFF   hdr_b=1 iso=1 rdy=0   header off, clock stopped while PD stays high
-// Entry, PD seen high at edge k:  RUN -k-> HOLD -k+1-> ISOL -k+2-> OFF.
-// Exit, PD low:                   OFF -E0-> ISOL -E1..-> HOLD -> RUN,
-// ISO falling WAKE_EDGES edges after the header turned on (VDDP settles from collapse).
-// A short PD pulse (PD low again at k+1 or k+2) walks back from HOLD or ISOL, so the
-// header never switches off and READY returns within three edges.
-// RST_N (asynchronous, active low) forces OFF.
+// ----------------------------------------------------------------------------
+// pd_seq.sv   Power-down sequencer of Isaram
+// ----------------------------------------------------------------------------
 module pd_seq #(
   parameter int WAKE_EDGES = 1  // edges from header on (E0) to ISO falling; >= 1
 ) (
@@ -28,6 +15,13 @@ module pd_seq #(
 
   localparam int CW = (WAKE_EDGES > 1) ? $clog2(WAKE_EDGES) : 1;
 
+  // State flops are the outputs themselves, and each edge moves at most one of them, so no
+  // output glitches and a late reset release costs at most one edge.
+  //   state   hdr_b  iso  rdy
+  //   RUN       0     0    1    the next edge may start an access
+  //   HOLD      0     0    0    the access of the last READY edge completes
+  //   ISOL      0     1    0    periphery isolated, header on
+  //   OFF       1     1    0    header off, clock stopped while PD stays high
   logic hdr_b, iso, rdy;
   logic [CW-1:0] cnt;   // edges spent in ISOL while PD is low
   logic settled;
@@ -47,6 +41,10 @@ module pd_seq #(
   (* keep *)
   sky130_fd_sc_hd__dlclkp_1 u_cg (.CLK(CLK), .GATE(gate), .GCLK(gclk));
 
+  // Entry at edge k walks RUN, HOLD, ISOL, OFF on k, k+1, k+2. A PD pulse that ends at k+1
+  // or k+2 walks back from HOLD or ISOL, so the header never switches off. Exit turns the
+  // header on at the first edge, then releases ISO WAKE_EDGES edges later, once VDDP has
+  // settled from collapse.
   always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       hdr_b <= 1'b1;

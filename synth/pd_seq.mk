@@ -1,9 +1,6 @@
-# pd_seq: rtl/pd_seq.sv -> Yosys (sky130_fd_sc_hd, typical Liberty) -> SPICE of kit cells.
-# Included by the top Makefile (BUILD, PYTHON, PDK_ROOT come from there).
-#   build/pd_seq/pd_seq.ys     synth/pd_seq.ys with $PDK_ROOT written out (yosys expands none)
-#   build/pd_seq/pd_seq.json   the mapped netlist, read by tools/yosys2spice.py
-#   build/pd_seq/pd_seq.v      the same as Verilog, for reading and for gate-level simulation
-#   build/pd_seq/pd_seq.spice  .subckt pd_seq CLK RST_N PD HDR_B ISO RDY_I READY VDD VSS
+# ----------------------------------------------------------------------------
+# pd_seq.mk   pd_seq from SystemVerilog to a SPICE netlist of kit cells
+# ----------------------------------------------------------------------------
 
 PD_SEQ_DIR := $(BUILD)/pd_seq
 PD_SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,5 +1,8 @@
-"""tools/yosys2spice.py against a made-up two-cell kit whose pin orders differ from the
-netlist's connection order, so a positional mapping would be caught."""
+# ----------------------------------------------------------------------------
+# test_yosys2spice.py   Netlist writer against a made-up two-cell kit
+# ----------------------------------------------------------------------------
+# The made-up kit's pin orders differ from the netlist's connection order, so a positional
+# mapping would be caught.
 import copy
 import json
 import os

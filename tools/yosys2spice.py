@@ -1,21 +1,10 @@
 #!/usr/bin/env python3
-"""Writes a Yosys JSON netlist of kit standard cells as a SPICE subcircuit.
-
-    yosys2spice.py NETLIST.json --kit KIT.spice --top MODULE -o OUT.spice
-
-The subcircuit's pins are the top module's ports in their declared order, then VDD VSS.
-Every cell becomes one X line whose nets follow the pin order of the cell's .subckt line in
-the kit SPICE file, each pin looked up BY NAME in the cell's JSON connections (Liberty, and so
-Yosys's own write_spice, order pins differently). Power pins: VPWR and VPB go to VDD, VGND and
-VNB to VSS, always. Internal nets take the module's public net names (sanitised), else n<bit>;
-a name that SPICE's case folding would merge with a port or another net gets _n<bit>. Cells
-keep their public instance names (x<name>_<index>), else x<index> in the netlist's order.
-
-Fails with a message and exit status 1 on: a file that cannot be read or parsed, a missing
-top module, a cell type with no .subckt in the kit, a pin on one side and not the other, a
-constant bit ("0"/"1"/"x"/"z": constants must come from tie cells, e.g. hilomap), a
-multi-bit connection to a single-bit pin, or two ports on one net.
-"""
+# ----------------------------------------------------------------------------
+# yosys2spice.py   Yosys JSON netlist of kit cells to SPICE
+# ----------------------------------------------------------------------------
+# Pins are mapped by name to the order of each cell's .subckt line in the kit's SPICE file,
+# because Liberty, and so Yosys's own write_spice, order them differently. Names that SPICE's
+# case folding would merge with a port or another net get a _n<bit> suffix.
 import argparse
 import json
 import re
@@ -151,7 +140,7 @@ def convert(module: dict, kit: dict[str, list[str]], top: str, source: str) -> s
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Write a Yosys JSON netlist of kit cells as a SPICE subcircuit.")
     ap.add_argument("json", help="Yosys write_json netlist")
     ap.add_argument("--kit", required=True, help="kit standard-cell SPICE file")
     ap.add_argument("--top", required=True, help="top module")
