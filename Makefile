@@ -5,7 +5,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
-LEAVES     := bitcell8t row_decoder precharge write_driver sense_amp header
+LEAVES     := bitcell8t row_decoder precharge write_driver sense_amp header sense_col
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 PYTHON     ?= python3
 
@@ -33,11 +33,15 @@ test: netlists
 	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 
 # Leaf cells: xschem writes each schematic as a .subckt with its pins in the schematic's pin order.
+# sense_col places precharge and sense_amp by their symbols, found on the library path in xschem/.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
+
+$(BUILD)/xschem/sense_col.spice: xschem/precharge.sch xschem/sense_amp.sch xschem/precharge.sym xschem/sense_amp.sym
 
 clean:
 	rm -rf $(BUILD)

@@ -24,19 +24,19 @@ C {devices/lab_pin.sym} 280 -400 0 0 {name=l6 lab=PRE_B}
 C {devices/lab_pin.sym} 320 -370 2 0 {name=l7 lab=RREF}
 C {devices/lab_pin.sym} 320 -400 2 0 {name=l8 lab=VDD}
 T {MREF: identical to MPRE on the same PRE_B: switch charge and feed-through land on RBL and RREF alike (R2)} 360 -410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 0 0 {name=CRA model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 0 0 {name=CRA model=cap_mim_m3_1 W=1.86 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -230 2 0 {name=l9 lab=RBL}
 C {devices/lab_pin.sym} -400 -170 2 0 {name=l10 lab=VDD}
-T {CRA: kit MIM, about 35 fF: the line, not the latch's 11 fF input gate, sets the kick at SAE, so a 1 fF difference of the two lines moves the trip point by about 4 mV, not 20; to VDD, so a supply step moves RBL and RREF alike} -340 -210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CRB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {CRA: kit MIM, about 36 fF. The line, not the latch's 11 fF input gate, sets the kick at SAE, so a 1 fF difference of the two lines moves the trip point by about 4 mV, not 20. Returned to VDD, so a supply step moves RBL and RREF alike. Drawn 1.86 x 8.6 um (16.0 um2, the area of the first cut's 4 x 4) so that CRA and CRB sit side by side as mirror images in the 7.36 um pitch} -340 -210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CRB model=cap_mim_m3_1 W=1.86 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 2 0 {name=l11 lab=RREF}
 C {devices/lab_pin.sym} 300 -170 2 0 {name=l12 lab=VDD}
-T {CRB: kit MIM identical to CRA: the reference line's share to VDD equals the bitline's} 360 -210 0 0 0.15 0.15 {}
+T {CRB: kit MIM identical to CRA, drawn as its mirror image: the reference line's share to VDD equals the bitline's} 360 -210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CREF model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -30 2 0 {name=l13 lab=RREF}
 C {devices/lab_pin.sym} -400 30 2 0 {name=l14 lab=VSS}
 T {CREF: kit MIM, about 8 fF: stands in for the 16 read-port drains and the array's RBL wire, so C_RREF matches C_RBL to VSS as well as to VDD (R2)} -340 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CVR model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CVR model=cap_mim_m3_1 W=4.8 L=11.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 2 0 {name=l15 lab=VREF}
 C {devices/lab_pin.sym} 300 30 2 0 {name=l16 lab=VDD}
-T {CVR: kit MIM, about 115 fF a column to VDD: with the samples' own share to VDD, VREF follows a fast VDD step within 5 mV in 50, as RBL does} 360 -10 0 0 0.15 0.15 {}
+T {CVR: kit MIM, about 118 fF a column to VDD. With the samples' own share to VDD, VREF follows a fast VDD step within 5 mV in 50, as RBL does. Drawn 4.8 x 11.72 um (56.3 um2, the first cut's 7.5 x 7.5 within 0.1%), because a 7.5 um plate and the generator's bottom-plate contact column do not fit the 7.36 um pitch} 360 -10 0 0 0.15 0.15 {}
