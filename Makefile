@@ -14,7 +14,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all netlists pd_seq stimulus pattern test pytest signoff clean
 all: pattern
 
-netlists: $(NETLISTS) pd_seq
+netlists: $(NETLISTS) pd_seq layout
 
 # The whole-macro benches' stimulus is committed; this writes it again from its generator.
 stimulus:
@@ -48,3 +48,6 @@ clean:
 
 # pd_seq: SystemVerilog synthesised by Yosys to sky130_fd_sc_hd, then written as SPICE (rules in synth/pd_seq.mk).
 -include synth/pd_seq.mk
+
+# The drawn sense column: Magic Tcl to .mag and GDS (rules in layout/layout.mk).
+include layout/layout.mk
