@@ -9,7 +9,6 @@ Isaram access: critical row and column, clock edge to valid Q, read margins at t
 * dec_en_margin_ps: RDEN's 50% rise after the later of sel15 rising and sel14 falling (R1).
 * vdd_minus_rbl_mv: VDD - V(RBL15) at SAE for the stored 1 (R4).
 .include ../spice/timing_ctrl.sp
-.include ../spice/sense_col.sp
 Vsup vs2 0 {vdd}
 Rsrc vs2 VDD 0.5
 Vvss VSS 0 0
@@ -60,9 +59,9 @@ xdec AQ0 AQ1 AQ2 AQ3 RDEN WREN ISO RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 
 * left out: 0.74 fF a read-port gate (W 0.42, L 0.15, with overlaps) and twice that a write
 * row's two pass gates; their wire is Cw_rwl/Cw_wwl as in spice/array.sp.
 .param cw_rwl_rest=11f cw_wwl_rest=22f
-* Array wire (spice/array.sp): 7.2 fF a wordline, 4.8 fF a read bitline, 6.3 fF a write bitline;
+* Array wire (spice/array.sp): 8.83 fF a wordline, 4.8 fF a read bitline, 6.3 fF a write bitline;
 * a column's 14 left-out read ports: 0.28 fF each (ac run of one column, 16 against 2 cells).
-.param cw_wl=7.2f cw_rbl=4.8f cw_wbl=6.3f cw_rbl_rest=3.9f
+.param cw_wl=8.83f cw_rbl=4.8f cw_wbl=6.3f cw_rbl_rest=3.9f
 Cw_rwl_rest0 RWL0 VSS {cw_rwl_rest}
 Cw_wwl_rest0 WWL0 VSS {cw_wwl_rest}
 Cw_rwl_rest1 RWL1 VSS {cw_rwl_rest}
@@ -251,26 +250,25 @@ Cw_rwl12 RWL12 VSS {cw_wl}
 Cw_wwl12 WWL12 VSS {cw_wl}
 Cw_rwl13 RWL13 VSS {cw_wl}
 Cw_wwl13 WWL13 VSS {cw_wl}
-* The neighbour's read bitline passes column 15's latch on its way to its own (sense amps in two
-* staggered rows, R10): about 20 um side by side, an estimated 1.5 fF, until sense_col is drawn
-* with a shielded feed-through. At the read of row 14, column 14 reads 0 beside column 15's 1.
-Cw_cpl RBL14 RBL15 1.5f
-xsc0 PRE_B VREF RBL0 SAE ISO Q0 VDDP VDD VSS sense_col
-xsc1 PRE_B VREF RBL1 SAE ISO Q1 VDDP VDD VSS sense_col
-xsc2 PRE_B VREF RBL2 SAE ISO Q2 VDDP VDD VSS sense_col
-xsc3 PRE_B VREF RBL3 SAE ISO Q3 VDDP VDD VSS sense_col
-xsc4 PRE_B VREF RBL4 SAE ISO Q4 VDDP VDD VSS sense_col
-xsc5 PRE_B VREF RBL5 SAE ISO Q5 VDDP VDD VSS sense_col
-xsc6 PRE_B VREF RBL6 SAE ISO Q6 VDDP VDD VSS sense_col
-xsc7 PRE_B VREF RBL7 SAE ISO Q7 VDDP VDD VSS sense_col
-xsc8 PRE_B VREF RBL8 SAE ISO Q8 VDDP VDD VSS sense_col
-xsc9 PRE_B VREF RBL9 SAE ISO Q9 VDDP VDD VSS sense_col
-xsc10 PRE_B VREF RBL10 SAE ISO Q10 VDDP VDD VSS sense_col
-xsc11 PRE_B VREF RBL11 SAE ISO Q11 VDDP VDD VSS sense_col
-xsc12 PRE_B VREF RBL12 SAE ISO Q12 VDDP VDD VSS sense_col
-xsc13 PRE_B VREF RBL13 SAE ISO Q13 VDDP VDD VSS sense_col
-xsc14 PRE_B VREF RBL14 SAE ISO Q14 VDDP VDD VSS sense_col
-xsc15 PRE_B VREF RBL15 SAE ISO Q15 VDDP VDD VSS sense_col
+* Sense columns in two staggered rows, as in isaram: an even bit's RBL runs through its odd
+* neighbour's drawn cell as the shielded RBLN feed-through. At the read of row 14, column 14
+* reads 0 on the feed-through inside column 15's cell while column 15 reads 1.
+xsc0 PRE_B VREF RBL0 VSS SAE ISO Q0 VDDP VDD VSS sense_col
+xsc1 PRE_B VREF RBL1 RBL0 SAE ISO Q1 VDDP VDD VSS sense_col
+xsc2 PRE_B VREF RBL2 VSS SAE ISO Q2 VDDP VDD VSS sense_col
+xsc3 PRE_B VREF RBL3 RBL2 SAE ISO Q3 VDDP VDD VSS sense_col
+xsc4 PRE_B VREF RBL4 VSS SAE ISO Q4 VDDP VDD VSS sense_col
+xsc5 PRE_B VREF RBL5 RBL4 SAE ISO Q5 VDDP VDD VSS sense_col
+xsc6 PRE_B VREF RBL6 VSS SAE ISO Q6 VDDP VDD VSS sense_col
+xsc7 PRE_B VREF RBL7 RBL6 SAE ISO Q7 VDDP VDD VSS sense_col
+xsc8 PRE_B VREF RBL8 VSS SAE ISO Q8 VDDP VDD VSS sense_col
+xsc9 PRE_B VREF RBL9 RBL8 SAE ISO Q9 VDDP VDD VSS sense_col
+xsc10 PRE_B VREF RBL10 VSS SAE ISO Q10 VDDP VDD VSS sense_col
+xsc11 PRE_B VREF RBL11 RBL10 SAE ISO Q11 VDDP VDD VSS sense_col
+xsc12 PRE_B VREF RBL12 VSS SAE ISO Q12 VDDP VDD VSS sense_col
+xsc13 PRE_B VREF RBL13 RBL12 SAE ISO Q13 VDDP VDD VSS sense_col
+xsc14 PRE_B VREF RBL14 VSS SAE ISO Q14 VDDP VDD VSS sense_col
+xsc15 PRE_B VREF RBL15 RBL14 SAE ISO Q15 VDDP VDD VSS sense_col
 * Each output drives its next stage: a kit inverter and 5 fF of wire.
 xl0 Q0 VSS VSS VDD VDD ql0 sky130_fd_sc_hd__inv_1
 Cw_q0 Q0 VSS 5f

@@ -1,14 +1,11 @@
 Isaram offset: sense column input offset, untrimmed, with mismatch
-* One sense_col (precharge with its sampled RREF, route, StrongARM, output stage) on a column
-* load of 16 bitcells with their read wordlines low. RBL precharges to VDD from the macro
-* supply; VREF is held at VDD - dvx through one kit poly unit, as the tap would hold it.
-* The two lines float together when PRE_B rises, SAE fires 1 ns later, Q is read 3 ns after.
-* A bisection over dvx (alterparam, so the sample's mismatch stays) finds the trip point;
-* offset_mv is V(RBL) - V(RREF) at the 50% point of SAE at the last step of the search:
-* positive when RBL must sit above RREF for the latch to read 1.
+* ---------------------------------------------------------------------------
+* offset.sp   Sense column trip point by bisection over the input
+* ---------------------------------------------------------------------------
+* offset_mv is V(RBL) - V(RREF) at SAE's 50% point at the last step of the search: positive
+* when RBL must sit above RREF to read 1. alterparam keeps a sample's mismatch across steps.
 .param dvx=0
 .csparam vddc={vdd}
-.include ../spice/sense_col.sp
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 * VREF from the bench through a 2.7 kohm kit poly unit (the tap's own resistance)
@@ -42,7 +39,8 @@ xisae sae_n VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_4
 Cw_pre PRE_B VSS 12f
 Cw_sae SAE VSS 12f
 Viso ISO 0 0
-xsc PRE_B VREF RBL SAE ISO Q VDD VDD VSS sense_col
+* a first-row cell; the neighbour line through it sits precharged at VDD
+xsc PRE_B VREF RBL VDD SAE ISO Q VDD VDD VSS sense_col
 * Q's next stage
 xld Q VSS VSS VDD VDD ql sky130_fd_sc_hd__inv_1
 Cw_q Q VSS 5f

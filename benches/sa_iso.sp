@@ -1,24 +1,30 @@
-Isaram sa_iso: one sense amp with ISO high while its VDDP collapses and returns (finding R7)
-* The sense_amp leaf on the always-on VDD with ISO high, its VDDP ramped from 0 to VDD and
-* back (10 us each way, slow enough that the charging of its own capacitance is under 1 nA).
-* RBL and RREF sit where power-down holds them (PRE_B low: VDD and VREF); SAE comes from a
-* kit inverter on the same VDDP, as timing_ctrl's buffer would. Q drives its next stage on
-* the bench's supply. Prints the largest current of the sense amp's VDD pin and the highest Q.
+Isaram sa_iso: one sense column with ISO high while its VDDP collapses and returns (R7)
+* ---------------------------------------------------------------------------
+* sa_iso.sp   Sense column VDD current with ISO high, VDDP swept
+* ---------------------------------------------------------------------------
+* VDDP ramps 0 to VDD and back over 10 us each way, slow enough that charging the column's
+* own capacitance stays under 1 nA. PRE_B is low, as ISO holds it in the macro.
 .csparam vddc={vdd}
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-* the sense amp's own VDD pin through an ammeter
-Vsa VDD vdd_sa 0
-Vp VDDP 0 pwl(0 0 10u {vdd} 20u 0)
-Vrbl RBL 0 {vdd}
+
+* ---- supplies and the column's VDD pin ----------------------------------------------------
+Vsa VDD vdd_sc 0
+Vp  VDDP 0 pwl(0 0 10u {vdd} 20u 0)
+
+* ---- inputs as power-down holds them --------------------------------------------------------
 Vref vref_s 0 {vdd*17/18}
-Xrr vref_s RREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrr  vref_s VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
 Viso iso_s 0 {vdd}
 Riso iso_s ISO 200
-xis VDDP VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_1
-xsa SAE RBL RREF ISO Q VDDP vdd_sa VSS sense_amp
-xld Q VSS VSS VDD VDD ql sky130_fd_sc_hd__inv_1
+xpre VDD VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_1
+xsae VDDP VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_1
+
+* ---- column and its next stage --------------------------------------------------------------
+xsc  PRE_B VREF RBL VSS SAE ISO Q VDDP vdd_sc VSS sense_col
+xld  Q VSS VSS VDD VDD ql sky130_fd_sc_hd__inv_1
 Cw_q Q VSS 5f
+
 .save i(vsa) v(q) v(vddp)
 .control
 set num_threads=1

@@ -7,7 +7,6 @@ Isaram vref_step: a supply step just before PRE_B rises, against the sampled ref
 * the step (read 1: no wordline, so both lines then float). The array side of each RBL (16
 * read ports and 4.8 fF of wire, 9.3 fF) is an estimated wire load here.
 .param step=0 c_col=9.3f
-.include ../spice/sense_col.sp
 .csparam vddc={vdd}
 Vsup vs 0 pwl(0 {vdd} 49n {vdd} 50n {vdd-0.05*step})
 Rsrc vs VDD 0.5
@@ -39,37 +38,37 @@ Vsae sae_s 0 pulse(0 {vdd} 51.5n 0.2n 0.2n 18n 40n)
 xbsae sae_s VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
 Cw_sae SAE VSS 12f
 Viso ISO 0 0
-xsc0 PRE_B VREF RBL0 SAE ISO Q0 VDD VDD VSS sense_col
+xsc0 PRE_B VREF RBL0 VSS SAE ISO Q0 VDD VDD VSS sense_col
 Cw_col0 RBL0 VSS {c_col}
-xsc1 PRE_B VREF RBL1 SAE ISO Q1 VDD VDD VSS sense_col
+xsc1 PRE_B VREF RBL1 VSS SAE ISO Q1 VDD VDD VSS sense_col
 Cw_col1 RBL1 VSS {c_col}
-xsc2 PRE_B VREF RBL2 SAE ISO Q2 VDD VDD VSS sense_col
+xsc2 PRE_B VREF RBL2 VSS SAE ISO Q2 VDD VDD VSS sense_col
 Cw_col2 RBL2 VSS {c_col}
-xsc3 PRE_B VREF RBL3 SAE ISO Q3 VDD VDD VSS sense_col
+xsc3 PRE_B VREF RBL3 VSS SAE ISO Q3 VDD VDD VSS sense_col
 Cw_col3 RBL3 VSS {c_col}
-xsc4 PRE_B VREF RBL4 SAE ISO Q4 VDD VDD VSS sense_col
+xsc4 PRE_B VREF RBL4 VSS SAE ISO Q4 VDD VDD VSS sense_col
 Cw_col4 RBL4 VSS {c_col}
-xsc5 PRE_B VREF RBL5 SAE ISO Q5 VDD VDD VSS sense_col
+xsc5 PRE_B VREF RBL5 VSS SAE ISO Q5 VDD VDD VSS sense_col
 Cw_col5 RBL5 VSS {c_col}
-xsc6 PRE_B VREF RBL6 SAE ISO Q6 VDD VDD VSS sense_col
+xsc6 PRE_B VREF RBL6 VSS SAE ISO Q6 VDD VDD VSS sense_col
 Cw_col6 RBL6 VSS {c_col}
-xsc7 PRE_B VREF RBL7 SAE ISO Q7 VDD VDD VSS sense_col
+xsc7 PRE_B VREF RBL7 VSS SAE ISO Q7 VDD VDD VSS sense_col
 Cw_col7 RBL7 VSS {c_col}
-xsc8 PRE_B VREF RBL8 SAE ISO Q8 VDD VDD VSS sense_col
+xsc8 PRE_B VREF RBL8 VSS SAE ISO Q8 VDD VDD VSS sense_col
 Cw_col8 RBL8 VSS {c_col}
-xsc9 PRE_B VREF RBL9 SAE ISO Q9 VDD VDD VSS sense_col
+xsc9 PRE_B VREF RBL9 VSS SAE ISO Q9 VDD VDD VSS sense_col
 Cw_col9 RBL9 VSS {c_col}
-xsc10 PRE_B VREF RBL10 SAE ISO Q10 VDD VDD VSS sense_col
+xsc10 PRE_B VREF RBL10 VSS SAE ISO Q10 VDD VDD VSS sense_col
 Cw_col10 RBL10 VSS {c_col}
-xsc11 PRE_B VREF RBL11 SAE ISO Q11 VDD VDD VSS sense_col
+xsc11 PRE_B VREF RBL11 VSS SAE ISO Q11 VDD VDD VSS sense_col
 Cw_col11 RBL11 VSS {c_col}
-xsc12 PRE_B VREF RBL12 SAE ISO Q12 VDD VDD VSS sense_col
+xsc12 PRE_B VREF RBL12 VSS SAE ISO Q12 VDD VDD VSS sense_col
 Cw_col12 RBL12 VSS {c_col}
-xsc13 PRE_B VREF RBL13 SAE ISO Q13 VDD VDD VSS sense_col
+xsc13 PRE_B VREF RBL13 VSS SAE ISO Q13 VDD VDD VSS sense_col
 Cw_col13 RBL13 VSS {c_col}
-xsc14 PRE_B VREF RBL14 SAE ISO Q14 VDD VDD VSS sense_col
+xsc14 PRE_B VREF RBL14 VSS SAE ISO Q14 VDD VDD VSS sense_col
 Cw_col14 RBL14 VSS {c_col}
-xsc15 PRE_B VREF RBL15 SAE ISO Q15 VDD VDD VSS sense_col
+xsc15 PRE_B VREF RBL15 VSS SAE ISO Q15 VDD VDD VSS sense_col
 Cw_col15 RBL15 VSS {c_col}
 .save v(rbl5) v(xsc5.rref) v(vref) v(vdd) v(pre_b)
 .control

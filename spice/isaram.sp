@@ -1,14 +1,11 @@
-* isaram: 16-word by 16-bit 8T SRAM hard macro on SKY130, 1.8 V devices.
-* Hand-written top level above the leaf cells (xschem schematics) and the levels in spice/.
-* Pins in the architecture's order.
-*
-* Domains: VDD is always on (array, precharge and reference sampling, sense-amp output stage,
-* pd_seq and the buffers here). VDDP is the gated periphery behind the header (row decoder,
-* write drivers, StrongARM cores, timing_ctrl). Every VDDP-to-VDD crossing passes an ISO-gated
-* gate: Q inside each sense_amp, PRE_B here.
+* ----------------------------------------------------------------------------
+* isaram.sp   Isaram macro, hand-written top level
+* ----------------------------------------------------------------------------
+* VDD is always on: array, precharge and reference sampling, the sense columns' output
+* stage, pd_seq and the buffers here. VDDP is the periphery behind the header. Every
+* VDDP-to-VDD crossing passes an ISO-gated gate: Q inside each sense column, PRE_B here.
 .include timing_ctrl.sp
 .include array.sp
-.include sense_col.sp
 .include ../build/pd_seq/pd_seq.spice
 
 .subckt isaram VDD VSS VREF CLK RST_N PD CE WE A0 A1 A2 A3
@@ -57,7 +54,7 @@ xarr RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 R
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + VDD VSS array
 
-* ---- write drivers (VDDP) and sense columns, one each a bit ------------------------------
+* ---- write drivers (VDDP) --------------------------------------------------------------
 xwd0 WEN DQ0 WBL0 WBLB0 VDDP VSS write_driver
 xwd1 WEN DQ1 WBL1 WBLB1 VDDP VSS write_driver
 xwd2 WEN DQ2 WBL2 WBLB2 VDDP VSS write_driver
@@ -75,22 +72,26 @@ xwd13 WEN DQ13 WBL13 WBLB13 VDDP VSS write_driver
 xwd14 WEN DQ14 WBL14 WBLB14 VDDP VSS write_driver
 xwd15 WEN DQ15 WBL15 WBLB15 VDDP VSS write_driver
 
-* VREF runs along the 16 columns from its pin (~80 um of metal2).
+* ---- sense columns -------------------------------------------------------------------------
+* Drawn two bitcell columns wide, in two staggered rows: odd bits in the first row beside the
+* array, even bits in the second. An even bit's RBL passes through its odd neighbour's cell
+* as that cell's shielded RBLN feed-through; a second-row cell's own RBLN track carries nothing
+* and is tied to VSS. VREF runs along the 16 columns from its pin (~80 um of metal3).
 Cw_vref VREF VSS 12f
-xsc0 PRE_B VREF RBL0 SAE ISO Q0 VDDP VDD VSS sense_col
-xsc1 PRE_B VREF RBL1 SAE ISO Q1 VDDP VDD VSS sense_col
-xsc2 PRE_B VREF RBL2 SAE ISO Q2 VDDP VDD VSS sense_col
-xsc3 PRE_B VREF RBL3 SAE ISO Q3 VDDP VDD VSS sense_col
-xsc4 PRE_B VREF RBL4 SAE ISO Q4 VDDP VDD VSS sense_col
-xsc5 PRE_B VREF RBL5 SAE ISO Q5 VDDP VDD VSS sense_col
-xsc6 PRE_B VREF RBL6 SAE ISO Q6 VDDP VDD VSS sense_col
-xsc7 PRE_B VREF RBL7 SAE ISO Q7 VDDP VDD VSS sense_col
-xsc8 PRE_B VREF RBL8 SAE ISO Q8 VDDP VDD VSS sense_col
-xsc9 PRE_B VREF RBL9 SAE ISO Q9 VDDP VDD VSS sense_col
-xsc10 PRE_B VREF RBL10 SAE ISO Q10 VDDP VDD VSS sense_col
-xsc11 PRE_B VREF RBL11 SAE ISO Q11 VDDP VDD VSS sense_col
-xsc12 PRE_B VREF RBL12 SAE ISO Q12 VDDP VDD VSS sense_col
-xsc13 PRE_B VREF RBL13 SAE ISO Q13 VDDP VDD VSS sense_col
-xsc14 PRE_B VREF RBL14 SAE ISO Q14 VDDP VDD VSS sense_col
-xsc15 PRE_B VREF RBL15 SAE ISO Q15 VDDP VDD VSS sense_col
+xsc0 PRE_B VREF RBL0 VSS SAE ISO Q0 VDDP VDD VSS sense_col
+xsc1 PRE_B VREF RBL1 RBL0 SAE ISO Q1 VDDP VDD VSS sense_col
+xsc2 PRE_B VREF RBL2 VSS SAE ISO Q2 VDDP VDD VSS sense_col
+xsc3 PRE_B VREF RBL3 RBL2 SAE ISO Q3 VDDP VDD VSS sense_col
+xsc4 PRE_B VREF RBL4 VSS SAE ISO Q4 VDDP VDD VSS sense_col
+xsc5 PRE_B VREF RBL5 RBL4 SAE ISO Q5 VDDP VDD VSS sense_col
+xsc6 PRE_B VREF RBL6 VSS SAE ISO Q6 VDDP VDD VSS sense_col
+xsc7 PRE_B VREF RBL7 RBL6 SAE ISO Q7 VDDP VDD VSS sense_col
+xsc8 PRE_B VREF RBL8 VSS SAE ISO Q8 VDDP VDD VSS sense_col
+xsc9 PRE_B VREF RBL9 RBL8 SAE ISO Q9 VDDP VDD VSS sense_col
+xsc10 PRE_B VREF RBL10 VSS SAE ISO Q10 VDDP VDD VSS sense_col
+xsc11 PRE_B VREF RBL11 RBL10 SAE ISO Q11 VDDP VDD VSS sense_col
+xsc12 PRE_B VREF RBL12 VSS SAE ISO Q12 VDDP VDD VSS sense_col
+xsc13 PRE_B VREF RBL13 RBL12 SAE ISO Q13 VDDP VDD VSS sense_col
+xsc14 PRE_B VREF RBL14 VSS SAE ISO Q14 VDDP VDD VSS sense_col
+xsc15 PRE_B VREF RBL15 RBL14 SAE ISO Q15 VDDP VDD VSS sense_col
 .ends isaram
