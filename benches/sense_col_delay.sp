@@ -68,13 +68,13 @@ Vnb nb_s 0 pwl(0 {vdd} 50.2n {vdd} 51n {vdd-0.6} 70n {vdd-0.6} 70.2n {vdd})
 Rnb nb_s RBLN 5k
 Cnb RBLN VSS 50f
 
-xsc PRE_B VREF RBL RBLN SAE ISO Q VDD VDD VSS sense_col
+xsc PRE_B VREF RBL RBLN RREF SAE ISO Q VDD VDD VSS sense_col
 
 * Q's next stage
 xld Q VSS VSS VDD VDD ql sky130_fd_sc_hd__inv_1
 Cw_q Q VSS 5f
 
-.save v(Q) v(RBL) v(xsc.rref) v(SAE)
+.save v(Q) v(RBL) v(RREF) v(SAE)
 .control
 set num_threads=1
 tran 0.01n 120n
@@ -83,7 +83,7 @@ let vh = vddc/2
 * read 1 in the second cycle
 meas tran ts1 when v(sae)=vh rise=2
 meas tran tq1 when v(q)=vh rise=1 td=40n
-let vd = v(rbl)-v(xsc.rref)
+let vd = v(rbl)-v(RREF)
 meas tran in1 find vd at=ts1
 
 * read 0 in the third cycle

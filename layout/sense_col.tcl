@@ -5,7 +5,8 @@
 # 8T cell on the kit's logic rules), so this cell is two columns wide, 7.36 um. Cells abut
 # side by side; the second row is shifted by one bitcell column, so this cell's RBLN at the
 # bottom edge lands on the RBL entry of the cell below.
-# Coordinates are in um from the top edge (y negative); the cell is moved up at the end.
+# Coordinates are in um from the top of the precharge row (y negative); the replica ports
+# lie above it, under the array's edge. The cell is moved up at the end.
 
 set out_dir [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
@@ -235,8 +236,101 @@ proc draw_route {route layer w} {
 }
 draw_route $rbl_route m2 0.14
 draw_route $rref_route m2 0.14
+# ---- replica read ports on RREF ---------------------------------------------------------
+# Off nfets of the array's read-port size, so that RREF's share to VSS follows the transistor
+# corner as RBL's does. Two ports share a source on VSS and each keeps a drain of its own
+# (0.42 x 0.29 um, as the array's port): ports that share drains carry half the junction.
+# Rows pair up round a poly bar that takes the gates to VSS, with taps between row pairs.
+# The count was set on the extracted cell, where the drain straps stand for part of the
+# array's wire.
+set RR_PORTS  {8 8 4}
+set X_RR      0.52
+set RR_PITCH  1.44
+set Y_RR      0.15
+# the top edge, 0.18 um above the last tap
+set Y_TOP     [expr {$Y_RR + (([llength $RR_PORTS]+1)/2)*1.85 + 0.35}]
+
+# one row of up to eight ports: pairs D G S G D, a lone D G S at the end of an odd row
+proc replica_row {xl ydiff nports} {
+    global RR_PITCH
+    set yc [expr {$ydiff+0.21}]
+    if {$nports == 0} { return 0 }
+    for {set j 0} {$j < $nports} {incr j 2} {
+        set xp [expr {$xl + ($j/2)*$RR_PITCH}]
+        set lone [expr {$j+1 == $nports}]
+        set contacts [expr {$lone ? {0.06 0.50} : {0.06 0.50 0.94}}]
+        set drains   [expr {$lone ? {0.145} : {0.145 1.025}}]
+        rect ndiff $xp $ydiff [expr {$xp + ($lone ? 0.73 : 1.17)}] [expr {$ydiff+0.42}]
+        foreach xc $contacts {
+            set x1 [expr {$xp+$xc}]
+            rect ndc $x1 [expr {$ydiff+0.06}] [expr {$x1+0.17}] [expr {$ydiff+0.36}]
+            rect li  $x1 [expr {$ydiff-0.02}] [expr {$x1+0.17}] [expr {$ydiff+0.44}]
+        }
+        foreach xc $drains { mcon [expr {$xp+$xc}] $yc }
+    }
+    # drains to RREF, the strap as long as a full row's in every row
+    set xr [expr {$xl + 3*$RR_PITCH + 1.14}]
+    hwire m1 [expr {$xl+0.03}] $xr $yc 0.23
+    return $xr
+}
+
+tap p 0.15 $Y_RR [expr {$WIDTH-0.15}] [expr {$Y_RR+0.17}]
+set y_taps [list [expr {$Y_RR+0.085}]]
+set rr_rows {}
+set X_RR_END 0
+for {set row 0} {$row < [llength $RR_PORTS]} {incr row 2} {
+    set b    [expr {$Y_RR + ($row/2)*1.85}]
+    set ya   [expr {$b+0.44}]
+    set yb   [expr {$b+1.16}]
+    set ybar [expr {$b+1.01}]
+    set na   [lindex $RR_PORTS $row]
+    set nb   [lindex $RR_PORTS [expr {$row+1}]]
+    if {$nb eq ""} { set nb 0 }
+    foreach n [list $na $nb] y [list $ya $yb] {
+        if {$n > 0} {
+            set X_RR_END [expr {max($X_RR_END, [replica_row $X_RR $y $n])}]
+            lappend rr_rows [expr {$y+0.21}]
+        }
+    }
+    # gates through both rows into the bar, the bar to VSS at its left end
+    set nmax [expr {max($na,$nb)}]
+    for {set j 0} {$j < $nmax} {incr j} {
+        set xg [expr {$X_RR + ($j/2)*$RR_PITCH + ($j%2 ? 0.73 : 0.29)}]
+        set y1 [expr {$j < $na ? $ya-0.13 : $ybar-0.075}]
+        set y2 [expr {$j < $nb ? $yb+0.55 : $ybar+0.075}]
+        rect poly $xg $y1 [expr {$xg+0.15}] $y2
+    }
+    set x_pc [expr {$X_RR-0.275}]
+    set x_bar_end [expr {$X_RR + (($nmax-1)/2)*$RR_PITCH + (($nmax-1)%2 ? 0.88 : 0.44)}]
+    rect poly [expr {$x_pc-0.135}] [expr {$ybar-0.075}] $x_bar_end [expr {$ybar+0.075}]
+    rect poly [expr {$x_pc-0.135}] [expr {$ybar-0.165}] [expr {$x_pc+0.135}] [expr {$ybar+0.165}]
+    rect pc [expr {$x_pc-0.085}] [expr {$ybar-0.085}] [expr {$x_pc+0.085}] [expr {$ybar+0.085}]
+    vwire li $x_pc $b [expr {$b+2.02}] 0.17
+    # sources down to this tap (lower row) and up to the next (upper row)
+    for {set j 0} {$j < $nmax} {incr j 2} {
+        set xs [expr {$X_RR + ($j/2)*$RR_PITCH + 0.585}]
+        if {$j < $na} { vwire li $xs [expr {$b+0.17}] [expr {$ya+0.2}] 0.17 }
+        if {$j < $nb} { vwire li $xs [expr {$yb+0.2}] [expr {$b+1.85}] 0.17 }
+    }
+    tap p 0.15 [expr {$b+1.85}] [expr {$WIDTH-0.15}] [expr {$b+2.02}]
+    lappend y_taps [expr {$b+1.935}]
+}
+
+# taps to the VSS shields
+foreach y $y_taps {
+    hwire m1 0 $WIDTH $y 0.3
+    for {set x 0.5} {$x < $WIDTH-0.3} {set x [expr {$x+0.5}]} { mcon $x $y }
+    via1 $X_SHL $y
+    via1 $X_SHR $y
+}
+
+# RREF up from MREF's drain through every row, as RBL comes down from the array
+set Y_RREF_TOP [lindex $rr_rows end]
+vwire m2 $X_RREF $Y_PRE $Y_RREF_TOP 0.14
+foreach y $rr_rows { via1 $X_RREF $y }
+
 # the array's bitline enters from the top edge
-vwire m2 $X_RBL 0 $Y_PRE 0.14
+vwire m2 $X_RBL $Y_TOP $Y_PRE 0.14
 
 # ---- input pair: ABBA column with dummies, in its own substrate ring ----------------
 # Each strip holds one finger of each device round a shared tail node, so P1 and P2 each
@@ -336,11 +430,9 @@ via1 $X_XN $Y_XN
 # ---- capacitors ------------------------------------------------------------------
 set Y_CVR  -7.76
 set Y_CRAB -21.35
-set Y_CREF -28.3
 cap xCVR  4.8  11.72 2.82 $Y_CVR
 cap xCRA  1.86 8.6   1.35 $Y_CRAB
 cap xCRB  1.86 8.6   [expr {$WIDTH-1.35}] $Y_CRAB h
-cap xCREF 2.0  2.0   5.9  $Y_CREF h
 
 # bottom plates on VDD: one plate across the cell, open round the two stacks
 rect m3 0 -25.85 $WIDTH $Y_PLATE_T
@@ -349,7 +441,7 @@ foreach x [list $X_GATE_L $X_GATE_R] {
     erase m3
 }
 
-# top plates: CVR to VREF, CRA to RBL, CRB and CREF to RREF
+# top plates: CVR to VREF, CRA to RBL, CRB to RREF
 rect m4 0.8 -2.2 1.4 [expr {$Y_VREF+0.16}]
 rect m4 3.6 -2.2 4.2 [expr {$Y_VREF+0.16}]
 via3 1.1 $Y_VREF
@@ -360,11 +452,6 @@ foreach x [list $X_GATE_L $X_GATE_R] {
 }
 rect m4 1.25 -17.5 [expr {$X_GATE_L+0.165}] [expr {$Y_WIN+0.165}]
 rect m4 [expr {$X_GATE_R-0.165}] -17.5 [expr {$WIDTH-1.25}] [expr {$Y_WIN+0.165}]
-rect m4 5.4 -27.6 6.4 -25.3
-
-# CREF's bottom plate on VSS
-rect m3 6.0 -29.9 6.42 -29.4
-via2 6.21 -29.7
 
 # ---- cross-coupled pfets and reset switches (VDDP), in their own well ring ----------
 set Y_NW_T    -20.95
@@ -694,8 +781,8 @@ set Y_BOTTOM -46.4
 
 # ---- supplies and the feed-through ----------------------------------------------------
 # VSS: the neighbour's shields, the mirror line on the left, the rings and the straps
-foreach x [list $X_SHL $X_SHR] { vwire m2 $x $Y_BOTTOM 0 0.14 }
-vwire m2 $X_RBLN $Y_BOTTOM 0 0.14
+foreach x [list $X_SHL $X_SHR] { vwire m2 $x $Y_BOTTOM $Y_TOP 0.14 }
+vwire m2 $X_RBLN $Y_BOTTOM $Y_TOP 0.14
 vwire m2 $X_VSSL $Y_RING_B $Y_RING_T 0.14
 foreach y [list $Y_RING_T $Y_RING_B] {
     hwire m1 $X_VSSL $X_RING_L $y 0.23
@@ -726,33 +813,35 @@ via1 $X_VDDP_LINE $Y_VDDP_B2
 vwire m2 $X_Q $Y_BOTTOM -38.67 0.14
 
 # ---- move to the first quadrant, label the ports, write -----------------------------------
-set HEIGHT [expr {-$Y_BOTTOM}]
-box values [um -1] [um [expr {$Y_BOTTOM-1}]] [um [expr {$WIDTH+1}]] [um 1]
+set HEIGHT [expr {$Y_TOP-$Y_BOTTOM}]
+box values [um -1] [um [expr {$Y_BOTTOM-1}]] [um [expr {$WIDTH+1}]] [um [expr {$Y_TOP+1}]]
 select area
-move n [um $HEIGHT]
+move n [um [expr {-$Y_BOTTOM}]]
 select clear
 property FIXED_BBOX "0 0 [expr {round($WIDTH*200)}] [expr {round($HEIGHT*200)}]"
 
 proc port_label {name layer x y index} {
-    global HEIGHT
-    set y [expr {$y + $HEIGHT}]
+    global Y_BOTTOM
+    set y [expr {$y - $Y_BOTTOM}]
     box values [um [expr {$x-0.05}]] [um [expr {$y-0.05}]] [um [expr {$x+0.05}]] [um [expr {$y+0.05}]]
     label $name c $layer
     select area label
     if {$index > 0} { port make $index }
     select clear
 }
+# RREF is labelled at the right end of the top row's drain strap, where a second-row cell's
+# RBLN track is tied to it by metal1 under the shield
 port_label PRE_B m1 0.5        $Y_PREB    1
 port_label VREF  m3 0.5        $Y_VREF    2
-port_label RBL   m2 $X_RBL     -0.3       3
-port_label RBLN  m2 $X_RBLN    -0.3       4
-port_label SAE   m3 0.5        $Y_SAE     5
-port_label ISO   m3 0.5        $Y_ISO     6
-port_label Q     m2 $X_Q       [expr {$Y_BOTTOM+0.3}] 7
-port_label VDDP  m1 0.5        $Y_VDDP_T  8
-port_label VDD   m1 0.5        $Y_VDDT    9
-port_label VSS   m1 0.5        $Y_VSS1    10
-port_label RREF  m2 $X_GATE_R  -8.0       0
+port_label RBL   m2 $X_RBL     [expr {$Y_TOP-0.3}] 3
+port_label RBLN  m2 $X_RBLN    [expr {$Y_TOP-0.3}] 4
+port_label RREF  m1 [expr {$X_RR_END-0.15}] $Y_RREF_TOP 5
+port_label SAE   m3 0.5        $Y_SAE     6
+port_label ISO   m3 0.5        $Y_ISO     7
+port_label Q     m2 $X_Q       [expr {$Y_BOTTOM+0.3}] 8
+port_label VDDP  m1 0.5        $Y_VDDP_T  9
+port_label VDD   m1 0.5        $Y_VDDT    10
+port_label VSS   m1 0.5        $Y_VSS1    11
 
 catch {cellname delete (UNNAMED)}
 cd $out_dir

@@ -32,10 +32,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CRB model=cap_mim_m3_1 W=1.
 C {devices/lab_pin.sym} 300 -230 2 0 {name=l11 lab=RREF}
 C {devices/lab_pin.sym} 300 -170 2 0 {name=l12 lab=VDD}
 T {CRB: kit MIM identical to CRA, drawn as its mirror image: the reference line's share to VDD equals the bitline's} 360 -210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CREF model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 -30 2 0 {name=l13 lab=RREF}
-C {devices/lab_pin.sym} -400 30 2 0 {name=l14 lab=VSS}
-T {CREF: kit MIM, about 8 fF: stands in for the 16 read-port drains and the array's RBL wire, so C_RREF matches C_RBL to VSS as well as to VDD (R2)} -340 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=MRR L=0.15 W=0.42 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 -30 2 0 {name=l13 lab=RREF}
+C {devices/lab_pin.sym} -420 0 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} -380 30 2 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} -380 0 2 0 {name=l18 lab=VSS}
+T {MRR: replica read ports, off, each drawn with a drain of its own as the array's MRA, so RREF's share to VSS follows the transistor corner as RBL's does. A MIM in their place followed the cap corner (schematic offset bench: trip point +9.4 mV at ff with high passives). Twenty ports and their drawn drain straps stand for the 16 ports and the array's wire on RBL, a count set on the extracted cell} -340 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CVR model=cap_mim_m3_1 W=4.8 L=11.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 2 0 {name=l15 lab=VREF}
 C {devices/lab_pin.sym} 300 30 2 0 {name=l16 lab=VDD}
