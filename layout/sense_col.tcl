@@ -242,13 +242,18 @@ draw_route $rref_route m2 0.14
 # (0.42 x 0.29 um, as the array's port): ports that share drains carry half the junction.
 # Rows pair up round a poly bar that takes the gates to VSS, with taps between row pairs.
 # The count was set on the extracted cell, where the drain straps stand for part of the
-# array's wire.
+# array's wire. The schematic's MRR holds the same count.
 set RR_PORTS  {8 8 4}
 set X_RR      0.52
 set RR_PITCH  1.44
 set Y_RR      0.15
-# the top edge, 0.18 um above the last tap
-set Y_TOP     [expr {$Y_RR + (([llength $RR_PORTS]+1)/2)*1.85 + 0.35}]
+# the top edge: 0.18 um above the last tap, or 0.2 um above the last bar's contact where the
+# last row pair holds one row
+if {[llength $RR_PORTS] % 2} {
+    set Y_TOP [expr {$Y_RR + ([llength $RR_PORTS]/2)*1.85 + 1.375}]
+} else {
+    set Y_TOP [expr {$Y_RR + ([llength $RR_PORTS]/2)*1.85 + 0.35}]
+}
 
 # one row of up to eight ports: pairs D G S G D, a lone D G S at the end of an odd row
 proc replica_row {xl ydiff nports} {
@@ -305,15 +310,17 @@ for {set row 0} {$row < [llength $RR_PORTS]} {incr row 2} {
     rect poly [expr {$x_pc-0.135}] [expr {$ybar-0.075}] $x_bar_end [expr {$ybar+0.075}]
     rect poly [expr {$x_pc-0.135}] [expr {$ybar-0.165}] [expr {$x_pc+0.135}] [expr {$ybar+0.165}]
     rect pc [expr {$x_pc-0.085}] [expr {$ybar-0.085}] [expr {$x_pc+0.085}] [expr {$ybar+0.085}]
-    vwire li $x_pc $b [expr {$b+2.02}] 0.17
+    vwire li $x_pc $b [expr {$nb > 0 ? $b+2.02 : $ybar+0.165}] 0.17
     # sources down to this tap (lower row) and up to the next (upper row)
     for {set j 0} {$j < $nmax} {incr j 2} {
         set xs [expr {$X_RR + ($j/2)*$RR_PITCH + 0.585}]
         if {$j < $na} { vwire li $xs [expr {$b+0.17}] [expr {$ya+0.2}] 0.17 }
         if {$j < $nb} { vwire li $xs [expr {$yb+0.2}] [expr {$b+1.85}] 0.17 }
     }
-    tap p 0.15 [expr {$b+1.85}] [expr {$WIDTH-0.15}] [expr {$b+2.02}]
-    lappend y_taps [expr {$b+1.935}]
+    if {$nb > 0} {
+        tap p 0.15 [expr {$b+1.85}] [expr {$WIDTH-0.15}] [expr {$b+2.02}]
+        lappend y_taps [expr {$b+1.935}]
+    }
 }
 
 # taps to the VSS shields

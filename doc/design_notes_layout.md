@@ -2,8 +2,11 @@
 
 Each design failure met while drawing `sense_col`, with its cause and its fix. Figures are from
 Magic's extraction of `layout/sense_col.tcl` (capacitance only) unless a note says schematic.
-The offset figures come from a private copy of the offset bench with sense_col's new ports,
-run through `signoff sim` on a configuration that lists the drawn cell.
+The offset figures of the first cut come from a private copy of the offset bench with
+sense_col's new ports, run through `signoff sim` on a configuration that lists the drawn cell.
+From the replica ports on, they come from the `sense_col_offset` bench, run the same way on a
+private configuration that holds the five corners of the specification and the four crossings
+(`x_ss_cold`, `x_ff_hot_low`, `x_ss_pass_low`, `x_ff_pass_high`); no mismatch.
 
 **Trip point +27 mV after extraction, from clock nets coupling unequally into XN and XP.**
 First complete layout, offset bench at tt, no mismatch: trip_mv = +27.4 on the extracted column
@@ -34,14 +37,22 @@ wiring).
 made M3's gate poly touch the head of M7's poly contact: LVS found XN, XP and SAEI as one net.
 Fix: M3 and M4 0.25 um lower, so their gate ends keep 0.21 um from the tail's contact heads.
 
-**Decision delay over the access budget on the extracted column (open).** sense_col_delay, SAE
-50% to Q 50% for a 50 mV read 1: 1.51 ns at ss_cold extracted against 1.09 ns on the schematic
-(tt 1.03 against 0.75, ff_hot 0.82 against 0.61); the budget is 1.1 ns. Split at ss_cold,
-extracted against schematic: SAE to SAEI 0.31 against 0.22 ns, SAEI to XN falling 0.42 against
-0.30, XN to SN 0.21 against 0.15, SN to QIB 0.12 against 0.08, QIB to QO 0.20 against 0.15, QO
-to Q 0.25 against 0.20. The wiring adds 7 fF to each P node, 6.5 fF to XN and XP, 12.8 fF to SAEI
-and 1.1 to 3.1 fF to each node of the latch and output stage, whose gates are of the same
-order. The layout keeps every device size, so the row stands in signoff/pending.
+**Decision delay over the access budget on the extracted column (stretch row).**
+sense_col_delay, SAE 50% to Q 50%, the slower of a 50 mV read 1 and a read 0: 1.50 ns at
+ss_cold extracted against 1.09 ns on the schematic (tt 1.03 against 0.75, ff_hot 0.82 against
+0.61); the budget is 1.1 ns. Split at ss_cold, extracted against schematic: SAE to SAEI 0.31
+against 0.22 ns, SAEI to XN falling 0.42 against 0.30, XN to SN 0.21 against 0.15, SN to QIB
+0.12 against 0.08, QIB to QO 0.20 against 0.15, QO to Q 0.25 against 0.20. The wiring adds 7 fF
+to each P node, 6.5 fF to XN and XP, 12.4 fF to SAEI and 1 to 3 fF to each node of the latch and
+output stage, whose gates are of the same order. To find a wire worth shortening, the extracted
+capacitors of one group of nets at a time were deleted from the netlist (ss_cold, read 1 and
+read 0 against 1.50 and 1.49 ns): SAEI 1.43, P1 and P2 1.45, XN and XP 1.42, SN and RN 1.43 and
+1.42, QIB 1.44 and 1.33, QO and QOB 1.41 and 1.42, Q 1.48, QI to QIB alone 1.49 and 1.43; every
+node of the SR latch and output stage together 1.28. No single wire holds more than 0.09 ns and
+even a cell with no wire at all would sit at the schematic's 1.09 ns, so the layout keeps its
+routes and every device size, and the row is printed as a stretch row at the access budget.
+Meeting it needs stronger buffers, SR latch and output stage, which is a change of the
+schematic.
 
 **The MIM generator's contact column does not fit a 7.36 um pitch at the first cut's shapes.**
 Magic's sky130_fd_pr__cap_mim_m3_1 generator always draws a via3 column to the bottom plate, 1.4 um
@@ -56,3 +67,47 @@ contact procedures read the box in the wrong unit and draw no metal1 on any cont
 `units internal` while a generator runs. For a gate length under 0.26 um and more than one
 finger, the nfet and pfet generators place the gate contacts alternately above and below,
 whatever topc and botc say: the tail is two one-finger devices mirrored about the axis.
+
+**Nominal trip point walked with the cap corner while CREF stood for the array's side.** CREF, a
+2 x 2 um MIM from RREF to VSS, stood for the 16 read-port drains and the array's wire on RBL.
+The MIM follows the kit's cap corner and the drains follow the transistor corner, so the two
+lines' shares to VSS drifted apart at the crossings: schematic offset bench, no mismatch,
+-8.0 mV at ff_hot, +9.4 at x_ff_pass_high and -10.3 at x_ss_pass_low. Fix: CREF is gone and RREF
+carries off nfets of the read port's size (W 0.42, L 0.15, gate, source and body on VSS) in three
+rows above the precharge, two to a shared source, each with a drain of its own of 0.42 x 0.29 um
+as the array's port. A row pair shares a poly bar that takes its gates to VSS, and a tap runs
+between row pairs. RREF rises from MREF's drain through every row on metal2, the mirror of RBL's
+entry from the array.
+
+**Replica count: the drain straps carry as much as the array's wire.** The schematic offset bench
+suggested 32 ports. Extracted, 32 ports put the trip point at +16.2 mV at tt: the metal1 straps
+over the drains (0.40 um wide at first), the contacts and the metal2 riser gave RREF 8.6 fF of
+wiring to VSS against RBL's 3.5 fF. Straps of 0.23 um gave +14.5 mV, 16 ports in one row pair
+-7.7 mV, 22 ports +1.8 mV, 24 ports +4.8 mV. Fix: 20 ports in rows of 8, 8 and 4, every drain
+strap as long as a full row's, with 6.9 fF of RREF wiring to VSS. Trip point (offset_mv, mV) over
+the nine corners:
+
+| tt   | ss_cold | ff_hot | fs_cold | sf_hot | x_ss_cold | x_ff_hot_low | x_ss_pass_low | x_ff_pass_high |
+|------|---------|--------|---------|--------|-----------|--------------|---------------|----------------|
+| 0.32 | 0.90    | -0.04  | -1.45   | -0.46  | 0.82      | 0.00         | 0.74          | 0.60           |
+
+The cell grew by the 3.37 um of the port rows to 7.36 x 49.77 um (366.3 um2). DRC and LVS are
+clean; the decision delay did not move (1.50 ns at ss_cold).
+
+**On the schematic alone the trip point is now -17.9 mV at tt.** The schematic holds the 20 ports
+and none of their straps' 3.4 fF, so its RREF is the lighter line (schematic offset bench, tt).
+The macro's offset bench, which still takes sense_col through the hand-written level with 3 fF
+of wire on each input, gives -16.0 mV nominal and a mean of -16.7 mV over 30 samples at tt, so
+its offset_mean row (5 mV either way) misses while the macro runs the schematic. Fix: the macro
+must simulate the drawn cell (its extraction carries the straps), or the hand-written level
+must add about 3.4 fF on RREF for the straps as long as it stands in.
+
+**A second-row cell reads 30 mV off unless its RBLN track loads its RREF.** The second row takes
+its RBL from the first row's RBLN feed-through, a 50 um metal2 track between two VSS shields.
+Two cells on one offset bench, the second one's RBL on the first one's RBLN, tt: with the second
+cell's own RBLN left on a precharged source, its trip point was -28.9 mV. Fix: RREF is a port,
+labelled on metal1 at the right end of the top replica row's drain strap (x 5.83 um, 0.38 um
+left of the VSS shield's axis, y 49.05 um from the bottom edge), and the level above ties each
+second-row cell's RBLN to it there by metal1 under the shield. With that tie the second-row cell
+reads +0.62 mV at tt, +1.03 at ss_cold and +0.55 at ff_hot, against +0.32, +0.90 and -0.04 for a
+first-row cell.
