@@ -40,11 +40,11 @@ Cw_pre PRE_B VSS 12f
 Cw_sae SAE VSS 12f
 Viso ISO 0 0
 * a first-row cell; the neighbour line through it sits precharged at VDD
-xsc PRE_B VREF RBL VDD SAE ISO Q VDD VDD VSS sense_col
+xsc PRE_B VREF RBL VDD RREF SAE ISO Q VDD VDD VSS sense_col
 * Q's next stage
 xld Q VSS VSS VDD VDD ql sky130_fd_sc_hd__inv_1
 Cw_q Q VSS 5f
-.save v(Q) v(RBL) v(xsc.rref) v(SAE)
+.save v(Q) v(RBL) v(rref) v(SAE)
 .control
 set num_threads=1
 let vh = vddc/2
@@ -58,7 +58,7 @@ repeat 13
   tran 0.01n 15n
   meas tran qv find v(q) at=14.5n
   meas tran ts when v(sae)=$&vh rise=1
-  let vd = v(rbl)-v(xsc.rref)
+  let vd = v(rbl)-v(rref)
   meas tran dd find vd at=$&ts
   if qv > vh
     set hi = "$&mid"

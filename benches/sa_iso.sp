@@ -21,7 +21,7 @@ xpre VDD VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_1
 xsae VDDP VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_1
 
 * ---- column and its next stage --------------------------------------------------------------
-xsc  PRE_B VREF RBL VSS SAE ISO Q VDDP vdd_sc VSS sense_col
+xsc  PRE_B VREF RBL VSS RREF SAE ISO Q VDDP vdd_sc VSS sense_col
 xld  Q VSS VSS VDD VDD ql sky130_fd_sc_hd__inv_1
 Cw_q Q VSS 5f
 

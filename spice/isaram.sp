@@ -75,23 +75,24 @@ xwd15 WEN DQ15 WBL15 WBLB15 VDDP VSS write_driver
 * ---- sense columns -------------------------------------------------------------------------
 * Drawn two bitcell columns wide, in two staggered rows: odd bits in the first row beside the
 * array, even bits in the second. An even bit's RBL passes through its odd neighbour's cell
-* as that cell's shielded RBLN feed-through; a second-row cell's own RBLN track carries nothing
-* and is tied to VSS. VREF runs along the 16 columns from its pin (~80 um of metal3).
+* as that cell's shielded RBLN feed-through. A second-row cell ties its own RBLN track to its
+* RREF, so that its reference line carries the same wire as its bitline. VREF runs along the
+* 16 columns from its pin (~80 um of metal3).
 Cw_vref VREF VSS 12f
-xsc0 PRE_B VREF RBL0 VSS SAE ISO Q0 VDDP VDD VSS sense_col
-xsc1 PRE_B VREF RBL1 RBL0 SAE ISO Q1 VDDP VDD VSS sense_col
-xsc2 PRE_B VREF RBL2 VSS SAE ISO Q2 VDDP VDD VSS sense_col
-xsc3 PRE_B VREF RBL3 RBL2 SAE ISO Q3 VDDP VDD VSS sense_col
-xsc4 PRE_B VREF RBL4 VSS SAE ISO Q4 VDDP VDD VSS sense_col
-xsc5 PRE_B VREF RBL5 RBL4 SAE ISO Q5 VDDP VDD VSS sense_col
-xsc6 PRE_B VREF RBL6 VSS SAE ISO Q6 VDDP VDD VSS sense_col
-xsc7 PRE_B VREF RBL7 RBL6 SAE ISO Q7 VDDP VDD VSS sense_col
-xsc8 PRE_B VREF RBL8 VSS SAE ISO Q8 VDDP VDD VSS sense_col
-xsc9 PRE_B VREF RBL9 RBL8 SAE ISO Q9 VDDP VDD VSS sense_col
-xsc10 PRE_B VREF RBL10 VSS SAE ISO Q10 VDDP VDD VSS sense_col
-xsc11 PRE_B VREF RBL11 RBL10 SAE ISO Q11 VDDP VDD VSS sense_col
-xsc12 PRE_B VREF RBL12 VSS SAE ISO Q12 VDDP VDD VSS sense_col
-xsc13 PRE_B VREF RBL13 RBL12 SAE ISO Q13 VDDP VDD VSS sense_col
-xsc14 PRE_B VREF RBL14 VSS SAE ISO Q14 VDDP VDD VSS sense_col
-xsc15 PRE_B VREF RBL15 RBL14 SAE ISO Q15 VDDP VDD VSS sense_col
+xsc0 PRE_B VREF RBL0 RREF0 RREF0 SAE ISO Q0 VDDP VDD VSS sense_col
+xsc1 PRE_B VREF RBL1 RBL0 RREF1 SAE ISO Q1 VDDP VDD VSS sense_col
+xsc2 PRE_B VREF RBL2 RREF2 RREF2 SAE ISO Q2 VDDP VDD VSS sense_col
+xsc3 PRE_B VREF RBL3 RBL2 RREF3 SAE ISO Q3 VDDP VDD VSS sense_col
+xsc4 PRE_B VREF RBL4 RREF4 RREF4 SAE ISO Q4 VDDP VDD VSS sense_col
+xsc5 PRE_B VREF RBL5 RBL4 RREF5 SAE ISO Q5 VDDP VDD VSS sense_col
+xsc6 PRE_B VREF RBL6 RREF6 RREF6 SAE ISO Q6 VDDP VDD VSS sense_col
+xsc7 PRE_B VREF RBL7 RBL6 RREF7 SAE ISO Q7 VDDP VDD VSS sense_col
+xsc8 PRE_B VREF RBL8 RREF8 RREF8 SAE ISO Q8 VDDP VDD VSS sense_col
+xsc9 PRE_B VREF RBL9 RBL8 RREF9 SAE ISO Q9 VDDP VDD VSS sense_col
+xsc10 PRE_B VREF RBL10 RREF10 RREF10 SAE ISO Q10 VDDP VDD VSS sense_col
+xsc11 PRE_B VREF RBL11 RBL10 RREF11 SAE ISO Q11 VDDP VDD VSS sense_col
+xsc12 PRE_B VREF RBL12 RREF12 RREF12 SAE ISO Q12 VDDP VDD VSS sense_col
+xsc13 PRE_B VREF RBL13 RBL12 RREF13 SAE ISO Q13 VDDP VDD VSS sense_col
+xsc14 PRE_B VREF RBL14 RREF14 RREF14 SAE ISO Q14 VDDP VDD VSS sense_col
+xsc15 PRE_B VREF RBL15 RBL14 RREF15 SAE ISO Q15 VDDP VDD VSS sense_col
 .ends isaram
