@@ -4,7 +4,7 @@ Each design failure met while drawing `sense_col`, with its cause and its fix. F
 Magic's extraction of `layout/sense_col.tcl` (capacitance only) unless a note says schematic.
 The offset figures of the first cut come from a private copy of the offset bench with
 sense_col's new ports, run through `signoff sim` on a configuration that lists the drawn cell.
-From the replica ports on, they come from the `sense_col_offset` bench, run the same way on a
+From the replica ports on, they come from the `offset` bench (then named sense_col_offset), run the same way on a
 private configuration that holds the five corners of the specification and the four crossings
 (`x_ss_cold`, `x_ff_hot_low`, `x_ss_pass_low`, `x_ff_pass_high`); no mismatch.
 
