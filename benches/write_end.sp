@@ -1,0 +1,427 @@
+Isaram write_end: a write's end at the far column, drivers against the wordline
+* ---------------------------------------------------------------------------
+* write_end.sp   Write drivers released after the far-end WWL falls
+* ---------------------------------------------------------------------------
+.include ../spice/timing_ctrl.sp
+.include ../spice/sense_col.sp
+.csparam vhalf={vdd/2}
+
+* trtol 1, not the default 7, at which wen_lag_ps came out 37 to 104 ps longer
+.option trtol=1
+
+* ---- supply and inputs -----------------------------------------------------------------------
+Vsup vs2 0 {vdd}
+Rsrc vs2 VDD 0.5
+Vvss VSS 0 0
+Vclk clk_s 0 pulse(0 {vdd} 39.9n 0.2n 0.2n 19.8n 40n)
+Rclk clk_s CLK 50
+
+* write row 15 at the first edge, read row 14 at the second
+Vwe we_s 0 pwl(0 {vdd} 41n {vdd} 41.2n 0)
+Rwe we_s WE 200
+Va0 a0_s 0 pwl(0 {vdd} 41n {vdd} 41.2n 0)
+Ra0 a0_s A0 200
+Ra1 VDD A1 200
+Ra2 VDD A2 200
+Ra3 VDD A3 200
+Rce VDD CE 200
+
+* data: the inverse of row 15's checkerboard, so every cell of the row flips
+Rd0 VSS D0 200
+Rd1 VDD D1 200
+Rd2 VSS D2 200
+Rd3 VDD D3 200
+Rd4 VSS D4 200
+Rd5 VDD D5 200
+Rd6 VSS D6 200
+Rd7 VDD D7 200
+Rd8 VSS D8 200
+Rd9 VDD D9 200
+Rd10 VSS D10 200
+Rd11 VDD D11 200
+Rd12 VSS D12 200
+Rd13 VDD D13 200
+Rd14 VSS D14 200
+Rd15 VDD D15 200
+
+* ---- awake and ready -------------------------------------------------------------------------
+Rhdr VSS HDR_B 200
+Riso VSS ISO 200
+Rrdy VDD RDY_I 200
+xhdr HDR_B VDD VDDP VSS header
+
+* ---- timing, decoder and write drivers -------------------------------------------------------
+xtc CLK CE WE RDY_I ISO A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ RDEN WREN WEN SAE PRE_B_P VDDP VSS timing_ctrl
+Cw_wen WEN VSS 12f
+Cw_sae SAE VSS 12f
+xdec AQ0 AQ1 AQ2 AQ3 RDEN WREN ISO
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ VDDP VDD VSS row_decoder
+xwd0 WEN DQ0 WBL0 WBLB0 VDDP VSS write_driver
+xwd1 WEN DQ1 WBL1 WBLB1 VDDP VSS write_driver
+xwd2 WEN DQ2 WBL2 WBLB2 VDDP VSS write_driver
+xwd3 WEN DQ3 WBL3 WBLB3 VDDP VSS write_driver
+xwd4 WEN DQ4 WBL4 WBLB4 VDDP VSS write_driver
+xwd5 WEN DQ5 WBL5 WBLB5 VDDP VSS write_driver
+xwd6 WEN DQ6 WBL6 WBLB6 VDDP VSS write_driver
+xwd7 WEN DQ7 WBL7 WBLB7 VDDP VSS write_driver
+xwd8 WEN DQ8 WBL8 WBLB8 VDDP VSS write_driver
+xwd9 WEN DQ9 WBL9 WBLB9 VDDP VSS write_driver
+xwd10 WEN DQ10 WBL10 WBLB10 VDDP VSS write_driver
+xwd11 WEN DQ11 WBL11 WBLB11 VDDP VSS write_driver
+xwd12 WEN DQ12 WBL12 WBLB12 VDDP VSS write_driver
+xwd13 WEN DQ13 WBL13 WBLB13 VDDP VSS write_driver
+xwd14 WEN DQ14 WBL14 WBLB14 VDDP VSS write_driver
+xwd15 WEN DQ15 WBL15 WBLB15 VDDP VSS write_driver
+
+* ---- array: rows 14 and 15 whole, column 15 whole --------------------------------------------
+* wire as in spice/array.sp; the left-out cells of rows 0-13 as gate load on their lines
+.param cw_wl=7.2f cw_rbl=4.8f cw_wbl=6.3f cw_rbl_rest=3.9f cw_rwl_rest=11f cw_wwl_rest=22f
+xr14c0 WWL14 RWL14 WBL0 WBLB0 RBL0 VDD VSS bitcell8t
+xr15c0 WWL15 RWL15 WBL0 WBLB0 RBL0 VDD VSS bitcell8t
+xr14c1 WWL14 RWL14 WBL1 WBLB1 RBL1 VDD VSS bitcell8t
+xr15c1 WWL15 RWL15 WBL1 WBLB1 RBL1 VDD VSS bitcell8t
+xr14c2 WWL14 RWL14 WBL2 WBLB2 RBL2 VDD VSS bitcell8t
+xr15c2 WWL15 RWL15 WBL2 WBLB2 RBL2 VDD VSS bitcell8t
+xr14c3 WWL14 RWL14 WBL3 WBLB3 RBL3 VDD VSS bitcell8t
+xr15c3 WWL15 RWL15 WBL3 WBLB3 RBL3 VDD VSS bitcell8t
+xr14c4 WWL14 RWL14 WBL4 WBLB4 RBL4 VDD VSS bitcell8t
+xr15c4 WWL15 RWL15 WBL4 WBLB4 RBL4 VDD VSS bitcell8t
+xr14c5 WWL14 RWL14 WBL5 WBLB5 RBL5 VDD VSS bitcell8t
+xr15c5 WWL15 RWL15 WBL5 WBLB5 RBL5 VDD VSS bitcell8t
+xr14c6 WWL14 RWL14 WBL6 WBLB6 RBL6 VDD VSS bitcell8t
+xr15c6 WWL15 RWL15 WBL6 WBLB6 RBL6 VDD VSS bitcell8t
+xr14c7 WWL14 RWL14 WBL7 WBLB7 RBL7 VDD VSS bitcell8t
+xr15c7 WWL15 RWL15 WBL7 WBLB7 RBL7 VDD VSS bitcell8t
+xr14c8 WWL14 RWL14 WBL8 WBLB8 RBL8 VDD VSS bitcell8t
+xr15c8 WWL15 RWL15 WBL8 WBLB8 RBL8 VDD VSS bitcell8t
+xr14c9 WWL14 RWL14 WBL9 WBLB9 RBL9 VDD VSS bitcell8t
+xr15c9 WWL15 RWL15 WBL9 WBLB9 RBL9 VDD VSS bitcell8t
+xr14c10 WWL14 RWL14 WBL10 WBLB10 RBL10 VDD VSS bitcell8t
+xr15c10 WWL15 RWL15 WBL10 WBLB10 RBL10 VDD VSS bitcell8t
+xr14c11 WWL14 RWL14 WBL11 WBLB11 RBL11 VDD VSS bitcell8t
+xr15c11 WWL15 RWL15 WBL11 WBLB11 RBL11 VDD VSS bitcell8t
+xr14c12 WWL14 RWL14 WBL12 WBLB12 RBL12 VDD VSS bitcell8t
+xr15c12 WWL15 RWL15 WBL12 WBLB12 RBL12 VDD VSS bitcell8t
+xr14c13 WWL14 RWL14 WBL13 WBLB13 RBL13 VDD VSS bitcell8t
+xr15c13 WWL15 RWL15 WBL13 WBLB13 RBL13 VDD VSS bitcell8t
+xr14c14 WWL14 RWL14 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr15c14 WWL15 RWL15 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr14c15 WWL14 RWL14 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr15c15 WWL15 RWL15 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr0c15 WWL0 RWL0 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr1c15 WWL1 RWL1 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr2c15 WWL2 RWL2 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr3c15 WWL3 RWL3 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr4c15 WWL4 RWL4 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr5c15 WWL5 RWL5 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr6c15 WWL6 RWL6 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr7c15 WWL7 RWL7 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr8c15 WWL8 RWL8 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr9c15 WWL9 RWL9 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr10c15 WWL10 RWL10 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr11c15 WWL11 RWL11 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr12c15 WWL12 RWL12 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr13c15 WWL13 RWL13 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+Cw_wbl0 WBL0 VSS {cw_wbl}
+Cw_wblb0 WBLB0 VSS {cw_wbl}
+Cw_rbl0 RBL0 VSS {cw_rbl}
+Cw_rbl_rest0 RBL0 VSS {cw_rbl_rest}
+Cw_wbl1 WBL1 VSS {cw_wbl}
+Cw_wblb1 WBLB1 VSS {cw_wbl}
+Cw_rbl1 RBL1 VSS {cw_rbl}
+Cw_rbl_rest1 RBL1 VSS {cw_rbl_rest}
+Cw_wbl2 WBL2 VSS {cw_wbl}
+Cw_wblb2 WBLB2 VSS {cw_wbl}
+Cw_rbl2 RBL2 VSS {cw_rbl}
+Cw_rbl_rest2 RBL2 VSS {cw_rbl_rest}
+Cw_wbl3 WBL3 VSS {cw_wbl}
+Cw_wblb3 WBLB3 VSS {cw_wbl}
+Cw_rbl3 RBL3 VSS {cw_rbl}
+Cw_rbl_rest3 RBL3 VSS {cw_rbl_rest}
+Cw_wbl4 WBL4 VSS {cw_wbl}
+Cw_wblb4 WBLB4 VSS {cw_wbl}
+Cw_rbl4 RBL4 VSS {cw_rbl}
+Cw_rbl_rest4 RBL4 VSS {cw_rbl_rest}
+Cw_wbl5 WBL5 VSS {cw_wbl}
+Cw_wblb5 WBLB5 VSS {cw_wbl}
+Cw_rbl5 RBL5 VSS {cw_rbl}
+Cw_rbl_rest5 RBL5 VSS {cw_rbl_rest}
+Cw_wbl6 WBL6 VSS {cw_wbl}
+Cw_wblb6 WBLB6 VSS {cw_wbl}
+Cw_rbl6 RBL6 VSS {cw_rbl}
+Cw_rbl_rest6 RBL6 VSS {cw_rbl_rest}
+Cw_wbl7 WBL7 VSS {cw_wbl}
+Cw_wblb7 WBLB7 VSS {cw_wbl}
+Cw_rbl7 RBL7 VSS {cw_rbl}
+Cw_rbl_rest7 RBL7 VSS {cw_rbl_rest}
+Cw_wbl8 WBL8 VSS {cw_wbl}
+Cw_wblb8 WBLB8 VSS {cw_wbl}
+Cw_rbl8 RBL8 VSS {cw_rbl}
+Cw_rbl_rest8 RBL8 VSS {cw_rbl_rest}
+Cw_wbl9 WBL9 VSS {cw_wbl}
+Cw_wblb9 WBLB9 VSS {cw_wbl}
+Cw_rbl9 RBL9 VSS {cw_rbl}
+Cw_rbl_rest9 RBL9 VSS {cw_rbl_rest}
+Cw_wbl10 WBL10 VSS {cw_wbl}
+Cw_wblb10 WBLB10 VSS {cw_wbl}
+Cw_rbl10 RBL10 VSS {cw_rbl}
+Cw_rbl_rest10 RBL10 VSS {cw_rbl_rest}
+Cw_wbl11 WBL11 VSS {cw_wbl}
+Cw_wblb11 WBLB11 VSS {cw_wbl}
+Cw_rbl11 RBL11 VSS {cw_rbl}
+Cw_rbl_rest11 RBL11 VSS {cw_rbl_rest}
+Cw_wbl12 WBL12 VSS {cw_wbl}
+Cw_wblb12 WBLB12 VSS {cw_wbl}
+Cw_rbl12 RBL12 VSS {cw_rbl}
+Cw_rbl_rest12 RBL12 VSS {cw_rbl_rest}
+Cw_wbl13 WBL13 VSS {cw_wbl}
+Cw_wblb13 WBLB13 VSS {cw_wbl}
+Cw_rbl13 RBL13 VSS {cw_rbl}
+Cw_rbl_rest13 RBL13 VSS {cw_rbl_rest}
+Cw_wbl14 WBL14 VSS {cw_wbl}
+Cw_wblb14 WBLB14 VSS {cw_wbl}
+Cw_rbl14 RBL14 VSS {cw_rbl}
+Cw_rbl_rest14 RBL14 VSS {cw_rbl_rest}
+Cw_wbl15 WBL15 VSS {cw_wbl}
+Cw_wblb15 WBLB15 VSS {cw_wbl}
+Cw_rbl15 RBL15 VSS {cw_rbl}
+Cw_rwl0 RWL0 VSS {cw_wl}
+Cw_wwl0 WWL0 VSS {cw_wl}
+Cw_rwl_rest0 RWL0 VSS {cw_rwl_rest}
+Cw_wwl_rest0 WWL0 VSS {cw_wwl_rest}
+Cw_rwl1 RWL1 VSS {cw_wl}
+Cw_wwl1 WWL1 VSS {cw_wl}
+Cw_rwl_rest1 RWL1 VSS {cw_rwl_rest}
+Cw_wwl_rest1 WWL1 VSS {cw_wwl_rest}
+Cw_rwl2 RWL2 VSS {cw_wl}
+Cw_wwl2 WWL2 VSS {cw_wl}
+Cw_rwl_rest2 RWL2 VSS {cw_rwl_rest}
+Cw_wwl_rest2 WWL2 VSS {cw_wwl_rest}
+Cw_rwl3 RWL3 VSS {cw_wl}
+Cw_wwl3 WWL3 VSS {cw_wl}
+Cw_rwl_rest3 RWL3 VSS {cw_rwl_rest}
+Cw_wwl_rest3 WWL3 VSS {cw_wwl_rest}
+Cw_rwl4 RWL4 VSS {cw_wl}
+Cw_wwl4 WWL4 VSS {cw_wl}
+Cw_rwl_rest4 RWL4 VSS {cw_rwl_rest}
+Cw_wwl_rest4 WWL4 VSS {cw_wwl_rest}
+Cw_rwl5 RWL5 VSS {cw_wl}
+Cw_wwl5 WWL5 VSS {cw_wl}
+Cw_rwl_rest5 RWL5 VSS {cw_rwl_rest}
+Cw_wwl_rest5 WWL5 VSS {cw_wwl_rest}
+Cw_rwl6 RWL6 VSS {cw_wl}
+Cw_wwl6 WWL6 VSS {cw_wl}
+Cw_rwl_rest6 RWL6 VSS {cw_rwl_rest}
+Cw_wwl_rest6 WWL6 VSS {cw_wwl_rest}
+Cw_rwl7 RWL7 VSS {cw_wl}
+Cw_wwl7 WWL7 VSS {cw_wl}
+Cw_rwl_rest7 RWL7 VSS {cw_rwl_rest}
+Cw_wwl_rest7 WWL7 VSS {cw_wwl_rest}
+Cw_rwl8 RWL8 VSS {cw_wl}
+Cw_wwl8 WWL8 VSS {cw_wl}
+Cw_rwl_rest8 RWL8 VSS {cw_rwl_rest}
+Cw_wwl_rest8 WWL8 VSS {cw_wwl_rest}
+Cw_rwl9 RWL9 VSS {cw_wl}
+Cw_wwl9 WWL9 VSS {cw_wl}
+Cw_rwl_rest9 RWL9 VSS {cw_rwl_rest}
+Cw_wwl_rest9 WWL9 VSS {cw_wwl_rest}
+Cw_rwl10 RWL10 VSS {cw_wl}
+Cw_wwl10 WWL10 VSS {cw_wl}
+Cw_rwl_rest10 RWL10 VSS {cw_rwl_rest}
+Cw_wwl_rest10 WWL10 VSS {cw_wwl_rest}
+Cw_rwl11 RWL11 VSS {cw_wl}
+Cw_wwl11 WWL11 VSS {cw_wl}
+Cw_rwl_rest11 RWL11 VSS {cw_rwl_rest}
+Cw_wwl_rest11 WWL11 VSS {cw_wwl_rest}
+Cw_rwl12 RWL12 VSS {cw_wl}
+Cw_wwl12 WWL12 VSS {cw_wl}
+Cw_rwl_rest12 RWL12 VSS {cw_rwl_rest}
+Cw_wwl_rest12 WWL12 VSS {cw_wwl_rest}
+Cw_rwl13 RWL13 VSS {cw_wl}
+Cw_wwl13 WWL13 VSS {cw_wl}
+Cw_rwl_rest13 RWL13 VSS {cw_rwl_rest}
+Cw_wwl_rest13 WWL13 VSS {cw_wwl_rest}
+Cw_rwl14 RWL14 VSS {cw_wl}
+Cw_wwl14 WWL14 VSS {cw_wl}
+Cw_rwl15 RWL15 VSS {cw_wl}
+Cw_wwl15 WWL15 VSS {cw_wl}
+
+* ---- sense columns on the tap of the whole-macro benches -------------------------------------
+Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Cw_vref VREF VSS 12f
+xpiso PRE_B_P ISO VSS VSS VDD VDD pre_b_i sky130_fd_sc_hd__lpflow_inputiso0p_1
+xbpre pre_b_i VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_8
+Cw_pre PRE_B VSS 12f
+xsc0 PRE_B VREF RBL0 SAE ISO Q0 VDDP VDD VSS sense_col
+xsc1 PRE_B VREF RBL1 SAE ISO Q1 VDDP VDD VSS sense_col
+xsc2 PRE_B VREF RBL2 SAE ISO Q2 VDDP VDD VSS sense_col
+xsc3 PRE_B VREF RBL3 SAE ISO Q3 VDDP VDD VSS sense_col
+xsc4 PRE_B VREF RBL4 SAE ISO Q4 VDDP VDD VSS sense_col
+xsc5 PRE_B VREF RBL5 SAE ISO Q5 VDDP VDD VSS sense_col
+xsc6 PRE_B VREF RBL6 SAE ISO Q6 VDDP VDD VSS sense_col
+xsc7 PRE_B VREF RBL7 SAE ISO Q7 VDDP VDD VSS sense_col
+xsc8 PRE_B VREF RBL8 SAE ISO Q8 VDDP VDD VSS sense_col
+xsc9 PRE_B VREF RBL9 SAE ISO Q9 VDDP VDD VSS sense_col
+xsc10 PRE_B VREF RBL10 SAE ISO Q10 VDDP VDD VSS sense_col
+xsc11 PRE_B VREF RBL11 SAE ISO Q11 VDDP VDD VSS sense_col
+xsc12 PRE_B VREF RBL12 SAE ISO Q12 VDDP VDD VSS sense_col
+xsc13 PRE_B VREF RBL13 SAE ISO Q13 VDDP VDD VSS sense_col
+xsc14 PRE_B VREF RBL14 SAE ISO Q14 VDDP VDD VSS sense_col
+xsc15 PRE_B VREF RBL15 SAE ISO Q15 VDDP VDD VSS sense_col
+xl0 Q0 VSS VSS VDD VDD ql0 sky130_fd_sc_hd__inv_1
+Cw_q0 Q0 VSS 5f
+xl1 Q1 VSS VSS VDD VDD ql1 sky130_fd_sc_hd__inv_1
+Cw_q1 Q1 VSS 5f
+xl2 Q2 VSS VSS VDD VDD ql2 sky130_fd_sc_hd__inv_1
+Cw_q2 Q2 VSS 5f
+xl3 Q3 VSS VSS VDD VDD ql3 sky130_fd_sc_hd__inv_1
+Cw_q3 Q3 VSS 5f
+xl4 Q4 VSS VSS VDD VDD ql4 sky130_fd_sc_hd__inv_1
+Cw_q4 Q4 VSS 5f
+xl5 Q5 VSS VSS VDD VDD ql5 sky130_fd_sc_hd__inv_1
+Cw_q5 Q5 VSS 5f
+xl6 Q6 VSS VSS VDD VDD ql6 sky130_fd_sc_hd__inv_1
+Cw_q6 Q6 VSS 5f
+xl7 Q7 VSS VSS VDD VDD ql7 sky130_fd_sc_hd__inv_1
+Cw_q7 Q7 VSS 5f
+xl8 Q8 VSS VSS VDD VDD ql8 sky130_fd_sc_hd__inv_1
+Cw_q8 Q8 VSS 5f
+xl9 Q9 VSS VSS VDD VDD ql9 sky130_fd_sc_hd__inv_1
+Cw_q9 Q9 VSS 5f
+xl10 Q10 VSS VSS VDD VDD ql10 sky130_fd_sc_hd__inv_1
+Cw_q10 Q10 VSS 5f
+xl11 Q11 VSS VSS VDD VDD ql11 sky130_fd_sc_hd__inv_1
+Cw_q11 Q11 VSS 5f
+xl12 Q12 VSS VSS VDD VDD ql12 sky130_fd_sc_hd__inv_1
+Cw_q12 Q12 VSS 5f
+xl13 Q13 VSS VSS VDD VDD ql13 sky130_fd_sc_hd__inv_1
+Cw_q13 Q13 VSS 5f
+xl14 Q14 VSS VSS VDD VDD ql14 sky130_fd_sc_hd__inv_1
+Cw_q14 Q14 VSS 5f
+xl15 Q15 VSS VSS VDD VDD ql15 sky130_fd_sc_hd__inv_1
+Cw_q15 Q15 VSS 5f
+
+* ---- stored data -----------------------------------------------------------------------------
+* row 15 a checkerboard, row 14 its inverse, column 15 rows 0-13 at 0
+.ic v(xr15c0.q)={vdd} v(xr15c0.qb)=0
+.ic v(xr15c1.q)=0 v(xr15c1.qb)={vdd}
+.ic v(xr15c2.q)={vdd} v(xr15c2.qb)=0
+.ic v(xr15c3.q)=0 v(xr15c3.qb)={vdd}
+.ic v(xr15c4.q)={vdd} v(xr15c4.qb)=0
+.ic v(xr15c5.q)=0 v(xr15c5.qb)={vdd}
+.ic v(xr15c6.q)={vdd} v(xr15c6.qb)=0
+.ic v(xr15c7.q)=0 v(xr15c7.qb)={vdd}
+.ic v(xr15c8.q)={vdd} v(xr15c8.qb)=0
+.ic v(xr15c9.q)=0 v(xr15c9.qb)={vdd}
+.ic v(xr15c10.q)={vdd} v(xr15c10.qb)=0
+.ic v(xr15c11.q)=0 v(xr15c11.qb)={vdd}
+.ic v(xr15c12.q)={vdd} v(xr15c12.qb)=0
+.ic v(xr15c13.q)=0 v(xr15c13.qb)={vdd}
+.ic v(xr15c14.q)={vdd} v(xr15c14.qb)=0
+.ic v(xr15c15.q)=0 v(xr15c15.qb)={vdd}
+.ic v(xr14c0.q)=0 v(xr14c0.qb)={vdd}
+.ic v(xr14c1.q)={vdd} v(xr14c1.qb)=0
+.ic v(xr14c2.q)=0 v(xr14c2.qb)={vdd}
+.ic v(xr14c3.q)={vdd} v(xr14c3.qb)=0
+.ic v(xr14c4.q)=0 v(xr14c4.qb)={vdd}
+.ic v(xr14c5.q)={vdd} v(xr14c5.qb)=0
+.ic v(xr14c6.q)=0 v(xr14c6.qb)={vdd}
+.ic v(xr14c7.q)={vdd} v(xr14c7.qb)=0
+.ic v(xr14c8.q)=0 v(xr14c8.qb)={vdd}
+.ic v(xr14c9.q)={vdd} v(xr14c9.qb)=0
+.ic v(xr14c10.q)=0 v(xr14c10.qb)={vdd}
+.ic v(xr14c11.q)={vdd} v(xr14c11.qb)=0
+.ic v(xr14c12.q)=0 v(xr14c12.qb)={vdd}
+.ic v(xr14c13.q)={vdd} v(xr14c13.qb)=0
+.ic v(xr14c14.q)=0 v(xr14c14.qb)={vdd}
+.ic v(xr14c15.q)={vdd} v(xr14c15.qb)=0
+.ic v(xr0c15.q)=0 v(xr0c15.qb)={vdd}
+.ic v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
+.ic v(xr2c15.q)=0 v(xr2c15.qb)={vdd}
+.ic v(xr3c15.q)=0 v(xr3c15.qb)={vdd}
+.ic v(xr4c15.q)=0 v(xr4c15.qb)={vdd}
+.ic v(xr5c15.q)=0 v(xr5c15.qb)={vdd}
+.ic v(xr6c15.q)=0 v(xr6c15.qb)={vdd}
+.ic v(xr7c15.q)=0 v(xr7c15.qb)={vdd}
+.ic v(xr8c15.q)=0 v(xr8c15.qb)={vdd}
+.ic v(xr9c15.q)=0 v(xr9c15.qb)={vdd}
+.ic v(xr10c15.q)=0 v(xr10c15.qb)={vdd}
+.ic v(xr11c15.q)=0 v(xr11c15.qb)={vdd}
+.ic v(xr12c15.q)=0 v(xr12c15.qb)={vdd}
+.ic v(xr13c15.q)=0 v(xr13c15.qb)={vdd}
+
+* ---- measurement -----------------------------------------------------------------------------
+.save v(CLK) v(WEN) v(WWL15) v(WBL14) v(WBLB15)
+.save v(xr15c0.q) v(xr15c1.q) v(xr15c2.q) v(xr15c3.q) v(xr15c4.q) v(xr15c5.q) v(xr15c6.q) v(xr15c7.q)
+.save v(xr15c8.q) v(xr15c9.q) v(xr15c10.q) v(xr15c11.q) v(xr15c12.q) v(xr15c13.q) v(xr15c14.q) v(xr15c15.q)
+.save v(xr15c15.qb)
+.control
+set num_threads=1
+tran 0.02n 90n 0 0.1n
+
+* order at the write's end
+meas tran t_clk_up when v(CLK)=$&vhalf rise=1
+meas tran t_clk_dn when v(CLK)=$&vhalf fall=1
+meas tran t_wwl_up when v(WWL15)=$&vhalf rise=1
+meas tran t_wwl_dn when v(WWL15)=$&vhalf fall=1
+meas tran t_wen_up when v(WEN)=$&vhalf rise=1
+meas tran t_wen_dn when v(WEN)=$&vhalf fall=1
+let wen_lag_ps = (t_wen_dn - t_wwl_dn)*1e12
+let wen_lead_ps = (t_wwl_up - t_wen_up)*1e12
+
+* written 0 nodes after the write: q of column 14, qb of column 15
+let t_from = t_clk_dn
+let t_to = t_clk_dn + 5e-9
+meas tran peak14 max v(xr15c14.q) from=$&t_from to=$&t_to
+meas tran peak15 max v(xr15c15.qb) from=$&t_from to=$&t_to
+let zero_peak_mv = 1e3*(peak14 + peak15 + abs(peak14 - peak15))/2
+
+* row 15 written to the inverse checkerboard
+meas tran q0 find v(xr15c0.q) at=78n
+meas tran q1 find v(xr15c1.q) at=78n
+meas tran q2 find v(xr15c2.q) at=78n
+meas tran q3 find v(xr15c3.q) at=78n
+meas tran q4 find v(xr15c4.q) at=78n
+meas tran q5 find v(xr15c5.q) at=78n
+meas tran q6 find v(xr15c6.q) at=78n
+meas tran q7 find v(xr15c7.q) at=78n
+meas tran q8 find v(xr15c8.q) at=78n
+meas tran q9 find v(xr15c9.q) at=78n
+meas tran q10 find v(xr15c10.q) at=78n
+meas tran q11 find v(xr15c11.q) at=78n
+meas tran q12 find v(xr15c12.q) at=78n
+meas tran q13 find v(xr15c13.q) at=78n
+meas tran q14 find v(xr15c14.q) at=78n
+meas tran q15 find v(xr15c15.q) at=78n
+let write_errors = (q0 gt vhalf) + (q1 lt vhalf) + (q2 gt vhalf) + (q3 lt vhalf)
+let write_errors = write_errors + (q4 gt vhalf) + (q5 lt vhalf) + (q6 gt vhalf) + (q7 lt vhalf)
+let write_errors = write_errors + (q8 gt vhalf) + (q9 lt vhalf) + (q10 gt vhalf) + (q11 lt vhalf)
+let write_errors = write_errors + (q12 gt vhalf) + (q13 lt vhalf) + (q14 gt vhalf) + (q15 lt vhalf)
+
+* WEN at the read after the write
+meas tran wen_next max v(WEN) from=79n to=86n
+let wen_next_mv = wen_next*1e3
+print wen_lag_ps wen_lead_ps zero_peak_mv write_errors wen_next_mv
+.endc
+.end
