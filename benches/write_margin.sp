@@ -1,40 +1,47 @@
 Isaram write margin: shortest WWL pulse that writes a cell both ways
-* One write column: write_driver on a 16-cell write bitline pair (Cw_wbl 6.3 fF each line).
-* Cell xc0 is written; xc1..xc15 hold alternating data with WWL low. The wordline pin of
-* xc0 is driven through a kit inv_1 from a pulse, loaded with the row's wire (Cw_wwl); its
-* edges (rise 138 ps, fall 56 ps at tt) are of the order of the row decoder's far-end WWL.
-* D and WEN come through 200 ohm with 0.2 ns edges; WEN rises with the WWL (as the cycle's
-* write enable does) and falls 0.5 ns after it.
-* One transient holds both writes: from Q = 0 a pulse writes 1, then from the settled 1 a
-* pulse of the same width writes 0. A pulse passes when Q sits beyond 80% of VDD (write 1)
-* and below 20% (write 0) 2 ns after the pulse, once the latch has resolved.
-* The source pulse width pw is bisected; wwl_min_ns is the width at xc0's WWL pin, 50% of
-* VDD to 50% of VDD, of the shortest passing pulse (about 5 ps resolution). When even the
-* longest pulse tried (5 ns) fails, it prints an error and wwl_min_ns = 1000.
+* ---------------------------------------------------------------------------
+* write_margin.sp   Shortest write wordline pulse, in the macro's order
+* ---------------------------------------------------------------------------
 .param pw=5n
 .param t1=2n
 .param t2={t1+pw+4n}
+
+* WEN against the wordline in the macro's order: it rises before WWL and falls after it.
+* These offsets from the wordline source give a lead of 127 ps and a lag of 396 ps at the WWL
+* pin (fs_cold), the macro's least over the five corners (129 ps and 396 ps, both at ff_hot,
+* write_end bench, schematic).
+.param wen_lead=0.045n wen_lag=0.435n
+
+* ---- supplies --------------------------------------------------------------------------------
 Vsup VDD 0 {vdd}
 Vsupp VDDP 0 {vdd}
 Vvss VSS 0 0
-* Write driver and its inputs through the source impedance of the timing logic.
+
+* ---- write driver ----------------------------------------------------------------------------
+* D and WEN through 200 ohm with 0.2 ns edges; D falls 1 ns after the first pulse
 Vd d_s 0 pwl(0 {vdd} {t1+pw+1n} {vdd} {t1+pw+1.2n} 0)
 Rd d_s D 200
-Vwen wen_s 0 pwl(0 0 {t1-0.1n} 0 {t1+0.1n} {vdd} {t1+pw+0.4n} {vdd} {t1+pw+0.6n} 0
-+ {t2-0.1n} 0 {t2+0.1n} {vdd} {t2+pw+0.4n} {vdd} {t2+pw+0.6n} 0)
+Vwen wen_s 0 pwl(0 0
++ {t1-wen_lead-0.1n} 0 {t1-wen_lead+0.1n} {vdd} {t1+pw+wen_lag-0.1n} {vdd} {t1+pw+wen_lag+0.1n} 0
++ {t2-wen_lead-0.1n} 0 {t2-wen_lead+0.1n} {vdd} {t2+pw+wen_lag-0.1n} {vdd} {t2+pw+wen_lag+0.1n} 0)
 Rwen wen_s WEN 200
 xwd WEN D WBL WBLB VDDP VSS write_driver
 Cw_wbl WBL VSS 6.3f
 Cw_wblb WBLB VSS 6.3f
-* Wordline: inverted pulse (20 ps edges, width pw at 50%) into a kit inverter on VDDP,
-* the decoder's supply; two pulses, one for each write.
+
+* ---- wordline --------------------------------------------------------------------------------
+* An inverted pulse (20 ps edges, width pw at 50%) into a kit inverter on VDDP, loaded with
+* the row's wire. Its edges (rise 138 ps, fall 56 ps at tt) are of the order of the row
+* decoder's far-end WWL. Two pulses, one for each write.
 .param pwf={max(pw-20p,1p)}
 Vwl wl_s 0 pwl(0 {vdd} {t1-10p} {vdd} {t1+10p} 0 {t1+10p+pwf} 0 {t1+30p+pwf} {vdd}
 + {t2-10p} {vdd} {t2+10p} 0 {t2+10p+pwf} 0 {t2+30p+pwf} {vdd})
 Rwl wl_s WLB 200
 xwinv WLB VSS VSS VDDP VDDP WWL sky130_fd_sc_hd__inv_1
 Cw_wwl WWL VSS 7.2f
-* The 16 cells of the column; read port idle (RWL low, RBL precharged).
+
+* ---- column ----------------------------------------------------------------------------------
+* xc0 is written; the other 15 hold alternating data with WWL low, read port idle
 xc0 WWL VSS WBL WBLB VDD VDD VSS bitcell8t
 xc1 VSS VSS WBL WBLB VDD VDD VSS bitcell8t
 xc2 VSS VSS WBL WBLB VDD VDD VSS bitcell8t
@@ -51,14 +58,17 @@ xc12 VSS VSS WBL WBLB VDD VDD VSS bitcell8t
 xc13 VSS VSS WBL WBLB VDD VDD VSS bitcell8t
 xc14 VSS VSS WBL WBLB VDD VDD VSS bitcell8t
 xc15 VSS VSS WBL WBLB VDD VDD VSS bitcell8t
-* Known states: xc0 holds 0; the others alternate 1, 0, ...
+
+* xc0 starts at 0, the others alternate 1, 0, ...
 .ic v(xc0.q)=0 v(xc0.qb)={vdd}
 .ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)=0
 .ic v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)=0 v(xc6.qb)={vdd}
 .ic v(xc7.q)={vdd} v(xc7.qb)=0 v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)={vdd} v(xc9.qb)=0
 .ic v(xc10.q)=0 v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)=0 v(xc12.q)=0 v(xc12.qb)={vdd}
 .ic v(xc13.q)={vdd} v(xc13.qb)=0 v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)={vdd} v(xc15.qb)=0
-.save v(WWL) v(xc0.q) v(VDD)
+
+* ---- measurement -----------------------------------------------------------------------------
+.save v(WWL) v(WEN) v(xc0.q) v(VDD)
 .control
 set num_threads=1
 let pwmax=5e-9
@@ -67,7 +77,11 @@ let hi=pwmax
 let pwv=pwmax
 let found=0
 let nstep=0
-* step 0 tries the longest pulse; steps 1..10 bisect between lo (fails) and hi (passes)
+
+* bisection of the source pulse width
+* Step 0 tries the longest pulse, steps 1 to 10 halve the interval between lo (fails) and hi
+* (passes). A pulse passes when Q sits above 80 % of VDD before the second pulse and below
+* 20 % 2 ns after it, once the latch has resolved.
 while nstep le 10
   alterparam pw=$&pwv
   reset
@@ -106,6 +120,8 @@ while nstep le 10
   end
   let nstep=nstep+1
 end
+
+* shortest passing pulse at xc0's WWL pin, 50 % to 50 %
 if found eq 1
   let pwv=hi
   alterparam pw=$&pwv
@@ -118,10 +134,17 @@ if found eq 1
   meas tran wwlw trig v(WWL) val=$&v50 rise=1 targ v(WWL) val=$&v50 fall=1
   meas tran wr trig v(WWL) val=$&v10 rise=1 targ v(WWL) val=$&v90 rise=1
   meas tran wf trig v(WWL) val=$&v90 fall=1 targ v(WWL) val=$&v10 fall=1
+  meas tran t_wwl_up when v(WWL)=$&v50 rise=1
+  meas tran t_wwl_dn when v(WWL)=$&v50 fall=1
+  meas tran t_wen_up when v(WEN)=$&v50 rise=1
+  meas tran t_wen_dn when v(WEN)=$&v50 fall=1
   let wns=wwlw*1e9
   let wrps=wr*1e12
   let wfps=wf*1e12
+  let leadps=(t_wwl_up-t_wen_up)*1e12
+  let lagps=(t_wen_dn-t_wwl_dn)*1e12
   echo wwl_rise_ps = $&wrps wwl_fall_ps = $&wfps
+  echo wen_lead_ps = $&leadps wen_lag_ps = $&lagps
   let pwns=pwv*1e9
   echo wwl_pw_source_ns = $&pwns
   echo wwl_min_ns = $&wns
