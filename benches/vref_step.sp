@@ -1,37 +1,43 @@
-Isaram vref_step: a supply step just before PRE_B rises, against the sampled reference
-* All 16 sense columns on the macro's VREF, supplied by the tap of the whole-macro benches
-* (18 identical kit poly units, 17/18 of VDD). VDD falls 50 mV in 1 ns, ending as PRE_B rises;
-* RBL follows VDD through its precharge device, RREF follows VREF, and VREF follows VDD only as
-* far as its capacitance to VDD (CVR and the lines' share) outweighs its share to VSS.
-* gap_loss_mv is how much of the RBL-RREF gap at PRE_B rising is lost against a run without
-* the step (read 1: no wordline, so both lines then float). The array side of each RBL (16
-* read ports and 4.8 fF of wire, 9.3 fF) is an estimated wire load here.
+Isaram vref_step: a supply step before PRE_B rises, and consecutive reads, against the sampled reference
+* ---------------------------------------------------------------------------
+* vref_step.sp   Reference gap under a supply step and consecutive reads
+* ---------------------------------------------------------------------------
 .param step=0 c_col=9.3f
 .include ../spice/sense_col.sp
 .csparam vddc={vdd}
+
+* ---- supply ----------------------------------------------------------------------------------
+* with step = 1, VDD falls 50 mV in 1 ns and ends as PRE_B rises
 Vsup vs 0 pwl(0 {vdd} 49n {vdd} 50n {vdd-0.05*step})
 Rsrc vs VDD 0.5
 Vss VSS 0 0
-Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
-Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+
+* ---- reference tap ---------------------------------------------------------------------------
+* the tap of the whole-macro benches: 18 identical kit poly units, 17/18 of VDD
+Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
 Cw_vref VREF VSS 12f
-* PRE_B and SAE from kit buffers on VDD, as in the macro (buf_8 for the 32 precharge gates)
+
+* ---- precharge and sense enable --------------------------------------------------------------
+* PRE_B rises at 50 ns and every 40 ns after it. SAE falls 0.5 ns before PRE_B does, less
+* than in the macro (1.4 ns at ss_cold), so the sense amps' reset kick lands on RREF after
+* PRE_B has joined it to VREF, and the settling figure is a bound on the macro's.
 Vpre pre_s 0 pulse(0 {vdd} 50n 0.2n 0.2n 20n 40n)
 xbpre pre_s VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_8
 Cw_pre PRE_B VSS 12f
@@ -39,6 +45,10 @@ Vsae sae_s 0 pulse(0 {vdd} 51.5n 0.2n 0.2n 18n 40n)
 xbsae sae_s VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
 Cw_sae SAE VSS 12f
 Viso ISO 0 0
+
+* ---- sense columns, reading 1 ----------------------------------------------------------------
+* No wordline, so RBL and RREF both float once PRE_B rises. The array side of each RBL
+* (16 read ports and 4.8 fF of wire) is the estimated load c_col.
 xsc0 PRE_B VREF RBL0 SAE ISO Q0 VDD VDD VSS sense_col
 Cw_col0 RBL0 VSS {c_col}
 xsc1 PRE_B VREF RBL1 SAE ISO Q1 VDD VDD VSS sense_col
@@ -71,26 +81,47 @@ xsc14 PRE_B VREF RBL14 SAE ISO Q14 VDD VDD VSS sense_col
 Cw_col14 RBL14 VSS {c_col}
 xsc15 PRE_B VREF RBL15 SAE ISO Q15 VDD VDD VSS sense_col
 Cw_col15 RBL15 VSS {c_col}
+
+* ---- measurement -----------------------------------------------------------------------------
 .save v(rbl5) v(xsc5.rref) v(vref) v(vdd) v(pre_b)
 .control
 set num_threads=1
 let vh = vddc/2
+
+* five reads at 25 MHz, no step: RBL - RREF at each PRE_B rise
 alterparam step = 0
 reset
-tran 0.02n 53n
-meas tran tp when v(pre_b)=$&vh rise=1
+tran 0.02n 213n
 let g = v(rbl5)-v(xsc5.rref)
+meas tran tp when v(pre_b)=$&vh rise=1
 meas tran g0 find g at=$&tp
 set gap0 = "$&g0"
+let gap_least = g0
+let read = 2
+while read le 5
+  meas tran tp when v(pre_b)=$&vh rise=$&read
+  meas tran gread find g at=$&tp
+  let gap_mv = gread*1000
+  echo read $&read gap_mv = $&gap_mv
+  if gread lt gap_least
+    let gap_least = gread
+  end
+  let read = read + 1
+end
+set gap_least = "$&gap_least"
+
+* first read with the step
 alterparam step = 1
 reset
 tran 0.02n 53n
 meas tran tp when v(pre_b)=$&vh rise=1
 let g = v(rbl5)-v(xsc5.rref)
 meas tran g1 find g at=$&tp
+
 let gap_nostep_mv = $gap0*1000
 let gap_step_mv = g1*1000
 let gap_loss_mv = ($gap0 - g1)*1000
-print gap_nostep_mv gap_step_mv gap_loss_mv
+let reads_loss_mv = ($gap0 - $gap_least)*1000
+print gap_nostep_mv gap_step_mv gap_loss_mv reads_loss_mv
 .endc
 .end
