@@ -1,19 +1,19 @@
 Isaram access: critical row and column, clock edge to valid Q, read margins at the decision
-* Far rows 14 and 15 across all 16 columns, the whole 16-cell column 15 (the wordline's far end),
-* the row decoder with its drivers, timing_ctrl, the header, and all 16 sense columns on one
-* VREF tap. Column 15 holds 0 in row 15 and 1 in row 14, and 0 in rows 0-13 (their read stacks
-* on, the worst leakage against a read 1); the other columns hold a checkerboard in rows 14-15,
-* the rest of their read bitline is the estimated load of 14 cells. Reads at three edges:
-* row 14 (Q15 = 1), row 15 (Q15 falls), row 14 (Q15 rises). t_access_ns is the slower of the two
-* transitions of Q15, CLK pin 50% to Q15 50%. Margins are V(RBL) - V(RREF) at SAE's 50% rise.
-* dec_en_margin_ps: RDEN's 50% rise after the later of sel15 rising and sel14 falling (R1).
-* vdd_minus_rbl_mv: VDD - V(RBL15) at SAE for the stored 1 (R4).
+* ---------------------------------------------------------------------------
+* access.sp   Critical row and column with all 16 sense amps
+* ---------------------------------------------------------------------------
 .include ../spice/timing_ctrl.sp
 .include ../spice/sense_col.sp
+
+* trtol 1, not the default 7: at 7, t_access_ns at ss_cold fell from 3.86 to 3.45 ns as the
+* largest step went from 0.5 to 1/32 ns; at 1 it moves 0.3 % over the same range (dev runs).
+.option trtol=1
+
+* ---- supply and reference tap ----------------------------------------------------------------
 Vsup vs2 0 {vdd}
 Rsrc vs2 VDD 0.5
 Vvss VSS 0 0
-* VREF: the tap of the whole-macro benches, 18 identical kit poly units, 17/18 of VDD.
+* the tap of the whole-macro benches, 18 identical kit poly units, 17/18 of VDD
 Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
 Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
 Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
@@ -32,10 +32,12 @@ Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
 Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
 Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
 Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-* Clock through 50 ohm, address through 200 ohm, 0.2 ns edges; inputs move 1 ns after each edge.
+
+* ---- clock and inputs ------------------------------------------------------------------------
+* clock through 50 ohm, the inputs through 200 ohm, 0.2 ns edges, moving 1 ns after each edge
 Vclk clk_s 0 pulse(0 {vdd} 39.9n 0.2n 0.2n 19.8n 40n)
 Rclk clk_s CLK 50
-* A0 = 0 and A1..A3 = 1 always; rows 14 (A0 = 0) and 15 (A0 = 1): A0 high for the second edge only.
+* reads of row 14 (Q15 = 1), row 15 (Q15 falls) and row 14 again (Q15 rises)
 Va0 a0_s 0 pwl(0 0 41n 0 41.2n {vdd} 81n {vdd} 81.2n 0)
 Ra0 a0_s A0 200
 Ra1 VDD A1 200
@@ -43,19 +45,23 @@ Ra2 VDD A2 200
 Ra3 VDD A3 200
 Rce VDD CE 200
 Rwe VSS WE 200
-* Awake and ready: header on, ISO low, RDY_I high (pd_seq is exercised in the wake bench).
+
+* ---- periphery -------------------------------------------------------------------------------
+* awake and ready: header on, ISO low, RDY_I high
 Rhdr VSS HDR_B 200
 Riso VSS ISO 200
 Rrdy VDD RDY_I 200
 xhdr HDR_B VDD VDDP VSS header
 xtc CLK CE WE RDY_I ISO A0 A1 A2 A3 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RDEN WREN WEN SAE PRE_B_P VDDP VSS timing_ctrl
-* PRE_B into VDD through the macro's ISO gate and buffer, as in isaram.
+* PRE_B into VDD through the macro's ISO gate and buffer
 xpiso PRE_B_P ISO VSS VSS VDD VDD pre_b_i sky130_fd_sc_hd__lpflow_inputiso0p_1
 xbpre pre_b_i VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_8
 Cw_pre PRE_B VSS 12f
 Cw_sae SAE VSS 12f
 Cw_vref VREF VSS 12f
 xdec AQ0 AQ1 AQ2 AQ3 RDEN WREN ISO RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDDP VDD VSS row_decoder
+
+* ---- array: rows 14 and 15 whole, column 15 whole --------------------------------------------
 * Wordlines of rows 0-13 carry column 15's cell and the estimated gate load of the 15 cells
 * left out: 0.74 fF a read-port gate (W 0.42, L 0.15, with overlaps) and twice that a write
 * row's two pass gates; their wire is Cw_rwl/Cw_wwl as in spice/array.sp.
@@ -91,7 +97,7 @@ Cw_rwl_rest12 RWL12 VSS {cw_rwl_rest}
 Cw_wwl_rest12 WWL12 VSS {cw_wwl_rest}
 Cw_rwl_rest13 RWL13 VSS {cw_rwl_rest}
 Cw_wwl_rest13 WWL13 VSS {cw_wwl_rest}
-* The far column: write bitlines held high by its write driver (WEN low, D low).
+* write bitlines held high by their drivers (WEN low, D low)
 xwd15 WEN VSS WBL15 WBLB15 VDDP VSS write_driver
 xwd0 WEN VSS WBL0 WBLB0 VDDP VSS write_driver
 xwd1 WEN VSS WBL1 WBLB1 VDDP VSS write_driver
@@ -108,7 +114,8 @@ xwd11 WEN VSS WBL11 WBLB11 VDDP VSS write_driver
 xwd12 WEN VSS WBL12 WBLB12 VDDP VSS write_driver
 xwd13 WEN VSS WBL13 WBLB13 VDDP VSS write_driver
 xwd14 WEN VSS WBL14 WBLB14 VDDP VSS write_driver
-* Cells: rows 14 and 15 in every column; rows 0-13 in column 15 only.
+* Column 15 is the wordline's far end. Its rows 0-13 hold 0 with their read stacks on, the
+* worst leakage against the read 1 of row 14.
 xr14c0 WWL14 RWL14 WBL0 WBLB0 RBL0 VDD VSS bitcell8t
 xr15c0 WWL15 RWL15 WBL0 WBLB0 RBL0 VDD VSS bitcell8t
 xr14c1 WWL14 RWL14 WBL1 WBLB1 RBL1 VDD VSS bitcell8t
@@ -155,7 +162,7 @@ xr10c15 WWL10 RWL10 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr11c15 WWL11 RWL11 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr12c15 WWL12 RWL12 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr13c15 WWL13 RWL13 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
-* Array wire loads, as in spice/array.sp; the left-out cells of columns 0-14 as their load.
+* wire, and the left-out cells of columns 0-14 as load
 Cw_rbl0 RBL0 VSS {cw_rbl}
 Cw_wbl0 WBL0 VSS {cw_wbl}
 Cw_wblb0 WBLB0 VSS {cw_wbl}
@@ -251,8 +258,10 @@ Cw_rwl12 RWL12 VSS {cw_wl}
 Cw_wwl12 WWL12 VSS {cw_wl}
 Cw_rwl13 RWL13 VSS {cw_wl}
 Cw_wwl13 WWL13 VSS {cw_wl}
+
+* ---- sense columns and output loads ----------------------------------------------------------
 * The neighbour's read bitline passes column 15's latch on its way to its own (sense amps in two
-* staggered rows, R10): about 20 um side by side, an estimated 1.5 fF, until sense_col is drawn
+* staggered rows): about 20 um side by side, an estimated 1.5 fF, until sense_col is drawn
 * with a shielded feed-through. At the read of row 14, column 14 reads 0 beside column 15's 1.
 Cw_cpl RBL14 RBL15 1.5f
 xsc0 PRE_B VREF RBL0 SAE ISO Q0 VDDP VDD VSS sense_col
@@ -271,7 +280,7 @@ xsc12 PRE_B VREF RBL12 SAE ISO Q12 VDDP VDD VSS sense_col
 xsc13 PRE_B VREF RBL13 SAE ISO Q13 VDDP VDD VSS sense_col
 xsc14 PRE_B VREF RBL14 SAE ISO Q14 VDDP VDD VSS sense_col
 xsc15 PRE_B VREF RBL15 SAE ISO Q15 VDDP VDD VSS sense_col
-* Each output drives its next stage: a kit inverter and 5 fF of wire.
+* each output into a kit inverter and 5 fF of wire
 xl0 Q0 VSS VSS VDD VDD ql0 sky130_fd_sc_hd__inv_1
 Cw_q0 Q0 VSS 5f
 xl1 Q1 VSS VSS VDD VDD ql1 sky130_fd_sc_hd__inv_1
@@ -304,7 +313,9 @@ xl14 Q14 VSS VSS VDD VDD ql14 sky130_fd_sc_hd__inv_1
 Cw_q14 Q14 VSS 5f
 xl15 Q15 VSS VSS VDD VDD ql15 sky130_fd_sc_hd__inv_1
 Cw_q15 Q15 VSS 5f
-* Stored data: column 15 rows 0-13 and 15 hold 0, row 14 holds 1; columns 0-14 a checkerboard.
+
+* ---- stored data -----------------------------------------------------------------------------
+* column 15: 1 in row 14, 0 elsewhere; columns 0-14: a checkerboard in rows 14 and 15
 .ic v(xr0c15.q)=0 v(xr0c15.qb)={vdd}
 .ic v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
 .ic v(xr2c15.q)=0 v(xr2c15.qb)={vdd}
@@ -351,12 +362,15 @@ Cw_q15 Q15 VSS 5f
 .ic v(xr15c13.q)=0 v(xr15c13.qb)={vdd}
 .ic v(xr15c14.q)={vdd} v(xr15c14.qb)=0
 .ic v(xr15c15.q)=0 v(xr15c15.qb)={vdd}
+
+* ---- measurement -----------------------------------------------------------------------------
 .csparam vhalf={vdd/2}
 .save v(CLK) v(Q15) v(SAE) v(RDEN) v(PRE_B) v(VDD) v(RBL15) v(xsc15.rref) v(xdec.sel14) v(xdec.sel15)
 .control
 set num_threads=1
-tran 0.05n 125n 0 0.5n
-* edges: CLK 50% at 40, 80 and 120 ns
+tran 0.05n 125n 0 0.125n
+
+* access: the slower transition of Q15, CLK pin 50 % to Q15 50 %
 meas tran t_e2 when v(CLK)=$&vhalf rise=2
 meas tran t_e3 when v(CLK)=$&vhalf rise=3
 meas tran t_q0 when v(Q15)=$&vhalf fall=1 from=t_e2
@@ -364,7 +378,8 @@ meas tran t_q1 when v(Q15)=$&vhalf rise=1 from=t_e3
 let t_fall_ns = (t_q0 - t_e2)*1e9
 let t_rise_ns = (t_q1 - t_e3)*1e9
 let t_access_ns = (t_fall_ns + t_rise_ns + abs(t_fall_ns - t_rise_ns))/2
-* read 0 at edge 2: swing from the precharged level (PRE_B rising) to SAE
+
+* margins: V(RBL) - V(RREF) at SAE's 50 % rise; the swing of the read 0 from PRE_B rising
 meas tran t_pre2 when v(PRE_B)=$&vhalf rise=2
 meas tran t_sae2 when v(SAE)=$&vhalf rise=2
 meas tran t_sae3 when v(SAE)=$&vhalf rise=3
@@ -377,8 +392,10 @@ meas tran vdd_1 find v(VDD) at=t_sae3
 let rbl_swing_mv = (rbl_pre - rbl_0)*1e3
 let read0_margin_mv = (rref_0 - rbl_0)*1e3
 let read1_margin_mv = (rbl_1 - rref_1)*1e3
+* VDD - V(RBL15) at SAE for the stored 1
 let vdd_minus_rbl_mv = (vdd_1 - rbl_1)*1e3
-* decode-to-enable at edge 2 (row 14 to row 15)
+
+* decode-to-enable at edge 2: RDEN's rise after the later of sel15 rising and sel14 falling
 meas tran t_sel_up when v(xdec.sel15)=$&vhalf rise=1 from=t_e2
 meas tran t_sel_dn when v(xdec.sel14)=$&vhalf fall=1 from=t_e2
 meas tran t_en when v(RDEN)=$&vhalf rise=2
