@@ -64,8 +64,10 @@ was taken. A further 10 pF from VREF to VDD inside the macro left 0.56 mV (40 pF
 an area far above the macro's. SAE falling 1 ns and 2.5 ns earlier against PRE_B left 0.69 mV
 and 0.32 mV, and would need the sense amp's reset to finish before PRE_B falls.
 
-The pattern at tt with the new tap read every bit, with read_power_uw 211.2 and a tap current
-of 74.1 uA.
+With the new WEN and the new tap, the pattern read every bit at all five corners (`signoff sim`
+pattern at each corner, one at a time), with read_power_uw 211.2 and a tap current of 74.1 uA
+at tt. Ripple at ss_cold also read every bit, with a least read-1 margin of 85.1 mV (82.6 mV
+before). Ripple at the other corners, wake and standby were not run after these changes.
 
 ## 3. Access time set by the solver's step
 
