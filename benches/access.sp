@@ -400,6 +400,11 @@ meas tran t_sel_dn when v(xdec.sel14)=$&vhalf fall=1 from=t_e2
 meas tran t_en when v(RDEN)=$&vhalf rise=2
 let t_sel = (t_sel_up + t_sel_dn + abs(t_sel_up - t_sel_dn))/2
 let dec_en_margin_ps = (t_en - t_sel)*1e12
-print t_access_ns t_fall_ns t_rise_ns rbl_swing_mv read0_margin_mv read1_margin_mv vdd_minus_rbl_mv dec_en_margin_ps
+
+* sense enable's fall to precharge's start, after the read of edge 2
+meas tran t_saef when v(SAE)=$&vhalf fall=2
+meas tran t_pref when v(PRE_B)=$&vhalf fall=2
+let sae_to_pre_ns = (t_pref - t_saef)*1e9
+print t_access_ns t_fall_ns t_rise_ns rbl_swing_mv read0_margin_mv read1_margin_mv vdd_minus_rbl_mv dec_en_margin_ps sae_to_pre_ns
 .endc
 .end
