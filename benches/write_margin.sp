@@ -132,19 +132,25 @@ if found eq 1
   let v10=0.1*vv
   let v90=0.9*vv
   meas tran wwlw trig v(WWL) val=$&v50 rise=1 targ v(WWL) val=$&v50 fall=1
-  meas tran wr trig v(WWL) val=$&v10 rise=1 targ v(WWL) val=$&v90 rise=1
-  meas tran wf trig v(WWL) val=$&v90 fall=1 targ v(WWL) val=$&v10 fall=1
   meas tran t_wwl_up when v(WWL)=$&v50 rise=1
   meas tran t_wwl_dn when v(WWL)=$&v50 fall=1
   meas tran t_wen_up when v(WEN)=$&v50 rise=1
   meas tran t_wen_dn when v(WEN)=$&v50 fall=1
   let wns=wwlw*1e9
-  let wrps=wr*1e12
-  let wfps=wf*1e12
   let leadps=(t_wwl_up-t_wen_up)*1e12
   let lagps=(t_wen_dn-t_wwl_dn)*1e12
-  echo wwl_rise_ps = $&wrps wwl_fall_ps = $&wfps
   echo wen_lead_ps = $&leadps wen_lag_ps = $&lagps
+
+  * edges of the shortest pulse, only where it reaches 90 %: at ff with high passives the
+  * cell writes on a pulse that peaks below that
+  meas tran wpk max v(WWL)
+  if wpk gt v90
+    meas tran wr trig v(WWL) val=$&v10 rise=1 targ v(WWL) val=$&v90 rise=1
+    meas tran wf trig v(WWL) val=$&v90 fall=1 targ v(WWL) val=$&v10 fall=1
+    let wrps=wr*1e12
+    let wfps=wf*1e12
+    echo wwl_rise_ps = $&wrps wwl_fall_ps = $&wfps
+  end
   let pwns=pwv*1e9
   echo wwl_pw_source_ns = $&pwns
   echo wwl_min_ns = $&wns

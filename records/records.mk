@@ -9,7 +9,7 @@ RECORDS       := records/isaram_records.toml
 RECORD_OUT    := $(BUILD)/records
 RECORD_JOBS   ?= $(SIGNOFF_JOBS)
 CROSSINGS     := x_ss_cold,x_ff_hot_low,x_ss_pass_low,x_ff_pass_high
-SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin standby
+SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin write_end standby
 
 .PHONY: crossings offset300 ripple-mismatch standby-header-x4
 

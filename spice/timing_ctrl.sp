@@ -76,9 +76,11 @@ xfd15 clk_f D15 VSS VSS VDDP VDDP DQ15 sky130_fd_sc_hd__dfxtp_1
 xdwen clk_g clkw VDDP VSS timing_ctrl_wen_dly
 * CLKd2: a cell after CLKw; the far-end WWL falls 0.64 ns after CLK at tt (write_end bench)
 xdpre clkw VSS VSS VDDP VDDP clkd2 sky130_fd_sc_hd__clkdlybuf4s25_1
-* CLKd4: two cells more, for PRE_B alone
+* CLKd6: four cells more, for PRE_B alone
 xdpr3 clkd2 VSS VSS VDDP VDDP clkd3 sky130_fd_sc_hd__clkdlybuf4s25_1
 xdpr4 clkd3 VSS VSS VDDP VDDP clkd4 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr5 clkd4 VSS VSS VDDP VDDP clkd5 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr6 clkd5 VSS VSS VDDP VDDP clkd6 sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * ---- wordline enables ------------------------------------------------------------------------
 * RDEN = rd_q & CLK & CLKw, WREN = wr_q & CLK & CLKw
@@ -108,12 +110,12 @@ xgsae rd_q clk_g rden_d VSS VSS VDDP VDDP sae_i sky130_fd_sc_hd__and3_1
 xbsae sae_i VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__buf_8
 
 * ---- precharge -------------------------------------------------------------------------------
-* PRE_B = rd_q & (CLK | CLKd4): high (precharge off) for a read, falling after the RWL fell.
-* PRE_B falls on CLKd4, not CLKd2, so the sense amps' reset has lifted RREF back before the
+* PRE_B = rd_q & (CLK | CLKd6): high (precharge off) for a read, falling after the RWL fell.
+* PRE_B falls on CLKd6, not CLKd2, so the sense amps' reset has lifted RREF back before the
 * precharge joins it to VREF; the returning kick otherwise lands on VREF, and over consecutive
 * reads the tap lost more than 1 mV of gap at ss_cold (vref_step, extracted sense column).
 * o21a: X = (A1 | A2) & B1; buf_1 drives the one isolation gate into VDD
-xgpre clk_g clkd4 rd_q VSS VSS VDDP VDDP pre_i sky130_fd_sc_hd__o21a_1
+xgpre clk_g clkd6 rd_q VSS VSS VDDP VDDP pre_i sky130_fd_sc_hd__o21a_1
 xbpre pre_i VSS VSS VDDP VDDP PRE_B sky130_fd_sc_hd__buf_1
 
 .ends timing_ctrl
