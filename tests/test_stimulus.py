@@ -1,20 +1,18 @@
-"""The whole-macro stimulus: the committed files are the generator's, and the pattern is the
-one the specification asks for."""
+# ----------------------------------------------------------------------------
+# test_stimulus.py   Whole-macro stimulus against the generator and the pattern
+# ----------------------------------------------------------------------------
 import os
 
+import pytest
+
+from isaram_meas import ripple as ripple_meas
 from tools import gen_stimulus as gs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NS = 1e-9
 
 
-def test_committed_files_equal_a_fresh_run():
-    for fname, text in gs.outputs().items():
-        with open(os.path.join(ROOT, "benches", fname)) as fh:
-            assert fh.read() == text, f"benches/{fname} differs from tools/gen_stimulus.py's output"
-
-
-def test_pattern_writes_and_reads_checkerboard_and_inverse_over_every_bit():
-    seq, _ = gs.pattern()
+def writes_by_address(seq):
     writes = {}
     for n in sorted(seq.cycles):
         c = seq.cycles[n]
@@ -22,6 +20,11 @@ def test_pattern_writes_and_reads_checkerboard_and_inverse_over_every_bit():
             addr = sum(c[f"A{i}"] << i for i in range(4))
             data = sum(c[f"D{i}"] << i for i in range(16))
             writes.setdefault(addr, []).append(data)
+    return writes
+
+
+def assert_full_pattern(seq):
+    writes = writes_by_address(seq)
     assert sorted(writes) == list(range(16))
     for addr, datas in writes.items():
         assert datas == [gs.checkerboard(addr), gs.checkerboard(addr) ^ 0xFFFF]
@@ -29,6 +32,31 @@ def test_pattern_writes_and_reads_checkerboard_and_inverse_over_every_bit():
     assert len(read_words) == 32
     assert sorted(read_words[:16]) == sorted((a, gs.checkerboard(a)) for a in range(16))
     assert sorted(read_words[16:]) == sorted((a, gs.checkerboard(a) ^ 0xFFFF) for a in range(16))
+
+
+def folded_coverage(read_edges, period_ns, t0_ns, sae_delay_ns, tstop_ns):
+    sae = [(gs.edge_ns(n) + sae_delay_ns) * NS for n in read_edges]
+    edges = []
+    t = t0_ns
+    while t < tstop_ns:
+        edges.append(t * NS)
+        t += period_ns
+    return ripple_meas.phase_coverage(sae, edges)
+
+
+# ---- committed files -------------------------------------------------------
+
+def test_committed_files_equal_a_fresh_run():
+    for fname, text in gs.outputs().items():
+        with open(os.path.join(ROOT, "benches", fname)) as fh:
+            assert fh.read() == text, f"benches/{fname} differs from tools/gen_stimulus.py's output"
+
+
+# ---- pattern ---------------------------------------------------------------
+
+def test_pattern_writes_and_reads_checkerboard_and_inverse_over_every_bit():
+    seq, _ = gs.pattern()
+    assert_full_pattern(seq)
 
 
 def test_neighbouring_words_hold_opposite_data_and_the_order_flips_every_address_bit():
@@ -40,27 +68,104 @@ def test_neighbouring_words_hold_opposite_data_and_the_order_flips_every_address
 
 def test_inputs_move_at_the_hold_limit_after_each_edge():
     seq, _ = gs.pattern()
-    text = seq.pwl("A0", vdd="1")
-    values = text.split()
+    values = seq.pwl("A0", vdd="1").split()
     times = [float(v[:-1]) for v in values[0::2]]
     for t in times[1:]:
         after_edge = round(t % gs.PERIOD_NS, 6)
         assert after_edge in (gs.HOLD_NS, round(gs.HOLD_NS + gs.EDGE_NS, 6))
 
 
-def test_ripple_reads_span_more_than_one_ripple_slip_period():
+# ---- ripple ----------------------------------------------------------------
+
+def test_ripple_runs_the_full_pattern():
     seq, params = gs.ripple()
-    assert len(seq.reads) >= 41
-    reads = sorted(n for n, _a, _w in seq.reads)
-    assert reads == list(range(reads[0], reads[0] + len(reads)))
+    pattern_seq, pattern_params = gs.pattern()
+    assert_full_pattern(seq)
+    assert seq.cycles == pattern_seq.cycles
+    assert seq.reads == pattern_seq.reads
+    assert params["tstop"] == pattern_params["tstop"]
 
 
-def test_wake_writes_on_the_pd_edge_and_reads_every_word_after():
+@pytest.mark.parametrize("sae_delay_ns", [0.4, 1.3, 2.5, 3.9, 5.7])
+def test_ripple_period_puts_the_patterns_reads_in_every_phase_step(sae_delay_ns):
+    seq, params = gs.ripple()
+    covered, nbins = folded_coverage(seq.read_edges(), params["rip_period"], params["rip_t0"],
+                                     sae_delay_ns, params["tstop"])
+    assert nbins == round(params["rip_period"])
+    assert covered == nbins
+
+
+def test_ripple_phases_leave_no_step_wider_than_one_bin():
+    # SAE moves a few ps with the ripple: gaps of exactly one step keep coverage whole
+    seq, params = gs.ripple()
+    period = params["rip_period"]
+    phases = sorted((gs.edge_ns(n) - params["rip_t0"]) % period for n in seq.read_edges())
+    gaps = [b - a for a, b in zip(phases, phases[1:])] + [phases[0] + period - phases[-1]]
+    assert max(gaps) <= ripple_meas.BIN_NS + 1e-9
+
+
+@pytest.mark.parametrize("period_ns,gaps", [(40.0, 39), (20.0, 19), (31.0, 7)])
+def test_pattern_reads_under_a_ripple_they_do_not_sweep_fail_coverage(period_ns, gaps):
+    seq, params = gs.pattern()
+    covered, nbins = folded_coverage(seq.read_edges(), period_ns, gs.RIPPLE_T0_NS, 1.5,
+                                     params["tstop"])
+    assert nbins - covered == gaps
+
+
+# ---- wake ------------------------------------------------------------------
+
+def test_wake_reads_on_the_edge_before_and_writes_on_the_pd_edge():
     seq, params = gs.wake()
     pd_edges = [n for n in sorted(seq.cycles) if seq.cycles[n].get("PD")]
     k = pd_edges[0]
     assert seq.cycles[k]["CE"] == 1 and seq.cycles[k]["WE"] == 1
     assert seq.cycles[k - 1]["CE"] == 1 and seq.cycles[k - 1]["WE"] == 0
+    assert (k - 1, gs.PD_READ_WORD, gs.checkerboard(gs.PD_READ_WORD)) in seq.reads
+    assert pd_edges == list(range(k, pd_edges[-1] + 1))
     assert (pd_edges[-1] - k + 1) * gs.PERIOD_NS >= 2000.0
-    after = [a for n, a, _w in seq.reads if n > pd_edges[-1]]
-    assert sorted(after) == list(range(16))
+    assert params["t_pdedge"] == gs.edge_ns(k)
+
+
+def test_wake_write_flips_its_stored_word_and_every_word_is_read_after():
+    seq, _ = gs.wake()
+    pd_edges = [n for n in sorted(seq.cycles) if seq.cycles[n].get("PD")]
+    assert writes_by_address(seq) == {gs.PD_WRITE_WORD: [gs.checkerboard(gs.PD_WRITE_WORD)]}
+    for addr in range(16):
+        stored = gs.checkerboard(addr) ^ (0xFFFF if addr == gs.PD_WRITE_WORD else 0)
+        assert seq.stored[addr] == stored
+    after = [(a, w) for n, a, w in seq.reads if n > pd_edges[-1]]
+    assert sorted(after) == sorted((a, gs.checkerboard(a)) for a in range(16))
+
+
+def test_wake_clock_stops_only_while_the_sequencer_is_off():
+    seq, _ = gs.wake()
+    pd_edges = [n for n in sorted(seq.cycles) if seq.cycles[n].get("PD")]
+    k, release = pd_edges[0], pd_edges[-1]
+    assert seq.stopped
+    assert min(seq.stopped) > k + 2
+    assert max(seq.stopped) <= release - 4
+    assert sorted(seq.stopped) == list(range(min(seq.stopped), max(seq.stopped) + 1))
+
+
+def test_wake_clock_edges_sit_where_the_pulse_source_puts_them():
+    seq, params = gs.wake()
+    values = seq.clock_pwl(params["tstop"], vdd="1").split()
+    points = [(float(t[:-1]), int(v)) for t, v in zip(values[0::2], values[1::2])]
+    rises = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[1] == 0 and b[1] == 1]
+    falls = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[1] == 1 and b[1] == 0]
+    kept = [n for n in range(1, int(params["tstop"] // gs.PERIOD_NS) + 1) if n not in seq.stopped]
+    assert rises == pytest.approx([gs.edge_ns(n) for n in kept])
+    assert falls == pytest.approx([gs.edge_ns(n) + gs.PERIOD_NS / 2 for n in kept])
+    assert all(b[0] - a[0] == pytest.approx(gs.EDGE_NS) for a, b in zip(points[1:], points[2:])
+               if a[1] != b[1])
+
+
+def test_wake_stimulus_stores_every_cell_with_ic():
+    text = gs.outputs()["wake_stim.inc"]
+    lines = [ln for ln in text.splitlines() if ln.startswith(".ic ")]
+    assert len(lines) == 256
+    assert ".ic v(xdut.xarr.xr0c0.q)={vdd}" in lines
+    assert ".ic v(xdut.xarr.xr0c1.q)=0" in lines
+    assert ".ic v(xdut.xarr.xr1c0.q)=0" in lines
+    word8 = gs.checkerboard(8) ^ 0xFFFF
+    assert f".ic v(xdut.xarr.xr8c0.q)={'{vdd}' if word8 & 1 else '0'}" in lines

@@ -1,33 +1,38 @@
 #!/usr/bin/env python3
-"""Writes the stimulus of the whole-macro benches (pattern, ripple, wake, standby).
-
-For each bench it writes two files under benches/:
-  NAME_stim.inc    ngspice cards: the CLK source, a PWL source for every synchronous input
-                   (RST_N, PD, CE, WE, A0..A3, D0..D15), .param/.csparam times for the deck
-  NAME_expect.txt  one line a checked read: sample time in ns, address, expected 16-bit word
-and, for standby, benches/cb_nodeset.inc (the checkerboard stored in every cell).
-
-The files say that this script wrote them; `make stimulus` writes them again and
-tests/test_stimulus.py holds the committed copies equal to a fresh run.
-
-Cycle: CLK rises at edge(n) = n * PERIOD (n = 1, 2, ...), 50% duty. Every synchronous input
-moves once a cycle, HOLD_NS after the edge (the datasheet's hold time: inputs are moved at the
-hold limit, finding R1), to its value for the next edge.
-"""
+# ----------------------------------------------------------------------------
+# gen_stimulus.py   Whole-macro bench stimulus
+# ----------------------------------------------------------------------------
 import argparse
 import os
 import sys
 
-PERIOD_NS = 40.0          # 25 MHz
-EDGE_NS = 0.2             # input and clock edges, 0 to 100%
-HOLD_NS = 1.0             # inputs move this long after the edge that captured them
-SAMPLE_NS = 30.0          # Q is sampled this long after a read's edge (before the next edge)
-RST_RELEASE_NS = 50.0     # RST_N rises here (asynchronous)
-FIRST_ACCESS_EDGE = 6     # wake from reset: E0 = edge 2, ISO falls at E1, READY at E2; margin
+# ---- cycle -----------------------------------------------------------------
+PERIOD_NS         = 40.0      # 25 MHz
+EDGE_NS           = 0.2       # input and clock edges, 0 to 100 %
+HOLD_NS           = 1.0       # inputs move at the hold limit (R1)
+SAMPLE_NS         = 30.0      # Q sampled after a read's edge
+RST_RELEASE_NS    = 50.0
+FIRST_ACCESS_EDGE = 6         # READY rises at edge 4 after reset
 
 INPUTS = ["RST_N", "PD", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
 
-CHECKER = 0x5555          # even words; odd words hold the inverse, so neighbours differ
+# ---- data ------------------------------------------------------------------
+CHECKER = 0x5555              # even words; odd words hold the inverse
+
+# ---- ripple ----------------------------------------------------------------
+# The ripple runs the pattern's own stimulus. Its 32 reads, folded on 21 ns, fall
+# into every 1 ns step of the ripple period (tests/test_stimulus.py), so no extra
+# reads are needed; a period near the clock's would need over 40.
+RIPPLE_PERIOD_NS  = 21.0
+RIPPLE_T0_NS      = 3.0
+
+# ---- power-down ------------------------------------------------------------
+PD_NS             = 2000.0
+PD_WRITE_WORD     = 8         # written on the PD edge
+PD_READ_WORD      = 9         # read on the edge before
+CLOCK_RUNS_AFTER  = 4         # edges after the PD edge, OFF from the second
+CLOCK_BACK_BEFORE = 8         # edges before the release
+WAKE_ASK_EDGES    = 5         # word 0 asked for until READY lets a read through
 
 
 def checkerboard(addr, inverse=False):
@@ -36,7 +41,7 @@ def checkerboard(addr, inverse=False):
 
 
 def flip_order():
-    """0, 15, 1, 14, ...: every address bit flips between neighbours in the order."""
+    # 0, 15, 1, 14, ...: every address bit flips between neighbours
     order = []
     for i in range(8):
         order += [i, 15 - i]
@@ -47,18 +52,19 @@ def edge_ns(n):
     return n * PERIOD_NS
 
 
-class Sequence:
-    """A list of cycles; cycle n holds what the inputs are at edge n."""
+def level(value, vdd):
+    return vdd if value else "0"
 
+
+class Sequence:
     def __init__(self):
-        self.cycles = {}      # edge index -> dict of input values (0/1)
-        self.reads = []       # (edge index, address, expected word)
-        self.state = {name: 0 for name in INPUTS}
-        self.state["RST_N"] = 1
+        self.cycles = {}          # edge -> input values captured there
+        self.reads = []           # (edge, address, expected word)
+        self.stopped = set()      # edges the clock leaves out
+        self.stored = None        # word of each address at time 0 (.ic)
 
     def set(self, n, **values):
-        cyc = self.cycles.setdefault(n, {})
-        cyc.update(values)
+        self.cycles.setdefault(n, {}).update(values)
 
     def access(self, n, addr, write=False, data=0, pd=0):
         values = {"CE": 1, "WE": int(write), "PD": pd}
@@ -75,15 +81,14 @@ class Sequence:
     def expect(self, n, addr, word):
         self.reads.append((n, addr, word))
 
-    def last_edge(self):
-        return max(self.cycles) if self.cycles else 0
+    def read_edges(self):
+        return [n for n, _addr, _word in self.reads]
 
     def pwl(self, name, vdd="{vdd}"):
-        """PWL points: each input holds its value from HOLD after edge n-1 to HOLD after edge n."""
+        # an input holds its value for edge n from HOLD after edge n-1 on
         if name == "RST_N":
             points = [(0.0, 0), (RST_RELEASE_NS, 0), (RST_RELEASE_NS + EDGE_NS, 1)]
         else:
-            # an input that edge 1 already captures starts at that value
             value = self.cycles.get(1, {}).get(name, 0)
             points = [(0.0, value)]
             for n in sorted(self.cycles):
@@ -97,22 +102,27 @@ class Sequence:
                 value = new
             if len(points) == 1:
                 points.append((edge_ns(1), value))
-        text = " ".join(f"{t:.3f}n {vdd if v else 0}" for t, v in points)
-        return text
+        return " ".join(f"{t:.3f}n {level(v, vdd)}" for t, v in points)
+
+    def clock_pwl(self, tstop, vdd="{vdd}"):
+        # the pulse source's own edges, with the stopped ones left out
+        half = EDGE_NS / 2
+        points = [(0.0, 0)]
+        for n in range(1, int(tstop // PERIOD_NS) + 1):
+            if n in self.stopped:
+                continue
+            rise, fall = edge_ns(n), edge_ns(n) + PERIOD_NS / 2
+            points += [(rise - half, 0), (rise + half, 1), (fall - half, 1), (fall + half, 0)]
+        return " ".join(f"{t:.3f}n {level(v, vdd)}" for t, v in points)
 
 
+# ---- benches ---------------------------------------------------------------
 def pattern():
-    """Checkerboard then its inverse over all 256 bits, writes and reads interleaved.
-
-    Part 1 writes the checkerboard in the flipping order and reads each word two writes
-    later (a write to one row, then a read of another, then a write with opposite data).
-    Part 2 writes the inverse back to back (opposite data on every following edge, R1),
-    then reads all 16 words on 16 consecutive edges: the window of continuous reads in
-    which read power is averaged over whole clock periods.
-    """
     seq = Sequence()
     n = FIRST_ACCESS_EDGE
     order = flip_order()
+
+    # checkerboard, each word read two writes later
     pending = []
     for addr in order:
         seq.access(n, addr, write=True, data=checkerboard(addr))
@@ -127,6 +137,8 @@ def pattern():
         seq.access(n, a)
         seq.expect(n, a, checkerboard(a))
         n += 1
+
+    # inverse back to back, then 16 consecutive reads
     for addr in order:
         seq.access(n, addr, write=True, data=checkerboard(addr, inverse=True))
         n += 1
@@ -136,81 +148,57 @@ def pattern():
         seq.expect(n, addr, checkerboard(addr, inverse=True))
         n += 1
     seq.idle(n)
-    params = {"t_pwr0": edge_ns(power_from), "t_pwr1": edge_ns(n),
-              "tstop": edge_ns(n) + 2.0}
+
+    params = {"t_pwr0": edge_ns(power_from), "t_pwr1": edge_ns(n), "tstop": edge_ns(n) + 2.0}
     return seq, params
-
-
-RIPPLE_PERIOD_NS = 41.0
-RIPPLE_READS = 48
 
 
 def ripple():
-    """The checkerboard written, then 48 consecutive reads under a 41 ns supply ripple.
-
-    Against the 40 ns clock the ripple slips 1 ns a cycle, so 41 consecutive reads put
-    both of its edges at every 1 ns phase of the clock period (finding R11)."""
-    seq = Sequence()
-    n = FIRST_ACCESS_EDGE
-    order = flip_order()
-    for addr in order:
-        seq.access(n, addr, write=True, data=checkerboard(addr))
-        n += 1
-    read_from = n
-    for k in range(RIPPLE_READS):
-        addr = order[k % 16]
-        seq.access(n, addr)
-        seq.expect(n, addr, checkerboard(addr))
-        n += 1
-    seq.idle(n)
-    params = {"t_read0": edge_ns(read_from), "t_read1": edge_ns(n),
-              "rip_period": RIPPLE_PERIOD_NS, "tstop": edge_ns(n) + 2.0}
+    seq, pattern_params = pattern()
+    params = {"rip_period": RIPPLE_PERIOD_NS, "rip_t0": RIPPLE_T0_NS,
+              "tstop": pattern_params["tstop"]}
     return seq, params
 
 
-PD_NS = 2000.0
-
-
 def wake():
-    """Write all words, power down on an access edge, 2 us off, wake, read every word.
-
-    Edge k-1 reads one word and edge k writes another with PD high on the same edge
-    (finding R9). PD falls HOLD after edge k + 50; from the release on, every edge asks
-    for a read of word 0 (an access takes place only once READY is high), and the next
-    16 edges after the first read go through all words."""
     seq = Sequence()
-    n = FIRST_ACCESS_EDGE
     order = flip_order()
-    for addr in order[:-1]:
-        seq.access(n, addr, write=True, data=checkerboard(addr))
-        n += 1
-    seq.access(n, 9)
-    seq.expect(n, 9, checkerboard(9))
-    n += 1
-    k = n
-    last = order[-1]
-    seq.access(k, last, write=True, data=checkerboard(last), pd=1)
+
+    # checkerboard stored at time 0; the PD write flips its word
+    seq.stored = {addr: checkerboard(addr) for addr in range(16)}
+    seq.stored[PD_WRITE_WORD] ^= 0xFFFF
+
+    # read at k-1, write with PD high at k (R9)
+    k = FIRST_ACCESS_EDGE + 1
+    seq.access(k - 1, PD_READ_WORD)
+    seq.expect(k - 1, PD_READ_WORD, checkerboard(PD_READ_WORD))
+    seq.access(k, PD_WRITE_WORD, write=True, data=checkerboard(PD_WRITE_WORD), pd=1)
+
+    # power-down, clock stopped in the middle
     off_edges = int(PD_NS / PERIOD_NS)
     for m in range(k + 1, k + off_edges + 1):
         seq.idle(m, pd=1)
-    release_edge = k + off_edges          # PD falls HOLD after this edge
+    release_edge = k + off_edges
+    seq.stopped = set(range(k + CLOCK_RUNS_AFTER + 1, release_edge - CLOCK_BACK_BEFORE + 1))
+
+    # wake, then every word
     n = release_edge + 1
-    for m in range(n, n + 8):              # ask for word 0 until READY lets one through
+    for m in range(n, n + WAKE_ASK_EDGES):
         seq.access(m, 0)
-    n += 8
+    n += WAKE_ASK_EDGES
     for addr in order:
         seq.access(n, addr)
         seq.expect(n, addr, checkerboard(addr))
         n += 1
     seq.idle(n)
+
     params = {"t_release": edge_ns(release_edge) + HOLD_NS + EDGE_NS / 2,
               "t_pdedge": edge_ns(k), "tstop": edge_ns(n) + 2.0}
     return seq, params
 
 
 def standby():
-    """Held in power-down from reset with the clock running; PD is high from the start, so
-    the sequencer stays off when RST_N is released and the state is the settled DC one."""
+    # PD high from reset on: the sequencer never leaves OFF
     seq = Sequence()
     for m in range(1, 8):
         seq.idle(m, pd=1)
@@ -220,39 +208,71 @@ def standby():
 
 BENCHES = {"pattern": pattern, "ripple": ripple, "wake": wake, "standby": standby}
 
+ABOUT = {"pattern": "Pattern bench stimulus",
+         "ripple":  "Ripple bench stimulus, the pattern's own",
+         "wake":    "Wake bench stimulus and stored data",
+         "standby": "Standby bench stimulus"}
+
+
+# ---- output files ----------------------------------------------------------
+def banner(fname, about, mark):
+    rule = mark + " " + "-" * 75
+    return [rule, f"{mark} {fname}   {about}", rule,
+            f"{mark} Written by tools/gen_stimulus.py (make stimulus); do not edit."]
+
+
+def cell_states(stored):
+    out = []
+    for r in range(16):
+        for c in range(16):
+            bit = (stored[r] >> c) & 1
+            out.append((r, c, "{vdd}" if bit else "0", "0" if bit else "{vdd}"))
+    return out
+
 
 def stim_text(name, seq, params):
-    out = [f"* Generated by tools/gen_stimulus.py for the bench {name}; do not edit, run make stimulus.",
-           f"* Clock {PERIOD_NS:g} ns, inputs moved {HOLD_NS:g} ns after each edge, {EDGE_NS:g} ns edges."]
+    out = banner(f"{name}_stim.inc", ABOUT[name], "*")
+    out.append("")
+    out.append("* ---- parameters " + "-" * 59)
     for key, value in params.items():
-        out.append(f".param {key}={value:.3f}n" if key != "rip_period" else f".param {key}={value:g}n")
+        out.append(f".param {key}={value:.3f}n")
         out.append(f".csparam {key}={{{key}}}")
-    out.append(f"Vclk_s clk_s 0 pulse(0 {{vdd}} {PERIOD_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n {EDGE_NS}n "
-               f"{PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS}n)")
+
+    out.append("")
+    out.append("* ---- clock and inputs " + "-" * 53)
+    if seq.stopped:
+        out.append(f"Vclk_s clk_s 0 pwl({seq.clock_pwl(params['tstop'])})")
+    else:
+        out.append(f"Vclk_s clk_s 0 pulse(0 {{vdd}} {PERIOD_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n "
+                   f"{EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS}n)")
     for pin in INPUTS:
-        src = f"V{pin.lower()}_s {pin.lower()}_s 0 pwl({seq.pwl(pin)})"
-        out.append(src)
+        out.append(f"V{pin.lower()}_s {pin.lower()}_s 0 pwl({seq.pwl(pin)})")
+
+    # Only q is set, and each cell's own inverter sets qb: every .ic node costs each
+    # operating-point iteration a search of the whole matrix (wake at tt, schematic:
+    # 145 s with q and qb, 54 s with q alone).
+    if seq.stored is not None:
+        out.append("")
+        out.append("* ---- stored data " + "-" * 58)
+        for r, c, q, _qb in cell_states(seq.stored):
+            out.append(f".ic v(xdut.xarr.xr{r}c{c}.q)={q}")
     return "\n".join(out) + "\n"
 
 
 def expect_text(name, seq):
-    out = [f"# Generated by tools/gen_stimulus.py for the bench {name}; do not edit, run make stimulus.",
-           "# sample_ns address expected_word (hex); Q is sampled this long after the read's edge: "
-           f"{SAMPLE_NS:g} ns"]
+    out = banner(f"{name}_expect.txt", f"Expected reads of the {name} bench", "#")
+    out.append(f"# sample_ns address word: Q sampled {SAMPLE_NS:g} ns after the read's edge")
     for n, addr, word in seq.reads:
         out.append(f"{edge_ns(n) + SAMPLE_NS:.3f} {addr} {word:04x}")
     return "\n".join(out) + "\n"
 
 
 def nodeset_text():
-    out = ["* Generated by tools/gen_stimulus.py; do not edit, run make stimulus.",
-           "* The checkerboard in every cell, as initial guesses for the operating point."]
-    for r in range(16):
-        word = checkerboard(r)
-        for c in range(16):
-            bit = (word >> c) & 1
-            q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
-            out.append(f".nodeset v(xdut.xarr.xr{r}c{c}.q)={q} v(xdut.xarr.xr{r}c{c}.qb)={qb}")
+    out = banner("cb_nodeset.inc", "Checkerboard in every cell, operating-point guess", "*")
+    out.append("")
+    stored = {addr: checkerboard(addr) for addr in range(16)}
+    for r, c, q, qb in cell_states(stored):
+        out.append(f".nodeset v(xdut.xarr.xr{r}c{c}.q)={q} v(xdut.xarr.xr{r}c{c}.qb)={qb}")
     return "\n".join(out) + "\n"
 
 
@@ -268,7 +288,7 @@ def outputs():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Write the whole-macro benches' stimulus.")
     parser.add_argument("--out", default="benches", help="folder to write into")
     args = parser.parse_args(argv)
     for fname, text in outputs().items():
