@@ -1,25 +1,29 @@
 Isaram pattern: checkerboard and inverse over all 256 bits at 25 MHz, whole macro on transistors
-* Reset, wake from a collapsed VDDP, then the checkerboard written in the order 0, 15, 1, 14, ...
-* with reads of earlier words between the writes, the inverse written back to back, and all
-* 16 words read on 16 consecutive edges (inputs moved at the hold limit, finding R1).
-* Prints read_power_uw (macro VDD pin, whole periods of the continuous reads) and the tap's
-* current apart; isaram_meas.pattern counts the errors from the sampled Q.
+* ---------------------------------------------------------------------------
+* pattern.sp   Checkerboard and inverse, read power, whole macro
+* ---------------------------------------------------------------------------
 .param rip_pp=0 rip_t0=0 rip_period=41n sup_start=0
 .include ../spice/isaram.sp
 .include macro_frame.inc
 .include pattern_stim.inc
-.save v(vdd) i(vimac) i(vitap) v(ready) v(xdut.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
+
+.save v(vdd) i(vimac) i(vitap) v(ready) v(xdut.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
 .control
 set num_threads=1
 tran 0.1n $&tstop 0 1n
+
+* read power, macro pin only
 let p_mac = i(vimac)*v(vdd)
 meas tran p_avg avg p_mac from=$&t_pwr0 to=$&t_pwr1
 meas tran i_tap avg i(vitap) from=$&t_pwr0 to=$&t_pwr1
 let read_power_uw = p_avg*1e6
 let tap_current_ua = i_tap*1e6
 print read_power_uw tap_current_ua
+
+* Q for isaram_meas.pattern
 set wr_singlescale
 set wr_vecnames
-wrdata pattern_q.txt v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
+wrdata pattern_q.txt v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

@@ -1,22 +1,28 @@
 Isaram standby: power-down current from a settled state, clock running, macro VDD pin
-* PD is high from reset on, so the sequencer stays off (header off, ISO high, its clock gated).
-* The operating point is the settled power-down state, VDDP at the level where the header's
-* leakage meets the periphery's (finding R8); the checkerboard is stored in every cell (nodeset).
-* The transient runs the 25 MHz clock; I(VDD pin) is averaged over four whole periods.
+* ---------------------------------------------------------------------------
+* standby.sp   Settled power-down current with the clock running
+* ---------------------------------------------------------------------------
+* PD is high from reset on, so the sequencer never leaves OFF. The operating point is the
+* settled power-down state, VDDP where the header's leakage meets the periphery's (R8).
 .param rip_pp=0 rip_t0=0 rip_period=41n sup_start=1
 .include ../spice/isaram.sp
 .include macro_frame.inc
 .include standby_stim.inc
 .include cb_nodeset.inc
+
 .save v(vdd) i(vimac) v(xdut.vddp) v(xdut.xarr.xr0c0.q) v(xdut.xarr.xr0c0.qb) v(xdut.xarr.xr15c15.q) v(xdut.xarr.xr15c15.qb)
+
 .control
 set num_threads=1
 tran 0.1n $&tstop 0 1n
+
+* current and VDDP over four whole periods
 meas tran i_avg avg i(vimac) from=$&t_avg0 to=$&t_avg1
-meas tran vddp_mv avg v(xdut.vddp) from=$&t_avg0 to=$&t_avg1
+meas tran vddp_avg avg v(xdut.vddp) from=$&t_avg0 to=$&t_avg1
 let i_pd_ua = i_avg*1e6
-let vddp_mv = vddp_mv*1e3
-* the stored state: both corner cells hold full levels (a metastable cell would sit mid-rail)
+let vddp_mv = vddp_avg*1e3
+
+* A metastable cell would sit mid-rail: both corner cells must hold full levels.
 meas tran q00 avg v(xdut.xarr.xr0c0.q) from=$&t_avg0 to=$&t_avg1
 meas tran qb00 avg v(xdut.xarr.xr0c0.qb) from=$&t_avg0 to=$&t_avg1
 let cell_split_mv = abs(q00-qb00)*1e3

@@ -1,9 +1,11 @@
-"""The expected reads that tools/gen_stimulus.py writes beside each bench's stimulus."""
+# ----------------------------------------------------------------------------
+# expect.py   Expected reads written beside each bench's stimulus
+# ----------------------------------------------------------------------------
 from .waves import WaveError
 
 
 def read_expect(path):
-    """Rows of (sample time in s, address, expected word)."""
+    # rows of (sample time in s, address, expected word)
     rows = []
     try:
         with open(path) as fh:

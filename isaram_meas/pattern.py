@@ -1,21 +1,17 @@
-"""Pattern read errors: Q0..Q15 sampled at each checked read against the expected word.
-
-A bit counts as read right only when it sits within 20% of the correct rail at the sample
-time; a bit between the two is an error as well.
-
-    python3 -m isaram_meas.pattern EXPECT WAVES
-prints `errors = N` and `reads_checked = M`.
-"""
+# ----------------------------------------------------------------------------
+# pattern.py   Read errors of sampled Q against expected words
+# ----------------------------------------------------------------------------
 import sys
 
 from .expect import read_expect
 from .waves import WaveError, logic_level, read_wrdata
 
-Q_NAME = "v(q{bit})"
+Q_NAME   = "v(q{bit})"
 VDD_NAME = "v(vdd)"
 
 
 def word_errors(waves, t, word):
+    # a bit between 20 % and 80 % of VDD is an error as well
     vdd = waves.at(VDD_NAME, t)
     wrong = 0
     for bit in range(16):

@@ -1,30 +1,22 @@
-"""Reads under supply ripple: errors, least read margins at sense enable, phase coverage.
-
-The ripple on VDD has a period a little longer than the clock's, so it slips against sense
-enable by a fixed step each cycle. Coverage folds each read's SAE rise onto the ripple
-period (time since the ripple's last rising edge) and counts the steps of BIN_NS that no
-read falls in, as gaps between neighbouring phases; every step must hold a read, or the run
-has a gap (finding R11).
-
-    python3 -m isaram_meas.ripple EXPECT WAVES
-prints errors, read1_margin_mv, read0_margin_mv, phases_covered, phase_bins, phase_gaps.
-"""
+# ----------------------------------------------------------------------------
+# ripple.py   Errors, read margins and phase coverage under ripple
+# ----------------------------------------------------------------------------
 import sys
 
 from .expect import read_expect
 from .pattern import VDD_NAME, count_errors
 from .waves import WaveError, read_wrdata
 
-BIN_NS = 1.0
-RIPPLE_NAME = "v(ripple)"
-SAE_NAME = "v(xdut.sae)"
-RBL_NAME = "v(xdut.rbl{bit})"
-RREF_NAME = "v(xdut.xsc{bit}.rref)"
+BIN_NS              = 1.0
+RIPPLE_NAME         = "v(ripple)"
+SAE_NAME            = "v(xdut.sae)"
+RBL_NAME            = "v(xdut.rbl{bit})"
+RREF_NAME           = "v(xdut.xsc{bit}.rref)"
 SAMPLE_AFTER_EDGE_S = 30e-9
 
 
 def sae_rise(waves, t_sample):
-    """The SAE rise that belongs to the read sampled at t_sample."""
+    # the one SAE rise between the read's edge and its sample
     level = waves.at(VDD_NAME, t_sample) / 2
     rises = waves.crossings(SAE_NAME, level, rising=True,
                             start=t_sample - SAMPLE_AFTER_EDGE_S, stop=t_sample)
@@ -34,7 +26,7 @@ def sae_rise(waves, t_sample):
 
 
 def margins(waves, rows):
-    """Least V(RBL)-V(RREF) over bits reading 1 and V(RREF)-V(RBL) over bits reading 0, in mV."""
+    # least RBL - RREF over bits reading 1, RREF - RBL over bits reading 0, in mV
     m1, m0 = [], []
     for t, _addr, word in rows:
         ts = sae_rise(waves, t)
@@ -47,14 +39,11 @@ def margins(waves, rows):
 
 
 def phase_coverage(sae_times, ripple_edges, bin_ns=BIN_NS):
-    """(steps covered, steps in a ripple period) for SAE rises against the ripple's rising edges.
-
-    Each SAE rise is folded onto the ripple period (time since the last rising edge before
-    it). The reads should sweep the period in steps of bin_ns; a step with no read shows as a
-    gap between neighbouring folded phases (taken round the period) of about two steps or
-    more. Gaps are counted in whole steps, so SAE moving by a few ps with the ripple, which
-    can carry two reads into one fixed bin, is no gap.
-    """
+    # Each SAE rise is folded onto the ripple period (time since the last rising edge
+    # before it). A step of bin_ns with no read shows as a gap of about two steps or more
+    # between neighbouring folded phases, taken round the period. Gaps are counted in whole
+    # steps, so SAE moving by a few ps with the ripple, which can carry two reads into one
+    # fixed bin, is no gap.
     if len(ripple_edges) < 3:
         raise WaveError("fewer than three ripple edges: no period to fold on")
     steps = [b - a for a, b in zip(ripple_edges, ripple_edges[1:])]

@@ -1,24 +1,16 @@
-"""Wake-up time and retention errors of the power-down bench.
-
-t_wake runs from PD's release (its falling 50% crossing) to the moment the first read after
-READY rose has put every bit of Q on the correct side of VDD/2 for good (up to the sample
-time). The first read is the first rising CLK edge after READY rose; its word is the first
-expected read of address 0 after the release.
-
-    python3 -m isaram_meas.wake EXPECT WAVES
-prints t_wake_ns, errors (every expected read, before and after the power-down),
-reads_checked and vdd_minus_vddp_mv (VDD - VDDP when READY rises, finding R4).
-"""
+# ----------------------------------------------------------------------------
+# wake.py   Wake time, retention errors and VDD - VDDP at READY
+# ----------------------------------------------------------------------------
 import sys
 
 from .expect import read_expect
 from .pattern import Q_NAME, VDD_NAME, count_errors
 from .waves import WaveError, read_wrdata
 
-PD_NAME = "v(pd)"
-READY_NAME = "v(ready)"
-CLK_NAME = "v(clk)"
-VDDP_NAME = "v(xdut.vddp)"
+PD_NAME             = "v(pd)"
+READY_NAME          = "v(ready)"
+CLK_NAME            = "v(clk)"
+VDDP_NAME           = "v(xdut.vddp)"
 SAMPLE_AFTER_EDGE_S = 30e-9
 
 
@@ -30,7 +22,7 @@ def first_after(times, t, what):
 
 
 def settle_time(waves, t_edge, word):
-    """When every bit of Q last reached the correct side of VDD/2 after t_edge."""
+    # when every bit of Q last reached the correct side of VDD/2 after t_edge
     t_end = t_edge + SAMPLE_AFTER_EDGE_S
     half = waves.at(VDD_NAME, t_edge) / 2
     settled = t_edge
@@ -49,6 +41,8 @@ def settle_time(waves, t_edge, word):
 
 
 def wake_time(waves, rows):
+    # From PD's last falling 50 % crossing to the settling of the first read after READY
+    # rose, the read at the first CLK edge after it, of address 0's next expected word.
     vdd = max(waves.vector(VDD_NAME))
     releases = waves.crossings(PD_NAME, vdd / 2, rising=False)
     if not releases:

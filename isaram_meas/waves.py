@@ -1,10 +1,13 @@
-"""Waveforms written by ngspice's `wrdata` with `wr_singlescale` and `wr_vecnames` set."""
+# ----------------------------------------------------------------------------
+# waves.py   Waveforms written by ngspice wrdata
+# ----------------------------------------------------------------------------
+# wr_singlescale and wr_vecnames must be set: one time column, named vectors.
 import bisect
 import math
 
 
 class WaveError(Exception):
-    """A waveform file that is missing, garbled, or lacks what a measurement needs."""
+    pass
 
 
 class Waves:
@@ -23,7 +26,7 @@ class Waves:
             raise WaveError(f"no vector {name} in the waveform file (it has {', '.join(self.names)})")
 
     def at(self, name, t):
-        """The vector's value at time t, linear between points."""
+        # linear between points
         v = self.vector(name)
         tt = self.time
         if not tt[0] <= t <= tt[-1]:
@@ -37,7 +40,7 @@ class Waves:
         return v[i - 1] + (v[i] - v[i - 1]) * (t - t0) / (t1 - t0)
 
     def crossings(self, name, level, rising=True, start=None, stop=None):
-        """Times at which the vector crosses level in one direction, linear between points."""
+        # crossings in one direction, linear between points
         v = self.vector(name)
         tt = self.time
         out = []
@@ -83,7 +86,7 @@ def read_wrdata(path):
 
 
 def logic_level(value, vdd):
-    """1 above 80% of the supply, 0 below 20%, None in between (neither: an error)."""
+    # None between 20 % and 80 % of the supply
     if value >= 0.8 * vdd:
         return 1
     if value <= 0.2 * vdd:

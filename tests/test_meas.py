@@ -1,4 +1,6 @@
-"""Known-answer tests of the project's measurement code (isaram_meas)."""
+# ----------------------------------------------------------------------------
+# test_meas.py   Known-answer tests of the measurements
+# ----------------------------------------------------------------------------
 import os
 
 import pytest
@@ -20,7 +22,7 @@ def make_waves(times, vectors):
 
 
 def q_waves(times, words, vdd=VDD, mid=None):
-    """Q0..Q15 holding words[i] from times[i] until 0.1 ns before times[i+1]."""
+    # Q0..Q15 hold words[i] from times[i] until 0.1 ns before times[i+1]
     steps = []
     for i, t in enumerate(times):
         steps.append((t, i))
@@ -123,6 +125,21 @@ def test_coverage_sae_moving_with_the_ripple_is_no_gap():
     assert (covered, nbins) == (41, 41)
 
 
+def test_coverage_21ns_ripple_under_consecutive_reads_covers_every_bin():
+    sae = [(1.7 + 40 * k) * NS for k in range(1, 22)]
+    edges = [(3 + 21 * k) * NS for k in range(45)]
+    covered, nbins = ripple.phase_coverage(sae, edges)
+    assert (covered, nbins) == (21, 21)
+
+
+def test_coverage_21ns_ripple_under_every_third_edge_has_gaps():
+    # 120 ns between reads is 15 ns of phase: the reads fold onto 7 of the 21 steps
+    sae = [(1.7 + 120 * k) * NS for k in range(1, 22)]
+    edges = [(3 + 21 * k) * NS for k in range(130)]
+    covered, nbins = ripple.phase_coverage(sae, edges)
+    assert (covered, nbins) == (7, 21)
+
+
 def test_coverage_one_read_missing_is_one_gap():
     sae = [(5.5 + 40 * k) * NS for k in range(41) if k != 20]
     edges = [41 * k * NS for k in range(50)]
@@ -138,9 +155,8 @@ def test_coverage_too_few_reads_leaves_a_gap():
 
 
 def _margin_waves(first, second):
-    """Two reads of word 0x0001 (bit 0 reads 1, bits 1..15 read 0); SAE rises at 45 and 85 ns.
-
-    first/second: (rbl0 - rref0) in volts at each SAE; every 0 bit sits 200 mV under RREF."""
+    # Two reads of word 0x0001, SAE rising at 45 and 85 ns: first and second are
+    # RBL0 - RREF0 in volts at each SAE, and every 0 bit sits 200 mV under RREF.
     t = [0, 44 * NS, 46 * NS, 50 * NS, 84 * NS, 86 * NS, 120 * NS]
     sae = [0, 0, VDD, 0, 0, VDD, 0]
     vec = {"v(vdd)": [VDD] * 7, "v(xdut.sae)": sae}
@@ -173,8 +189,8 @@ def test_read1_margin_sign():
 # ---- wake -----------------------------------------------------------------------------------
 
 def _wake_waves(settle_ns):
-    """PD falls at 100 ns, READY rises at 230 ns, CLK rises at 200 and 240 ns (and falls at 220),
-    Q goes from 0 to 0x5555 with its 50% point at settle_ns."""
+    # PD falls at 100 ns, READY rises at 230 ns, CLK rises at 200 and 240 ns and falls at
+    # 220; Q goes from 0 to 0x5555 with its 50 % point at settle_ns.
     t = [0, 99 * NS, 101 * NS, 199 * NS, 201 * NS, 219 * NS, 221 * NS, 229 * NS, 231 * NS,
          239 * NS, 241 * NS, (settle_ns - 0.5) * NS, (settle_ns + 0.5) * NS, 300 * NS]
     n = len(t)
