@@ -25,10 +25,20 @@ pattern: netlists
 	signoff sim signoff/isaram.toml pattern --corner tt
 
 # The test command: the measurement code's tests, sign-off of every configuration, open items.
-# SIGNOFF_JOBS: runs side by side; a whole-macro run holds about 3.1 GB, so six fit in 24 GB.
-SIGNOFF_JOBS ?= 6
+# SIGNOFF_JOBS: runs side by side, the lesser of the cores and the whole-macro runs that fit
+# in the memory available now, at least 1. A whole-macro run holds about 3.1 GB; 3.6 GB a run
+# and 1 GB kept back leave room for the offset samples and signoff itself.
+RUN_MB       := 3600
+SPARE_MB     := 1024
+ifeq ($(origin SIGNOFF_JOBS),undefined)
+SIGNOFF_JOBS := $(shell cores=$$(nproc 2>/dev/null || echo 1); \
+                  avail=$$(awk '/^MemAvailable:/ { print int($$2 / 1024) }' /proc/meminfo 2>/dev/null); \
+                  jobs=$$(( ($${avail:-0} - $(SPARE_MB)) / $(RUN_MB) )); \
+                  [ $$jobs -gt $$cores ] && jobs=$$cores; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
+endif
 test: netlists
 	$(PYTHON) -m pytest -q tests
+	@echo "== signoff run -j $(SIGNOFF_JOBS) ($$(nproc) cores) =="
 	@rc=0; for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; \
 	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 
