@@ -13,6 +13,8 @@ Isaram wake: data through 2 us of power-down, then wake-up to the first correct 
 
 .control
 set num_threads=1
+* Keep the 1 ns maximum step: with 2 ns or 5 ns, stored cells flipped while VDDP came up
+* (signoff sim wake, tt, schematic).
 tran 0.1n $&tstop 0 1n
 
 * VDDP while off
