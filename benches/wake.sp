@@ -2,7 +2,7 @@ Isaram wake: data through 2 us of power-down, then wake-up to the first correct 
 * ---------------------------------------------------------------------------
 * wake.sp   Power-down on an access edge, retention, wake time
 * ---------------------------------------------------------------------------
-* The supply is up from time 0 so that the checkerboard set by .ic in wake_stim.inc holds;
+* The supply is up from time 0 so that the checkerboard set by .ic in wake_stim.inc holds.
 * RST_N still starts the sequencer OFF, so the first wake is from a collapsed VDDP too.
 .param rip_pp=0 rip_t0=0 rip_period=41n sup_start=1
 .include ../spice/isaram.sp

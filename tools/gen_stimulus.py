@@ -22,7 +22,7 @@ CHECKER = 0x5555              # even words; odd words hold the inverse
 # ---- ripple ----------------------------------------------------------------
 # The ripple runs the pattern's own stimulus. Its 32 reads, folded on 21 ns, fall
 # into every 1 ns step of the ripple period (tests/test_stimulus.py), so no extra
-# reads are needed; a period near the clock's would need over 40.
+# reads are needed. A period near the clock's would need over 40 reads.
 RIPPLE_PERIOD_NS  = 21.0
 RIPPLE_T0_NS      = 3.0
 
