@@ -9,7 +9,7 @@ Isaram ripple: the pattern under 50 mV peak-to-peak square supply ripple, whole 
 .include ripple_stim.inc
 
 .save v(vdd) v(ripple) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.rbl0) v(xdut.xsc0.rref) v(xdut.rbl1) v(xdut.xsc1.rref) v(xdut.rbl2) v(xdut.xsc2.rref) v(xdut.rbl3) v(xdut.xsc3.rref) v(xdut.rbl4) v(xdut.xsc4.rref) v(xdut.rbl5) v(xdut.xsc5.rref) v(xdut.rbl6) v(xdut.xsc6.rref) v(xdut.rbl7) v(xdut.xsc7.rref) v(xdut.rbl8) v(xdut.xsc8.rref) v(xdut.rbl9) v(xdut.xsc9.rref) v(xdut.rbl10) v(xdut.xsc10.rref) v(xdut.rbl11) v(xdut.xsc11.rref) v(xdut.rbl12) v(xdut.xsc12.rref) v(xdut.rbl13) v(xdut.xsc13.rref) v(xdut.rbl14) v(xdut.xsc14.rref) v(xdut.rbl15) v(xdut.xsc15.rref) 
++ v(xdut.rbl0) v(xdut.rref0) v(xdut.rbl1) v(xdut.rref1) v(xdut.rbl2) v(xdut.rref2) v(xdut.rbl3) v(xdut.rref3) v(xdut.rbl4) v(xdut.rref4) v(xdut.rbl5) v(xdut.rref5) v(xdut.rbl6) v(xdut.rref6) v(xdut.rbl7) v(xdut.rref7) v(xdut.rbl8) v(xdut.rref8) v(xdut.rbl9) v(xdut.rref9) v(xdut.rbl10) v(xdut.rref10) v(xdut.rbl11) v(xdut.rref11) v(xdut.rbl12) v(xdut.rref12) v(xdut.rbl13) v(xdut.rref13) v(xdut.rbl14) v(xdut.rref14) v(xdut.rbl15) v(xdut.rref15) 
 
 .control
 set num_threads=1
@@ -20,6 +20,6 @@ tran 0.1n $&tstop 0 5n
 * waves for isaram_meas.ripple
 set wr_singlescale
 set wr_vecnames
-wrdata ripple_waves.txt v(vdd) v(ripple) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.rbl0) v(xdut.xsc0.rref) v(xdut.rbl1) v(xdut.xsc1.rref) v(xdut.rbl2) v(xdut.xsc2.rref) v(xdut.rbl3) v(xdut.xsc3.rref) v(xdut.rbl4) v(xdut.xsc4.rref) v(xdut.rbl5) v(xdut.xsc5.rref) v(xdut.rbl6) v(xdut.xsc6.rref) v(xdut.rbl7) v(xdut.xsc7.rref) v(xdut.rbl8) v(xdut.xsc8.rref) v(xdut.rbl9) v(xdut.xsc9.rref) v(xdut.rbl10) v(xdut.xsc10.rref) v(xdut.rbl11) v(xdut.xsc11.rref) v(xdut.rbl12) v(xdut.xsc12.rref) v(xdut.rbl13) v(xdut.xsc13.rref) v(xdut.rbl14) v(xdut.xsc14.rref) v(xdut.rbl15) v(xdut.xsc15.rref) 
+wrdata ripple_waves.txt v(vdd) v(ripple) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.rbl0) v(xdut.rref0) v(xdut.rbl1) v(xdut.rref1) v(xdut.rbl2) v(xdut.rref2) v(xdut.rbl3) v(xdut.rref3) v(xdut.rbl4) v(xdut.rref4) v(xdut.rbl5) v(xdut.rref5) v(xdut.rbl6) v(xdut.rref6) v(xdut.rbl7) v(xdut.rref7) v(xdut.rbl8) v(xdut.rref8) v(xdut.rbl9) v(xdut.rref9) v(xdut.rbl10) v(xdut.rref10) v(xdut.rbl11) v(xdut.rref11) v(xdut.rbl12) v(xdut.rref12) v(xdut.rbl13) v(xdut.rref13) v(xdut.rbl14) v(xdut.rref14) v(xdut.rbl15) v(xdut.rref15) 
 .endc
 .end

@@ -11,7 +11,7 @@ BIN_NS              = 1.0
 RIPPLE_NAME         = "v(ripple)"
 SAE_NAME            = "v(xdut.sae)"
 RBL_NAME            = "v(xdut.rbl{bit})"
-RREF_NAME           = "v(xdut.xsc{bit}.rref)"
+RREF_NAME           = "v(xdut.rref{bit})"
 SAMPLE_AFTER_EDGE_S = 30e-9
 
 

@@ -162,7 +162,7 @@ def _margin_waves(first, second):
     vec = {"v(vdd)": [VDD] * 7, "v(xdut.sae)": sae}
     rref = 1.7
     for bit in range(16):
-        vec[f"v(xdut.xsc{bit}.rref)"] = [rref] * 7
+        vec[f"v(xdut.rref{bit})"] = [rref] * 7
         if bit == 0:
             vec[f"v(xdut.rbl{bit})"] = [rref + first] * 4 + [rref + second] * 3
         else:
