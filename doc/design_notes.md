@@ -1,9 +1,11 @@
 # Isaram design notes
 
-Each design failure met while building the macro, with its cause and its fix. Figures name the
-run that made them; all are schematic runs (nothing is drawn yet) unless a note says otherwise.
+Each design failure met while building the macro, with its cause and its fix. Every figure
+names the run that made it and says whether it comes from the schematic or from the drawn
+sense column's extraction (Magic, capacitance only). Sections 1 to 6 were met on the schematic
+before the sense column was drawn.
 
-## Sense column
+## 1. Sense column, schematic
 
 **Trip point moved 54 mV by 3 fF of line mismatch.** First cut: RBL and RREF each about 16 fF
 (the reference capacitor CREF 10.5 fF), input pair W 2 L 1. Offset bench at tt, no mismatch:
@@ -49,7 +51,7 @@ not rising under `signoff sim`. Cause: signoff's ngspice start-up sets HSPICE co
 (ngbehavior=hsa), which the plain runs did not. Fix: every dev run of a block now uses the
 same start-up lines as signoff's runs.
 
-## Timing
+## 2. Timing
 
 **WEN pulsed at the edge after a write.** timing_ctrl alone at tt: WEN = wr_q & CLK reached
 1.48 V for about 0.4 ns at the read after a write, because wr_q falls one clock-to-Q after
@@ -64,14 +66,16 @@ five delay cells before the enables and two before SAE, dec_en_margin_ps was 931
 and 404 at ff_hot, the read-0 swing at SAE 1267 mV at ss_cold, t_access_ns 4.76. Fix: the
 enables take CLKw itself and SAE one cell after RDEN; the figures after it are in the README.
 
-## pd_seq generator
+## 3. pd_seq generator
 
 **Case-folded net names shorted a port driver.** yosys named the state flop's output `iso`
 beside the port `ISO`; SPICE folds case, so the first generated netlist joined the input and
 output of the port's buf_4 (the same for hdr_b). Fix: tools/yosys2spice.py compares names
 without case and renames a clashing net `<name>_n<bit>`; a test covers it.
 
-## Row decoder and header (first-cut runs of each block alone, tt unless named)
+## 4. Row decoder and header
+
+First-cut runs of each block alone, at tt unless named.
 
 **Header leaked 56 uA at ff_hot.** Four pfets of W 300 at L 0.15: the kit's L 0.15 bin leaks
 about 47 nA/um at ff_hot. Fix: L 0.18 (0.16 nA/um): 0.19 uA with HDR_B high and VDDP at 0 V.
@@ -89,13 +93,13 @@ pfet symbol (source at the top) were taken as the nfet's. Harmless with one fing
 netlist read wrong and junction areas would be wrong with fingers. Fix: labels moved in
 bitcell8t and write_driver.
 
-## Benches
+## 5. Benches
 
 **write_margin tried malformed pulses.** Its first WWL source had 0.2 ns edges, so pulses
 shorter than 0.2 ns gave non-increasing PWL times. Fix: a PWL with 20 ps edges and a floor on
 the flat top.
 
-## Power-down and wake
+## 6. Power-down and wake
 
 **A wake from a collapsed VDDP wrote random rows.** Wake bench after the header got its VDDP
 discharge: at tt, ss_cold and ff_hot the first read after wake was wrong. Cause: a VDDP that
@@ -141,3 +145,289 @@ row moved by under 1 %. The likely cause, not checked apart: the main gates now 
 15 kohm, so a read's burst on VDDP moves them through their own capacitance and the header's
 resistance with them. A switch that pulls HG hard to VSS once the ramp is over would take this
 back; it is not built.
+
+## 7. Sense column, drawn
+
+Figures are from Magic's extraction of `layout/sense_col.tcl` unless a note says schematic. The
+offset figures of the first cut come from a private copy of the offset bench with the new
+ports, run through `signoff sim` on a configuration that lists the drawn cell; from the replica
+ports on, from the `offset` bench on the same kind of configuration.
+
+**Trip point +27 mV after extraction, from clock nets coupling unequally into XN and XP.**
+First complete layout, offset bench at tt, no mismatch: trip_mv = +27.4 on the extracted column
+against -0.03 on the schematic. With every extracted capacitor removed from the same netlist the
+trip point was -0.2 mV, so the devices were symmetric and the wiring was not. Removing only the
+SAEI couplings to XN and XP gave -9.3 mV, and removing every SAEI, SAE, SAEB and PRE_B coupling
+to XN and XP gave -2.5 mV. Cause: the two-level crossing of XN and XP to M3's and M4's gates put
+XN's crossing 0.3 um under the SAEI bar that feeds the tail and XP's 0.7 um under it (SAEI to
+XN 1.37 fF, to XP 0.95 fF), and the local SAE driver stood beside the XP buffer (SAE to XP
+0.155 fF against 0.035 fF to XN, SAEB 0.068 against 0.010). SAEI, SAE and SAEB switch at the
+decision, so an unequal share lands on the latch as a differential kick: about 90 mV of trip
+point for each fF of unequal SAEI coupling. Fix: M3 and M4 are contacted below and the crossing
+sits under them, equally far from the SAEI bar for both nets; the SAE driver has its own row at
+the bottom of the cell, and SAEI comes up on the axis between the two mirrored latch buffers.
+Then SAEI to XN 0.993 fF and to XP 1.015 fF, and no SAE or SAEB coupling to XN or XP above
+0.01 fF. Trip point (extracted against schematic): -0.60 against -0.03 mV at tt, +3.04 against
++2.43 at ss_cold, -5.83 against -7.80 at ff_hot.
+
+**LVS kept the input pair's dummies.** The first input column shared one diffusion between each
+active strip and its end dummies, whose gates sat on VSS and whose source and drain were both P1
+(or P2). netgen saw 19 nfets in the layout against 17 in the schematic: a dummy whose gate is on
+another net is not a shorted device. Fix: the three dummies have their own diffusion, 0.27 um from
+the strips, with gate, source and drain all on VSS; netgen drops them, and each P node now has
+one diffusion end in each strip, so P1 and P2 carry the same junction (7.10 and 7.14 fF of
+wiring).
+
+**SAEI shorted to XN and XP through poly.** Moving M3 and M4 up under the tail's gate contacts
+made M3's gate poly touch the head of M7's poly contact: LVS found XN, XP and SAEI as one net.
+Fix: M3 and M4 0.25 um lower, so their gate ends keep 0.21 um from the tail's contact heads.
+
+**Decision delay over the access budget on the extracted column (stretch row).**
+sense_col_delay, SAE 50% to Q 50%, the slower of a 50 mV read 1 and a read 0: 1.50 ns at
+ss_cold extracted against 1.09 ns on the schematic (tt 1.03 against 0.75, ff_hot 0.82 against
+0.61); the budget is 1.1 ns. Split at ss_cold, extracted against schematic: SAE to SAEI 0.31
+against 0.22 ns, SAEI to XN falling 0.42 against 0.30, XN to SN 0.21 against 0.15, SN to QIB
+0.12 against 0.08, QIB to QO 0.20 against 0.15, QO to Q 0.25 against 0.20. The wiring adds 7 fF
+to each P node, 6.5 fF to XN and XP, 12.4 fF to SAEI and 1 to 3 fF to each node of the latch and
+output stage, whose gates are of the same order. To find a wire worth shortening, the extracted
+capacitors of one group of nets at a time were deleted from the netlist (ss_cold, read 1 and
+read 0 against 1.50 and 1.49 ns): SAEI 1.43, P1 and P2 1.45, XN and XP 1.42, SN and RN 1.43 and
+1.42, QIB 1.44 and 1.33, QO and QOB 1.41 and 1.42, Q 1.48, QI to QIB alone 1.49 and 1.43; every
+node of the SR latch and output stage together 1.28. No single wire holds more than 0.09 ns and
+even a cell with no wire at all would sit at the schematic's 1.09 ns, so the layout keeps its
+routes and every device size, and the row is printed as a stretch row at the access budget.
+Meeting it needs stronger buffers, SR latch and output stage, which is a change of the
+schematic.
+
+**The MIM generator's contact column does not fit a 7.36 um pitch at the first cut's shapes.**
+Magic's sky130_fd_pr__cap_mim_m3_1 generator always draws a via3 column to the bottom plate, 1.4 um
+right of the capacitor. A 7.5 um CVR with its column is 9.2 um wide, and two 4 x 4 um capacitors
+side by side do not fit either. Fix (schematic changed to match): CVR 4.8 x 11.72 um (56.3 um2,
+the first cut's area within 0.1%), CRA and CRB 1.86 x 8.6 um (16.0 um2 each), mirrored so that
+their contact columns meet on the axis. Their perimeter adds about 1 fF to each of CRA and CRB,
+equally.
+
+**Traps of the device generators in a script.** With `units microns` set, the generators'
+contact procedures read the box in the wrong unit and draw no metal1 on any contact: keep
+`units internal` while a generator runs. For a gate length under 0.26 um and more than one
+finger, the nfet and pfet generators place the gate contacts alternately above and below,
+whatever topc and botc say: the tail is two one-finger devices mirrored about the axis.
+
+**Nominal trip point walked with the cap corner while CREF stood for the array's side.** CREF, a
+2 x 2 um MIM from RREF to VSS, stood for the 16 read-port drains and the array's wire on RBL.
+The MIM follows the kit's cap corner and the drains follow the transistor corner, so the two
+lines' shares to VSS drifted apart at the crossings: schematic offset bench, no mismatch,
+-8.0 mV at ff_hot, +9.4 at x_ff_pass_high and -10.3 at x_ss_pass_low. Fix: CREF is gone and RREF
+carries off nfets of the read port's size (W 0.42, L 0.15, gate, source and body on VSS) in three
+rows above the precharge, two to a shared source, each with a drain of its own of 0.42 x 0.29 um
+as the array's port. A row pair shares a poly bar that takes its gates to VSS, and a tap runs
+between row pairs. RREF rises from MREF's drain through every row on metal2, the mirror of RBL's
+entry from the array.
+
+**Replica count: the drain straps carry as much as the array's wire.** The schematic offset bench
+suggested 32 ports. Extracted, 32 ports put the trip point at +16.2 mV at tt: the metal1 straps
+over the drains (0.40 um wide at first), the contacts and the metal2 riser gave RREF 8.6 fF of
+wiring to VSS against RBL's 3.5 fF. Straps of 0.23 um gave +14.5 mV, 16 ports in one row pair
+-7.7 mV, 22 ports +1.8 mV, 24 ports +4.8 mV. Fix: 20 ports in rows of 8, 8 and 4, every drain
+strap as long as a full row's, with 6.9 fF of RREF wiring to VSS. Trip point (offset_mv, mV) over
+the nine corners:
+
+| tt   | ss_cold | ff_hot | fs_cold | sf_hot | x_ss_cold | x_ff_hot_low | x_ss_pass_low | x_ff_pass_high |
+|------|---------|--------|---------|--------|-----------|--------------|---------------|----------------|
+| 0.32 | 0.90    | -0.04  | -1.45   | -0.46  | 0.82      | 0.00         | 0.74          | 0.60           |
+
+The cell grew by the 3.37 um of the port rows to 7.36 x 49.77 um (366.3 um2). DRC and LVS are
+clean; the decision delay did not move (1.50 ns at ss_cold).
+
+**On the schematic alone the trip point is now -17.9 mV at tt.** The schematic holds the 20 ports
+and none of their straps' 3.4 fF, so its RREF is the lighter line (schematic offset bench, tt).
+The macro's offset bench, which still takes sense_col through the hand-written level with 3 fF
+of wire on each input, gives -16.0 mV nominal and a mean of -16.7 mV over 30 samples at tt, so
+its offset_mean row (5 mV either way) misses while the macro runs the schematic. Fix: the macro
+must simulate the drawn cell (its extraction carries the straps), or the hand-written level
+must add about 3.4 fF on RREF for the straps as long as it stands in.
+
+**A second-row cell reads 30 mV off unless its RBLN track loads its RREF.** The second row takes
+its RBL from the first row's RBLN feed-through, a 50 um metal2 track between two VSS shields.
+Two cells on one offset bench, the second one's RBL on the first one's RBLN, tt: with the second
+cell's own RBLN left on a precharged source, its trip point was -28.9 mV. Fix: RREF is a port,
+labelled on metal1 at the right end of the top replica row's drain strap (x 5.83 um, 0.38 um
+left of the VSS shield's axis, y 49.05 um from the bottom edge), and the level above ties each
+second-row cell's RBLN to it there by metal1 under the shield. With that tie the second-row cell
+reads +0.62 mV at tt, +1.03 at ss_cold and +0.55 at ff_hot, against +0.32, +0.90 and -0.04 for a
+first-row cell.
+
+## 8. Write end, reference settling and access resolution
+
+Figures are schematic runs of the bench named, or dev runs of the same deck with one change, as
+stated.
+
+### 8.1 Write drivers released before the wordline fell
+
+WEN was wr_q & CLK & CLKw and fell with CLK, one and3 and a buf_8 later, while the far-end WWL
+falls after WREN, the decoder's NAND2 and its driver. The write_end bench with that gate (dev
+run of the deck with the former and3_1) gave WEN falling 146 ps before WWL at ff_hot and 231 ps
+before it at sf_hot. Both write bitlines then returned to VDDP through the drivers' pull-ups
+while the cell was still open, and the written 0 node rose to 315 mV (ff_hot) and 225 mV
+(sf_hot). No bit flipped in these runs, but the cell closed on a disturbed node.
+
+Fix: WEN = wr_q & (CLK & CLKw | CLKd2), one a32o_1 before the buf_8. WEN rises with CLKw as the
+wordline enables do and falls only after CLKd2, one delay cell after CLKw. WEN still cannot
+pulse at the next edge, because CLKd2 is low from the previous fall until after wr_q has
+settled. The a32o rises about 25 ps later than the and3 did, which shortens WEN's lead over
+WWL. The following table gives the write_end bench after the fix.
+
+| corner  | WEN after WWL (ps) | WEN before WWL rises (ps) | written 0 peak (mV) | WEN at next edge (mV) |
+|---------|-------------------:|--------------------------:|--------------------:|----------------------:|
+| tt      | 505                | 169                       | 0.47                | 0.39                  |
+| ss_cold | 870                | 304                       | 0.44                | 0.20                  |
+| ff_hot  | 396                | 129                       | 0.58                | 0.71                  |
+| fs_cold | 642                | 228                       | 0.53                | 0.31                  |
+| sf_hot  | 626                | 200                       | 0.41                | 0.52                  |
+
+The write_margin bench drove WEN 0.5 ns after its wordline source, the reverse of the macro's
+former order. It now applies the macro's least lead and lag (129 ps and 396 ps, ff_hot) at the
+WWL pin, and wwl_min_ns at fs_cold is 0.16.
+
+### 8.2 Reference not settled after consecutive reads
+
+Five reads at 25 MHz in vref_step, all 16 columns on the former tap (18 units of 0.35 x 1.75
+um, a Thevenin resistance of 2.3 to 2.8 kohm over the corners), lost RBL-RREF gap at PRE_B
+rising against the first read: 1.71 mV at ss_cold, 1.72 mV at sf_hot, 1.08 mV at tt, 1.11 mV at
+fs_cold and 0.76 mV at ff_hot, against the 1 mV settling budget. Nearly all of it is lost by
+the third read. Cause: at SAE the input pair kicks RBL and RREF down by about 300 mV, and the
+sense amp's reset (W 1 L 1 devices) takes them back up only slowly. In the bench PRE_B falls
+0.5 ns after SAE, so most of that kick comes back while PRE_B already joins RREF to VREF. VREF
+then stands about 2 mV above its level after the precharge and decays through the tap with a
+time constant of about 16 ns at ss_cold, which leaves 1.2 mV at the next PRE_B rise. In the
+macro PRE_B falls 1.4 ns after SAE at ss_cold, and RREF is still 165 mV below VREF when it does
+(dev run of the access bench, saving VREF and RREF).
+
+Fix: tap units of 0.69 x 1.75 um, half the resistance (1.14 to 1.40 kohm Thevenin over the
+corners, 74 uA from VDD at tt), alike in macro_frame.inc, access.sp, vref_step.sp and
+write_end.sp. The row vref_settle holds reads_loss_mv at 1 mV at every corner. The following
+table gives the loss over five reads against the tap's unit width (dev runs of vref_step with
+the width changed).
+
+| unit width (um) | Thevenin R at ss_cold (kohm) | loss ss_cold (mV) | loss sf_hot (mV) |
+|----------------:|-----------------------------:|------------------:|-----------------:|
+| 0.35            | 2.75                         | 1.71              | 1.72             |
+| 0.45            | 2.17                         | 1.38              | 1.29             |
+| 0.55            | 1.75                         | 1.09              | 0.96             |
+| 0.69            | 1.40                         | 0.77              | 0.64             |
+
+A VREF source must therefore stay under about 1.6 kohm at 25 MHz with the macro's own VREF
+decoupling. Two other mends were tried in dev runs at ss_cold on the former tap, and neither
+was taken. A further 10 pF from VREF to VDD inside the macro left 0.56 mV (40 pF, 0.22 mV), at
+an area far above the macro's. SAE falling 1 ns and 2.5 ns earlier against PRE_B left 0.69 mV
+and 0.32 mV, and would need the sense amp's reset to finish before PRE_B falls.
+
+With the new WEN and the new tap, the pattern read every bit at all five corners (`signoff sim`
+pattern at each corner, one at a time), with read_power_uw 211.2 and a tap current of 74.1 uA
+at tt. Ripple at ss_cold also read every bit, with a least read-1 margin of 85.1 mV (82.6 mV
+before). Ripple at the other corners, wake and standby were not run after these changes.
+
+### 8.3 Access time set by the solver's step
+
+The access bench at ss_cold gave t_access_ns 3.863 with a largest step of 0.5 ns and 3.633 with
+0.125 ns, a move of 6 %. Smaller steps kept moving it (3.557 at 1/16 ns, 3.453 at 1/32 ns), and
+rbl_swing_mv wandered between 445 and 590 mV. Cause: ngspice's default truncation error
+tolerance (trtol 7) lets each gate's delay err by some 15 ps when the step is long, and the
+path from CLK to Q holds a dozen gates. Fix: trtol 1 in the deck, which gives 3.437, 3.444 and
+3.447 ns at 0.5, 0.125 and 1/32 ns, and a largest step of 0.125 ns. The bench takes about 70 s
+at ss_cold. The following table gives the bench at every corner after the fix.
+
+| corner  | t_access_ns | rbl_swing_mv | read1_margin_mv | read0_margin_mv | dec_en_margin_ps |
+|---------|------------:|-------------:|----------------:|----------------:|-----------------:|
+| tt      | 2.170       | 449          | 92.2            | 339             | 254              |
+| ss_cold | 3.444       | 451          | 82.9            | 352             | 460              |
+| ff_hot  | 1.708       | 549          | 98.7            | 427             | 212              |
+| fs_cold | 2.625       | 372          | 83.9            | 274             | 309              |
+| sf_hot  | 2.675       | 476          | 81.1            | 373             | 360              |
+
+The write_end bench had the same fault: at trtol 7 its WEN lag came out 37 to 104 ps longer, so
+it runs at trtol 1 too. The whole-macro benches still run at the default.
+
+## 9. Long runs and CI time
+
+Schematic runs of one bench at one corner with `signoff sim`, unless a note names another run.
+
+### 9.1 Wake bench
+
+**A maximum step of 2 ns or 5 ns lost the stored data.** wake at tt with a maximum time step
+of 5 ns, and again with none: every checked read was wrong, the read before power-down as
+well (all 17 reads). With 2 ns, 16 of the 17 reads were wrong. A run of the same deck to
+300 ns with cell nodes saved showed every bitcell on its other stable state after one step of
+3.9 ns (90.2 to 94.2 ns), taken while the header brought VDDP up from reset, with VDD steady
+at 1.8 V. The same run with a 1 ns step kept every cell. Cause: in a step that long the
+cells' node capacitance weighs little against their own gain, and the solver's iterations
+settled on a flipped array, which solves the circuit's equations as well as the stored one.
+Fix: the wake deck keeps its 1 ns maximum step. The pattern and ripple decks take 5 ns, because
+no data is stored yet when their header first turns on, and their figures at tt and ss_cold
+matched those of a 1 ns step (errors, read power within 0.11 %, margins within 0.5 mV).
+
+**The operating point took minutes with .ic on both nodes of each cell.** The first wake run
+with the checkerboard set by .ic (q and qb, 512 nodes) took 16 minutes at tt. The run's own deck, stopped at 0.3 ns and
+timed by ngspice's `rusage`, spent 145 s on the operating point with q and qb set and 54 s
+with q alone. Cause: ngspice holds an .ic node through every operating-point iteration by
+clearing its matrix row, which looks up every node of the circuit in that row, so the cost
+grows with the number of .ic nodes times the size of the macro. Fix: .ic on q alone, each
+cell's own inverter setting qb. The run then took 10 minutes at tt with the same figures
+(t_wake_ns 161.20 against 161.16, no error). The standby deck's 512 .nodeset lines cost its
+operating point 101 s in the same way (73 s with q alone, ngspice op runs of its deck at tt).
+They are left as they are, since standby runs at one corner only.
+
+### 9.2 CI time
+
+**The long runs still hold CI over its 30-minute aim.** The aim is about 30 minutes on 8 cores
+and the hard limit 120 minutes. The last clean-clone CI run took 40. Each whole-macro time point
+costs about 0.08 to 0.1 s whatever the circuit does, so the minutes follow the time points.
+The wake run is now shorter (its data set by .ic, its clock stopped while off, 6681 points
+against the pattern's 8970 at a 1 ns step), pattern and ripple take a 5 ns maximum step, and
+`make test` sizes `signoff run -j` from the cores and the memory available. The ripple now runs
+the whole pattern and is as long as the pattern; its 21 ns ripple adds about 18 % to the
+pattern's time points.
+
+The single runs below were made with `signoff sim`, three of them at a time, beside other runs
+on the machine (load average 3 to 8 on 8 cores); none ran alone. Minutes are wall time.
+
+| bench | maximum step | corner | time points | minutes | figures |
+|---|---|---|---|---|---|
+| pattern | 1 ns | tt | 8970 | 15.7 | errors 0, 210.62 uW |
+| pattern | 5 ns | tt | 7613 | 12.7 | errors 0, 210.39 uW |
+| pattern | none | tt | 7579 | 12.7 | errors 0, 210.47 uW |
+| pattern | 1 ns | ss_cold | 9020 | 15.8 | errors 0, 163.62 uW |
+| pattern | 5 ns | ss_cold | 7795 | 14.4 | errors 0, 163.57 uW |
+| ripple | 1 ns | tt | 10025 | 17.1 | errors 0, 88.28 / 364.77 mV |
+| ripple | 5 ns | tt | 9012 | 14.0 | errors 0, 88.35 / 365.27 mV |
+| ripple | none | tt | 9012 | 13.3 | errors 0, 88.35 / 365.27 mV |
+| ripple | 1 ns | ss_cold | 10048 | 15.9 | errors 0, 78.92 / 334.63 mV |
+| ripple | 5 ns | ss_cold | 9088 | 16.1 | errors 0, 78.92 / 334.66 mV |
+| wake, .ic on q and qb | 1 ns | tt | 6680 | 16.2 | t_wake 161.16 ns, errors 0 |
+| wake | 1 ns | tt | 6681 | 10.1 | t_wake 161.20 ns, errors 0 |
+| wake | 2 ns | tt | 5498 | 8.1 | 16 of 17 reads wrong |
+| wake | 5 ns | tt | 4893 | 8.1 | every read wrong |
+| wake | none | tt | 4744 | 8.4 | every read wrong |
+| wake | 1 ns | ss_cold | 6662 | 10.8 | t_wake 162.55 ns, errors 0 |
+
+The ripple margins are the least read-1 and read-0 margins at SAE.
+
+`signoff run signoff/isaram.toml --only spec -j 3` on the adopted decks took 69 minutes (4161 s),
+beside other runs on the machine, with every row met that has a bench. The minutes of its runs,
+from each run folder's file times, are given below.
+
+| runs | minutes a run | sum |
+|---|---|---|
+| pattern, five corners | 11.5 to 13.8 | 62.2 |
+| ripple, five corners | 13.5 to 15.5 | 71.5 |
+| wake, five corners | 8.7 to 10.7 | 48.0 |
+| offset, 30 samples | 0.2 to 0.3 | 8.3 |
+| access, five corners | 0.3 to 0.5 | 2.1 |
+| standby, vref_step, write_margin, sa_iso, header_ramp | under 1.5 | about 3 |
+
+The runs add up to about 197 minutes. On a machine with 2 cores and room for two runs, `make
+test` would then take about 100 minutes (the sum over two, with a minute for the netlists and
+pytest), under the 120-minute limit but far over the aim. This is an estimate from runs that
+shared the machine, not a run on 2 cores. On 8 cores with six runs side by side the same sum
+gives at least 33 minutes, and the 15 long runs of 9 to 16 minutes in six slots make about 35
+to 40 minutes likely; this was not run.
