@@ -184,8 +184,10 @@ set Y_WIN    -15.42
 
 # CVR over the precharge and the column, CRA and CRB side by side below a window that
 # holds the RBL and RREF stacks: a stack keeps 1.34 um from any capacitor (capm.11).
-set Y_VREF   -0.35
+# CVR2 lies below CRA and CRB, over the cross-coupled pfets.
+set Y_VREF    -0.35
 set Y_PLATE_T -0.95
+set Y_PLATE_B -31.0
 
 # ---- precharge ---------------------------------------------------------------------
 
@@ -437,12 +439,15 @@ via1 $X_XN $Y_XN
 # ---- capacitors ------------------------------------------------------------------
 set Y_CVR  -7.76
 set Y_CRAB -21.35
+set L_CVR2 3.2
+set Y_CVR2 [expr {-27.2 - $L_CVR2/2.0}]
 cap xCVR  4.8  11.72 2.82 $Y_CVR
 cap xCRA  1.86 8.6   1.35 $Y_CRAB
 cap xCRB  1.86 8.6   [expr {$WIDTH-1.35}] $Y_CRAB h
+cap xCVR2 4.8  $L_CVR2 2.82 $Y_CVR2
 
 # bottom plates on VDD: one plate across the cell, open round the two stacks
-rect m3 0 -25.85 $WIDTH $Y_PLATE_T
+rect m3 0 $Y_PLATE_B $WIDTH $Y_PLATE_T
 foreach x [list $X_GATE_L $X_GATE_R] {
     box values [um [expr {$x-0.67}]] [um [expr {$Y_WIN-0.67}]] [um [expr {$x+0.67}]] [um [expr {$Y_WIN+0.67}]]
     erase m3
@@ -459,6 +464,18 @@ foreach x [list $X_GATE_L $X_GATE_R] {
 }
 rect m4 1.25 -17.5 [expr {$X_GATE_L+0.165}] [expr {$Y_WIN+0.165}]
 rect m4 [expr {$X_GATE_R-0.165}] -17.5 [expr {$WIDTH-1.25}] [expr {$Y_WIN+0.165}]
+
+# CVR2's top plate reaches CVR's by a metal4 strap down the left edge, beside CRA. The strap
+# at the right edge, beside CRB, is its mirror image tied to VDD at CVR2's contact column,
+# so RBL and RREF gain equal couplings, to VREF and to VDD. A second VREF strap there slowed
+# VREF's settling between reads and helped no supply step. A plate wider than 3 um keeps
+# 0.4 um from other metal4 (m4.5b), so each strap meets a plate through a bar over its corner.
+set y_cvr2_top [expr {$Y_CVR2 + $L_CVR2/2.0}]
+rect m4 0    -14.2  1.2    -13.2
+rect m4 0    [expr {$y_cvr2_top-0.4}] 0.3    -14.2
+rect m4 0    [expr {$y_cvr2_top-0.4}] 1.0    [expr {$y_cvr2_top+0.3}]
+rect m4 7.06 [expr {$y_cvr2_top-0.3}] $WIDTH -14.2
+rect m4 6.38 [expr {$y_cvr2_top-0.3}] $WIDTH [expr {$y_cvr2_top+0.3}]
 
 # ---- cross-coupled pfets and reset switches (VDDP), in their own well ring ----------
 set Y_NW_T    -20.95

@@ -42,3 +42,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CVR model=cap_mim_m3_1 W=4.8 L
 C {devices/lab_pin.sym} 300 -30 2 0 {name=l15 lab=VREF}
 C {devices/lab_pin.sym} 300 30 2 0 {name=l16 lab=VDD}
 T {CVR: kit MIM, about 118 fF a column to VDD. With the samples' own share to VDD, VREF follows a fast VDD step within 5 mV in 50, as RBL does. Drawn 4.8 x 11.72 um (56.3 um2, the first cut's 7.5 x 7.5 within 0.1%), because a 7.5 um plate and the generator's bottom-plate contact column do not fit the 7.36 um pitch} 360 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CVR2 model=cap_mim_m3_1 W=4.8 L=3.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 170 2 0 {name=l19 lab=VREF}
+C {devices/lab_pin.sym} 300 230 2 0 {name=l20 lab=VDD}
+T {CVR2: kit MIM, about 34 fF in parallel with CVR (15.4 um2, CVR's area plus 27%), drawn below CRA and CRB because CVR cannot grow in the pitch. CVR alone left VREF 5.1 mV behind a fast VDD step at ss with low passives (vref_step on the extracted column). More decoupling slows VREF's recovery between consecutive reads, so little more is added. Its own instance: netgen merges parallel MIMs only when their sizes agree} 360 190 0 0 0.15 0.15 {}

@@ -111,3 +111,40 @@ left of the VSS shield's axis, y 49.05 um from the bottom edge), and the level a
 second-row cell's RBLN to it there by metal1 under the shield. With that tie the second-row cell
 reads +0.62 mV at tt, +1.03 at ss_cold and +0.55 at ff_hot, against +0.32, +0.90 and -0.04 for a
 first-row cell.
+
+**VREF fell 5.08 mV behind a fast supply step at the low-passive crossing.** The vref_step bench
+on the extracted column gave vref_step_loss = 5.08 mV at x_ss_pass_low, where the MIMs are at
+their smallest, against a bound of 5 mV. CVR cannot grow within the pitch. Fix: CVR2, a second
+MIM of 4.8 x 3.2 um (15.4 um2, so VREF has 27% more MIM area to VDD), below CRA and CRB over the
+cross-coupled pfets. Its bottom plate is the VDD plate, now carried down to y 15.4 um from the
+bottom edge. Its top plate reaches CVR's by a metal4 strap down the left edge, beside CRA. A
+strap nearer the axis would pass between the RBL link and the contact column of CRA and CRB,
+where the gap is 0.87 um and a metal4 wire with its two spacings needs 0.9 um. The mirror strap
+at the right edge, beside CRB, is tied to VDD at CVR2's contact column. In the extraction RBL gains 1.06 fF to VREF and RREF gains
+1.09 fF to VDD. The cell keeps its size, 7.36 x 49.77 um.
+
+**A VREF strap beside each line slowed VREF's settling between reads.** With both edge straps
+on VREF and CVR2 3.0 um long, reads_loss_mv was 0.968 at ss_cold (0.782 before CVR2) and the step
+loss 4.60 mV at x_ss_pass_low. Copies of the extracted netlist at ss_cold, run alone in ngspice,
+split the cause. The new wiring without CVR2 gave 0.870 mV and CVR2 without the straps 0.846.
+Of the wiring, RBL's new coupling to VREF alone gave 0.809 mV with a step loss of 3.82 mV, and
+RREF's alone 0.814 mV with 3.88 mV (3.86 mV before). RBL is held at VDD while the step comes, so
+its coupling helps VREF follow, and RREF's does not. Fix: the right strap is tied to VDD, which
+gave 0.922 mV and 4.49 mV at the same length. A metal5 strap on the axis instead of both edge
+straps gave 0.911 mV but a step loss of 4.68 mV, because it drops RBL's coupling.
+
+The vref_step bench on the extracted column with CVR2 4.8 x 3.2 um gave the following (mV).
+
+| Corner         | vref_step_loss | reads_loss_mv |
+|----------------|----------------|---------------|
+| x_ss_pass_low  | 4.46           | 0.50          |
+| ss_cold        | 3.35           | 0.93          |
+| fs_cold        | 4.30           | 0.54          |
+| sf_hot         | 3.57           | 0.79          |
+| tt             | 4.03           | 0.51          |
+
+The offset bench (`signoff sim signoff/isaram.toml offset --samples 0`, extracted column) puts the
+nominal trip point at 0.46 mV at tt, 0.96 at ss_cold and 0.13 at ff_hot, against 0.32, 0.90 and
+-0.04 without CVR2. The VDD plate over the latch adds 0.82 fF to SAEI and 0.38 fF to each of XN
+and XP, and the decision delay at ss_cold moved from 1.503 to 1.518 ns (sense_col configuration).
+DRC and LVS are clean.
