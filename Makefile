@@ -1,6 +1,6 @@
-# Isaram: 16x16 8T SRAM hard macro on SKY130.
-#   make        builds every netlist, then simulates the pattern at typical and prints its result
-#   make test   pytest for the measurement code, signoff run on each configuration, then signoff/pending
+# ----------------------------------------------------------------------------
+# Makefile   Isaram build, main job and test command
+# ----------------------------------------------------------------------------
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
