@@ -2,15 +2,17 @@ Isaram sa_iso: one sense column with ISO high while its VDDP collapses and retur
 * ---------------------------------------------------------------------------
 * sa_iso.sp   Sense column VDD current with ISO high, VDDP swept
 * ---------------------------------------------------------------------------
-* VDDP ramps 0 to VDD and back over 10 us each way, slow enough that charging the column's
-* own capacitance stays under 1 nA. PRE_B is low, as ISO holds it in the macro.
+* VDDP ramps 0 to VDD and back over 100 us each way. Near VDDP = 0.9 V the reset devices lift
+* the input pair's drains and tail, and the pair's gate charge is drawn from VDD through the
+* precharge device: over 10 us ramps that displacement current alone reached 90 nA at ss_cold.
+* PRE_B is low, as ISO holds it in the macro.
 .csparam vddc={vdd}
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
 * ---- supplies and the column's VDD pin ----------------------------------------------------
 Vsa VDD vdd_sc 0
-Vp  VDDP 0 pwl(0 0 10u {vdd} 20u 0)
+Vp  VDDP 0 pwl(0 0 100u {vdd} 200u 0)
 
 * ---- inputs as power-down holds them --------------------------------------------------------
 Vref vref_s 0 {vdd*17/18}
@@ -28,10 +30,10 @@ Cw_q Q VSS 5f
 .save i(vsa) v(q) v(vddp)
 .control
 set num_threads=1
-tran 10n 20u 0 20n
+tran 100n 200u 0 200n
 let isa = abs(i(vsa))
-meas tran imax max isa from=0.2u to=20u
-meas tran qmax max v(q) from=0.2u to=20u
+meas tran imax max isa from=2u to=200u
+meas tran qmax max v(q) from=2u to=200u
 let i_vdd_max_na = imax*1e9
 let q_max_mv = qmax*1000
 print i_vdd_max_na q_max_mv
