@@ -1,11 +1,9 @@
 Isaram header_ramp: the header's soft start into a collapsed VDDP, and its turn-off
-* The header leaf on the bench supply (0.5 ohm, as the macro frame), HDR_B from the kit buf_4
-* that drives it in isaram, VDDP loaded with an estimate of the periphery (8 pF: gate and
-* junction of some 1500 transistors with their wires, rounded up) beside the header's own MIM
-* decap. HDR_B falls at 10 ns with VDDP at 0 V (power-down always ends with VDDP collapsed)
-* and rises again at 300 ns. Prints the VDDP 10-90 % rise, the time from HDR_B's fall to VDDP
-* at 99 % (ISO falls one 40 ns cycle after HDR_B), the peak current drawn from VDD, and the
-* main gates' voltage 80 ns after HDR_B falls (READY rises then).
+* ---------------------------------------------------------------------------
+* header_ramp.sp   Header soft start into a collapsed VDDP, and turn-off
+* ---------------------------------------------------------------------------
+* HDR_B falls at 10 ns with VDDP at 0 V, as every power-down ends, and rises at 300 ns.
+* vddp_settle_ns runs from HDR_B's fall to VDDP at 99 %: ISO falls one 40 ns cycle after it.
 .csparam vddc={vdd}
 Vs vs 0 {vdd}
 Rsrc vs VDDS 0.5
@@ -14,7 +12,8 @@ Vss VSS 0 0
 Vin in 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 300n 0 300.2n {vdd})
 xbhdr in VSS VSS VDD VDD HDR_B sky130_fd_sc_hd__buf_4
 xhdr HDR_B VDD VDDP VSS header
-* periphery load on VDDP (estimate, see above) and its leakage
+* periphery on VDDP, an estimate: gate and junction of some 1500 transistors with their
+* wires, rounded up to 8 pF, beside the header's own MIM decap
 Cw_vddp VDDP VSS 8p
 Rleak VDDP VSS 100k
 .ic v(VDDP)=0 v(xhdr.HG)={vdd}

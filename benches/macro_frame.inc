@@ -1,17 +1,19 @@
-* Isaram bench frame: the macro with its supply, reference tap, input drivers and output loads.
-* The deck sets rip_pp, rip_t0 and rip_period (supply ripple) before including this, and
-* includes its stimulus (tools/gen_stimulus.py) after it.
-*
-* Supply: the source ramps up in 10 ns (from sup_start times VDD: 0, or 1 for a bench that
-* starts from a settled state); a square ripple source sits in series (node ripple
-* holds the ripple alone); 0.5 ohm of package and grid to the supply node VDDS. The macro's
-* own current passes the ammeter Vimac into its VDD pin; the bench's tap and loads hang on
-* VDDS beside it, so read power is the macro's alone and the tap is reported apart.
+* ---------------------------------------------------------------------------
+* macro_frame.inc   Whole-macro bench frame: supply, tap, drivers, loads
+* ---------------------------------------------------------------------------
+* The deck sets rip_pp, rip_t0, rip_period and sup_start before including this file, and
+* includes its stimulus after it.
+
+* ---- supply ---------------------------------------------------------------------------------
+* The source ramps in 10 ns from sup_start times VDD; the square ripple source sits in series
+* (node ripple holds the ripple alone); 0.5 ohm of package and grid to VDDS. Only the macro's
+* own current passes Vimac, so read power is the macro's and the tap is reported apart.
 Vrip ripple 0 pulse({-rip_pp/2} {rip_pp/2} {rip_t0} 1n 1n {rip_period/2-1n} {rip_period})
 Vsup vs2 ripple pwl(0 {vdd*sup_start} 10n {vdd})
 Rsrc vs2 VDDS 0.5
 Vimac VDDS VDD 0
 
+* ---- reference tap --------------------------------------------------------------------------
 * VREF: a tap of 18 identical kit high-resistance poly units on the macro supply, one above
 * and 17 below, so VREF = 17/18 of VDD at every res corner (100 mV under 1.8 V, 90 mV under
 * 1.62 V, 110 mV under 1.98 V). Units of 0.69 x 1.75 um, 1.35 kohm each at tt and 1.48 kohm

@@ -22,9 +22,8 @@ NAND_P_Y, NAND_NA_Y, NAND_NB_Y = -1250, -1100, -950
 ROW_TITLE_Y0, ROW_Y0, ROW_PITCH, TIER = -600, -500, 800, 150
 
 TITLE = [
-    "row_decoder: NAND2 predecode of (A1,A0) and (A3,A2), NOR2 row select sel<r>, then per row a NAND2 + inverter",
-    "driver for RWL<r> = sel<r>.RDEN and for WWL<r> = sel<r>.WREN, all on VDDP; ISO-gated clamps hold every wordline low",
-    "in power-down. The 16 rows are identical: the reasons beside row 0 hold for every row. L = 0.15 unless noted.",
+    "row_decoder.sch   NAND-NOR row decoder with wordline drivers, generated",
+    "The 16 rows are identical: the reasons beside row 0 hold for every row. L = 0.15 unless noted.",
     "VDD: the domain of ISO (a VDD-level signal from pd_seq); no device here connects to it.",
     "A (50%) to row select settled (new sel up and old sel down, 50%): 0.25 ns at tt, 0.35 ns at ss_cold, 0.20 ns at ff_hot.",
 ]

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {bitcell8t.sch   8T bitcell: 6T store and 2T read port} -400 -520 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=WWL}
 C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=RWL}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=WBL}

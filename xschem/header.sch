@@ -8,7 +8,7 @@ C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=HDR_B}
 C {devices/iopin.sym} -600 -360 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -600 -320 0 0 {name=p3 lab=VDDP}
 C {devices/iopin.sym} -600 -280 0 0 {name=p4 lab=VSS}
-T {header: VDD -> VDDP power switch of the periphery (HDR_B low = on), and VDDP decoupling.} -600 -700 0 0 0.25 0.25 {}
+T {header.sch   Soft-started VDD to VDDP power switch} -600 -700 0 0 0.25 0.25 {}
 T {Soft start: the four main gates (HG, about 2.1 pF) are fed from HDR_B through RG, so they fall with a time constant near 32 ns at tt,} -600 -660 0 0 0.25 0.25 {}
 T {and MT, a small switch on HDR_B itself, starts the charge: VDDP rises 10-90 % in about 10 ns at tt, peak 2.0 mA (30 mA with the gates driven hard).} -600 -620 0 0 0.25 0.25 {}
 T {Decap across the switch (VDD to VDDP), not to VSS: VDD is the stiff rail, so a burst on VDDP is} -600 -580 0 0 0.25 0.25 {}

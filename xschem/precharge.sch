@@ -10,7 +10,7 @@ C {devices/iopin.sym} -900 -520 0 0 {name=p3 lab=RBL}
 C {devices/iopin.sym} -900 -480 0 0 {name=p4 lab=RREF}
 C {devices/iopin.sym} -900 -440 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -900 -400 0 0 {name=p6 lab=VSS}
-T {precharge: RBL precharge from VDD and the sampled column reference RREF (PRE_B low = precharge on)} -900 -740 0 0 0.25 0.25 {}
+T {precharge.sch   RBL precharge and sampled reference RREF} -900 -740 0 0 0.25 0.25 {}
 T {RREF floats with RBL while PRE_B is high, so a supply step or the latch's kick after PRE_B rises is common mode} -900 -710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -400 0 0 {name=MPRE L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -430 2 0 {name=l1 lab=VDD}

@@ -12,7 +12,7 @@ C {devices/opin.sym} -900 -440 0 0 {name=p5 lab=Q}
 C {devices/iopin.sym} -900 -400 0 0 {name=p6 lab=VDDP}
 C {devices/iopin.sym} -900 -360 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -900 -320 0 0 {name=p8 lab=VSS}
-T {sense_amp: 11-transistor StrongARM latch (M1-M7, S1-S4) on VDDP, inverter buffers, NOR SR latch on VDDP,} -900 -800 0 0 0.25 0.25 {}
+T {sense_amp.sch   StrongARM latch, SR latch and isolated output} -900 -800 0 0 0.25 0.25 {}
 T {ISO-gated NOR and output buffer on VDD. Q = 1 when RBL > RREF at SAE (a stored 1 leaves RBL precharged).} -900 -770 0 0 0.25 0.25 {}
 T {SAE is buffered inside each sense amp (MSN1-MSP2), so each latch gets a sharp edge of its own.} -900 -740 0 0 0.25 0.25 {}
 T {Matched devices are separate instances (M1/M2, M3/M4, M5/M6, S1/S2, S3/S4, the two buffers).} -900 -710 0 0 0.25 0.25 {}

@@ -15,7 +15,7 @@ C {devices/opin.sym} -900 -320 0 0 {name=p8 lab=Q}
 C {devices/iopin.sym} -900 -280 0 0 {name=p9 lab=VDDP}
 C {devices/iopin.sym} -900 -240 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -900 -200 0 0 {name=p11 lab=VSS}
-T {sense_col: one bit's read path below the array, drawn at a pitch of two bitcell columns} -900 -760 0 0 0.25 0.25 {}
+T {sense_col.sch   One bit's read path, drawn as a leaf} -900 -760 0 0 0.25 0.25 {}
 T {RBLN is the neighbouring column's read bitline, a shielded feed-through to the second row of sense amps: no device here} -900 -730 0 0 0.25 0.25 {}
 C {precharge.sym} -300 -400 0 0 {name=xpc}
 C {devices/lab_pin.sym} -450 -450 0 0 {name=l1 lab=PRE_B}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {write_driver.sch   Write bitline driver with keepers} -600 -520 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=WEN}
 C {devices/ipin.sym} -600 -360 0 0 {name=p2 lab=D}
 C {devices/iopin.sym} -600 -320 0 0 {name=p3 lab=WBL}

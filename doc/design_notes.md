@@ -468,3 +468,67 @@ pytest), under the 120-minute limit but far over the aim. This is an estimate fr
 shared the machine, not a run on 2 cores. On 8 cores with six runs side by side the same sum
 gives at least 33 minutes, and the 15 long runs of 9 to 16 minutes in six slots make about 35
 to 40 minutes likely; this was not run.
+
+## 10. Crossings and the macro on the drawn column
+
+`make crossings` runs each block's shortest bench (access, offset with no mismatch, vref_step,
+sa_iso, header_ramp, write_margin, write_end, standby) at four crossings of the specification's
+ranges that the locked corners do not hold: x_ss_cold (ss, 1.62 V, -40 C, typical passives),
+x_ff_hot_low (ff, 1.62 V, 85 C), x_ss_pass_low (ss, 1.62 V, -40 C, res and cap low) and
+x_ff_pass_high (ff, 1.98 V, 85 C, res and cap high). The corners are defined in
+records/isaram_records.toml, outside CI. Adding them to the CI configuration would run every
+locked row there too, so the cases found are held by rows at the locked corners where the
+rows can see them, and by this record.
+
+**Nominal trip point off by 9 mV at ff with high passives (schematic, before drawing).** The
+first crossings run (commit 4659534, schematic) met every row but offset_nominal: +9.36 mV at
+x_ff_pass_high, and -10.3 mV at x_ss_pass_low on the read-0 side. Cause and fix are in
+section 7 (CREF, a MIM, against read ports that follow the transistor corner: replica read
+ports in its place).
+
+**Consecutive-read settling over 1 mV on the drawn column.** vref_step at ss_cold on the
+extracted column (half-resistance tap, SAE falling 0.5 ns before PRE_B in the bench) gave
+reads_loss_mv = 1.07 against 0.77 on the schematic. Cause: the drawn column's latch resets more
+slowly (section 7, decision delay), so more of the returning kick lands on VREF after PRE_B has
+joined RREF to it. Fix: PRE_B falls four delay cells after CLKd2 (timing_ctrl), so SAE falls
+1.15 ns before it at ff_hot and 2.5 ns at ss_cold (access bench, row sae_to_precharge at least
+1.0 ns), and vref_step takes 1.0 ns as its bound: 0.78 mV at ss_cold, then 0.93 mV with CVR2.
+
+**write_margin not measured at x_ff_pass_high.** The shortest pulse that writes there (0.127 ns
+at the source) peaks at 1.74 V at the cell's WWL pin, under 90 % of 1.98 V, so the 10-90 %
+edge measures found nothing and voided the run. Fix: the edges are measured only where the
+pulse reaches 90 %; wwl_min_ns there is 0.086 ns.
+
+**sa_iso read the input pair's gate charge, not a static path.** With the whole column on the
+bench (precharge included), the largest VDD current over a 10 us ramp of VDDP was 76 nA at tt
+and 90 nA at x_ss_cold, against 100 nA. A dev run with the two supplies of the column apart
+put 63 nA of the 67 nA at 5.2 us (VDDP 0.94 V) into the precharge's VDD pin. Cause: as VDDP
+passes the reset pfets' threshold they lift P1, P2 and the tail at once, and the input pair's
+gate charge is drawn from VDD through MPRE, a displacement current set by the ramp rate. Fix:
+the bench ramps VDDP over 100 us each way: 8.5 nA at ss_cold and 6.7 nA at ff_hot.
+
+The crossings run on the final design (`make crossings`, commit ea58616 with CVR2, extracted
+sense column; sa_iso from `signoff sim records/isaram_records.toml sa_iso` at commit 46555af
+with the 100 us ramps) gave the figures below, every row met.
+
+| row                 | unit | x_ss_cold | x_ff_hot_low | x_ss_pass_low | x_ff_pass_high |
+|---------------------|------|----------:|-------------:|--------------:|---------------:|
+| access_time         | ns   | 3.98      | 2.59         | 4.00          | 1.94           |
+| rbl_swing           | mV   | 462       | 387          | 508           | 426            |
+| access_read1_margin | mV   | 92.7      | 92.5         | 93.1          | 113            |
+| access_read0_margin | mV   | 357       | 285          | 400           | 305            |
+| decode_enable_margin| ps   | 461       | 280          | 461           | 211            |
+| sae_to_precharge    | ns   | 2.53      | 1.55         | 2.52          | 1.15           |
+| offset_nominal      | mV   | 0.88      | 0.11         | 0.80          | 0.78           |
+| vref_step_loss      | mV   | 3.88      | 4.04         | 4.46          | 3.60           |
+| vref_settle         | mV   | 0.71      | 0.62         | 0.50          | 0.48           |
+| pd_current          | uA   | 0.16      | 0.97         | 0.16          | 1.34           |
+| sa_iso_current      | nA   | 8.5       | 5.3          | 8.5           | 6.7            |
+| sa_iso_q            | uV   | 0.010     | 0.027        | 0.010         | 0.034          |
+| write_margin        | ns   | 0.16      | 0.12         | 0.16          | 0.09           |
+| write_end_lag       | ps   | 864       | 539          | 871           | 390            |
+| write_end_disturb   | mV   | 0.40      | 0.46         | 0.40          | 0.59           |
+| write_end_errors    | bits | 0         | 0            | 0             | 0              |
+| wen_next_edge       | mV   | 0.18      | 0.41         | 0.17          | 0.54           |
+| header_settle       | ns   | 26.6      | 19.7         | 23.2          | 18.1           |
+| header_inrush       | mA   | 1.51      | 1.71         | 1.74          | 2.17           |
