@@ -55,6 +55,7 @@ xtc CLK CE WE RDY_I ISO A0 A1 A2 A3 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS 
 * PRE_B into VDD through the macro's ISO gate and buffer
 xpiso PRE_B_P ISO VSS VSS VDD VDD pre_b_i sky130_fd_sc_hd__lpflow_inputiso0p_1
 xbpre pre_b_i VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_8
+* estimated wire of the lines across the 16 drawn columns, not drawn yet
 Cw_pre PRE_B VSS 12f
 Cw_sae SAE VSS 12f
 Cw_vref VREF VSS 12f

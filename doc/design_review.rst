@@ -1,49 +1,275 @@
-Isaram design review: cases held against the plan
-==================================================
+=================================
+Isaram design review
+=================================
 
-Cases from a second reading of the plan and the specification that held, each in short: what
-fails, and what the design does about it. The first review's findings (R1 to R11) and the
-test or run that answers each are in the review table (docs/review.md).
+1. Scope
+========
 
-1. Supply step before precharge ends
-------------------------------------
+The plan was reviewed before any circuit (findings R1 to R11), a second reading added S1 to S3,
+and a reading of the landed first cut added L1 to L5. Later work that changed the architecture
+was held to the same standard, and the cases it found are C1 to C7. Each case is given once,
+with the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it with the figure it printed.
 
-*Where:* budgets "Read-1 margin at SAE" and "Reference settling"; bench ``ripple``.
+Unless a cell names another run, figures are from the clean-clone CI run of commit 46555af
+(``.ci/run``, ``signoff run signoff/isaram.toml``, 2026-12-25). In that run the sense column
+is simulated from its extracted layout and every other block from its schematic. Where a row
+holds at several corners, the worst figure is given with its corner, and a range covers the
+five corners.
 
-A fast VDD step that ends as PRE_B rises is sampled by RBL at once (its precharge device ties
-it to VDD) but by RREF only as far as VREF has followed. With the VREF decoupling returned to
-VSS, VREF hardly moves within a nanosecond, so a 50 mV fall at 1.62 V leaves a 45 mV gap
-instead of 90, and a run without mismatch still reads every bit.
+2. Review table
+===============
 
-*Design:* VREF's decoupling returns to VDD (CVR, a kit MIM slice in each column's precharge
-block), and the two line capacitors of each column (CRA on RBL, CRB on RREF) return to VDD as
-well, so the samples' own load on VREF is mostly to VDD. Bench ``vref_step`` holds the loss of
-gap to at most 5 mV at the 1.62 V corners; the ripple bench's least read-1 margin is held to
-70 mV (50 mV after the plan's 20 mV of offset) in the project's configuration.
+Severity is *serious* where the case breaks a binding row or leaves it untested as the
+specification states it, and *minor* where it costs margin or leaves a budget without a row.
+The following table holds every case.
 
-2. Power-down request shorter than the entry
---------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 20 15
 
-*Where:* "Power-down order" (R9); benches ``wake`` and ``seq_bench``.
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+     - Figure
+   * - R1
+     - serious
+     - Write 0x5555 to row r, then 0xAAAA to row r′. The input latch reopening at CLK fall
+       reaches the write driver before the far-end WWL(r) falls, and a stale row select can
+       pulse a wordline at the next edge.
+     - Rising-edge input flops for A, WE, CE and D in timing_ctrl. The wordline enable rises
+       only after the row select has settled.
+     - ``pattern`` at every corner (address order 0, 15, 1, 14, ..., opposite data in
+       neighbours, inputs moved 1 ns after each edge). Row decode_enable_margin (≥ 100 ps)
+       from ``access`` at ss_cold and ff_hot.
+     - 0 errors at all five corners. Decode-to-enable margin 213 ps (ff_hot), 459 ps
+       (ss_cold).
+   * - R2
+     - serious
+     - At SAE the input pair kicks a floating RBL of about 20 fF by 100 to 150 mV against one
+       shared, driven VREF, so a stored 1 can read 0 when all 16 sense amps fire.
+     - A sampled reference RREF for each column, taken from VREF through a device identical to
+       the precharge device on the same PRE_B. RREF's capacitance to VSS and VDD matches RBL's
+       (C2 changed how).
+     - ``access`` with all 16 sense amps on one VREF tap. Rows access_read1_margin and
+       access_read0_margin (≥ 24 mV).
+     - Read-1 margin 92.3 mV (ss_cold) to 113.4 mV. Read-0 margin 240.3 mV (fs_cold) to
+       386.0 mV.
+   * - R3
+     - serious
+     - ss_cold with a +50 mV supply step between PRE_B and SAE overspends the stored-1 margin
+       (−4 mV by the plan's budget), and the ripple run without mismatch cannot show it.
+     - The sampled RREF makes a step after precharge common mode. The budget is restated to
+       55 mV and the offset planned at σ ≤ 5 mV.
+     - ``ripple`` at every corner (rows ripple_read1_margin ≥ 24 mV and
+       ripple_read1_after_offset ≥ 70 mV). ``make ripple-mismatch`` outside CI: ripple at
+       ss_cold, fs_cold and sf_hot with three fixed mismatch seeds each.
+     - Least read-1 margin 78.7 mV (ss_cold) to 100.2 mV, 0 errors. With mismatch, 0 errors
+       in all 9 runs and a least read-1 margin of 74.9 mV (ss_cold, commit c709576).
+   * - R4
+     - serious
+     - RBL was precharged to the gated VDDP while VREF is a ratio of VDD. At 95 % VDDP the RBL
+       sits 9 mV above VREF, and the wake test assumed readiness at 95 %.
+     - Precharge and RREF sampling run from VDD. PRE_B is held low from the VDD side while ISO
+       is high. Wake readiness is measured.
+     - ``wake`` prints VDD − VDDP when READY rises. ``access`` prints VDD − V(RBL) at SAE for
+       a stored 1.
+     - VDD − VDDP 0.26 to 0.70 mV at all five corners. VDD − V(RBL) −11 to −21 mV (RBL above
+       VDD by the precharge device's feed-through).
+   * - R5
+     - serious
+     - The kit's sf is fast n and slow p, and fs the reverse. Write sizing aimed at the
+       wrongly named corner would meet the easiest write corner and fail at fs.
+     - Locked corners fs_cold (write) and sf_hot (retention, droop).
+     - ``pattern`` at both. Row write_margin (shortest WWL pulse that writes both ways, ≤ 5 ns)
+       at fs_cold.
+     - 0 errors at fs_cold and sf_hot. Shortest pulse 0.162 ns.
+   * - R6
+     - serious
+     - pd_seq clocked at 25 MHz through power-down draws 2.5 µA at ff_hot, which puts the
+       total over 5 µA.
+     - The kit clock gate sky130_fd_sc_hd__dlclkp_1 stops pd_seq's clock while off and is
+       opened combinationally by PD falling.
+     - ``standby`` averages I(VDD) over whole clock periods with CLK running. The check that no
+       edge reaches a flop while off needs seq_bench, which is not built yet (signoff/pending:
+       seq_bench).
+     - 1.282 µA at ff_hot.
+   * - R7
+     - serious
+     - A clamp on Q fights VDD drivers fed from a collapsing VDDP. At ff_hot with VDDP near 1 V
+       one column can draw over 5 µA.
+     - An ISO-gated NOR at the VDDP-to-VDD crossing in each sense amp, with high-Vt pfets on
+       the VDD side.
+     - ``sa_iso`` at ff_hot: ISO high, VDDP ramped 0 to 1.98 V and back over 100 µs each way
+       (rows sa_iso_current ≤ 100 nA, sa_iso_q ≤ 100 mV).
+     - 6.67 nA and 3.4e-5 mV at ff_hot. At the crossings 5.3 to 8.5 nA (section 3).
+   * - R8
+     - serious
+     - Power-down current taken in the wake bench's 2 µs window reads low, before VDDP
+       settles, and no corner woke from a collapsed VDDP.
+     - A short ``standby`` bench from a settled power-down state. The header discharges VDDP
+       while off, so every wake starts from a collapsed VDDP.
+     - ``standby`` prints v(VDDP) beside i_pd_ua. ``make standby-header-x4`` outside CI.
+       ``wake`` at every corner.
+     - 1.282 µA with VDDP at 0.46 mV (ff_hot). Header four times wider: 1.631 µA (section 3).
+       Wake 160.9 to 163.2 ns, 0 bits lost.
+   * - R9
+     - serious
+     - A write at edge k with ISO and HDR_B rising 0.5 ns later leaves a cell half-flipped.
+     - Entry order in pd_seq: READY falls after k, ISO at k+1, HDR_B at k+2, Q forced to 0
+       only by ISO.
+     - ``wake`` writes one word and reads another on the PD edge and reads every word after
+       the wake. The seq_bench cases are not built yet (signoff/pending: seq_bench).
+     - 0 errors and 0 bits lost at all five corners.
+   * - R10
+     - serious
+     - A true σ of 7.2 mV gives an 18 % chance that 30 samples show more than 8 mV. A
+       minimum-length pair gives about 16 mV.
+     - Input pair W 4 L 1 (about 1.7 mV Vt σ a device), latch and reset devices of 1 µm²,
+       the column at a two-column pitch, the pair drawn ABBA with dummies.
+     - Rows offset_sigma and offset_mean (30 fixed-seed samples at tt, extracted column).
+       ``make offset300`` outside CI.
+     - σ 5.72 mV, mean −0.35 mV over 30 samples. Over 300 samples σ 5.89 mV (section 3).
+   * - R11
+     - serious
+     - Fifteen long runs and a 1 ns ripple phase sweep do not fit in about 30 minutes.
+     - Ripple in one run a corner, with a ripple period that the pattern's own reads sweep.
+       Long runs shortened (wake data set by .ic, clock stopped while off, 5 ns largest step
+       in pattern and ripple). signoff run -j sized from the cores and free memory.
+     - Row ripple_phase_gaps, with known-answer tests in pytest. Minutes of each run from the
+       clean-clone CI, in the README.
+     - 0 gaps (21 of 21 steps). CI 52 minutes on 8 cores, so the aim of 30 is not met
+       (signoff/pending: ci_time).
+   * - S1
+     - serious
+     - At 1.62 V, VDD falls 50 mV in 1 ns ending as PRE_B rises. RBL follows, VREF moves
+       5 mV, and the gap is 45 mV instead of 90.
+     - VREF's decoupling and both line capacitors return to VDD. C4 added to VREF's share.
+     - Row vref_step_loss (≤ 5 mV at the 1.62 V corners). Ripple read-1 margin ≥ 70 mV.
+     - 4.30 mV (fs_cold), 3.35 mV (ss_cold), 3.57 mV (sf_hot). At the crossings 4.46 mV
+       (x_ss_pass_low).
+   * - S2
+     - serious
+     - PD high at k and k+1 only. The header goes off at k+2 and on at k+3, and wake takes
+       204 to 245 ns.
+     - pd_seq steps back from its entry when PD is low at k+1 or k+2.
+     - seq_bench with one-cycle and two-cycle PD pulses, not built yet (signoff/pending:
+       seq_bench).
+     - None yet.
+   * - S3
+     - minor
+     - Column A reads 1 while its neighbour B reads 0 beside it. About 1.5 fF into 35 fF costs
+       11 mV.
+     - The neighbour's RBL passes the column as a feed-through shielded by VSS on both sides
+       in the drawn sense column.
+     - ``access`` with column 14 reading 0 beside column 15's 1, on the extracted column, so
+       the estimated 1.5 fF is gone.
+     - Read-1 margin 92.3 mV at ss_cold.
+   * - L1
+     - minor
+     - 16 columns on the tap, three reads at 25 MHz, ss_cold: the gap at PRE_B rising fell
+       90.46, 89.19, 88.78 mV, against a 1 mV settling budget.
+     - Tap units of half the resistance (1.14 to 1.40 kΩ Thevenin, 74 µA at tt). PRE_B falls
+       four delay cells after CLKd2. A VREF source must stay under about 1.6 kΩ at 25 MHz.
+     - Row vref_settle (gap lost over five consecutive reads ≤ 1 mV) at every corner. Row
+       sae_to_precharge (≥ 1.0 ns).
+     - 0.93 mV (ss_cold), 0.36 to 0.79 mV elsewhere. SAE to PRE_B 1.15 ns (ff_hot) to
+       2.53 ns.
+   * - L2
+     - serious
+     - The ripple run wrote the checkerboard only, so a cell failing on its other value
+       passed ripple_errors.
+     - The ripple run holds the full pattern, checkerboard and inverse, under a 21 ns ripple
+       that the pattern's own reads sweep.
+     - Rows ripple_errors and ripple_phase_gaps at every corner.
+     - 0 errors at all five corners, 0 gaps.
+   * - L3
+     - minor
+     - With no mismatch the trip point moved from −0.2 mV (tt) to −8.0 mV (ff_hot), and no row
+       saw it.
+     - Replica read ports (C2) instead of the MIM reference capacitor. The trip point is held
+       at every corner.
+     - Row offset_nominal (≤ 5 mV on the read-1 side) at every corner, extracted column.
+     - −1.37 (fs_cold) to +0.96 mV (ss_cold). At the crossings 0.11 to 0.88 mV.
+   * - L4
+     - minor
+     - WEN fell 151 to 237 ps before the far-end WWL, and the written 0 node rose to 0.23 to
+       0.33 V. write_margin used the opposite order.
+     - WEN ends after CLKd2 (an a32o before the buf_8). write_margin applies the macro's
+       least lead and lag at the WWL pin.
+     - Rows write_end_lag (≥ 100 ps), write_end_disturb (≤ 50 mV), write_end_errors and
+       wen_next_edge at every corner.
+     - Lag 389 ps (ff_hot) to 862 ps. Written 0 at most 0.60 mV. 0 errors.
+   * - L5
+     - minor
+     - Access time 3.87 ns at ss_cold against the split's 3.6 ns (the 6 ns limit still holds).
+     - The datasheet is to give the measured split (signoff/pending: datasheet).
+     - Row access_time at every corner on the extracted column.
+     - 3.98 ns (ss_cold), 1.94 ns (ff_hot). The 3 ns stretch is missed at three corners.
+   * - C1
+     - serious
+     - First drawn column, no mismatch: trip point +27.4 mV at tt. The crossing of XN and XP
+       sat at unequal distances under the SAEI bar, and the SAE driver stood beside one latch
+       buffer, so the clock nets kicked the latch unequally at the decision.
+     - The crossing sits under M3 and M4, equally far from the SAEI bar for both nets. The SAE
+       driver has its own row, and SAEI rises on the axis between the mirrored buffers.
+     - Row offset_nominal and the sense column's own row trip_point (tt, ss_cold, ff_hot).
+     - Trip point 0.45, 1.04, 0.15 mV.
+   * - C2
+     - serious
+     - Crossings on the schematic: trip point +9.36 mV at x_ff_pass_high and −10.3 mV at
+       x_ss_pass_low. CREF, a MIM, does not follow the read ports' junction capacitance.
+     - CREF replaced by 20 replica read ports on RREF.
+     - ``make crossings`` outside CI. Row offset_nominal at the locked corners.
+     - 0.11 to 0.88 mV at the crossings on the extracted column.
+   * - C3
+     - minor
+     - Drawn column at ss_cold: consecutive-read loss 1.07 mV, because the drawn latch resets
+       more slowly and more kick returns after PRE_B has joined RREF to VREF.
+     - PRE_B falls four delay cells after CLKd2. vref_step takes the resulting 1.0 ns bound.
+     - Rows vref_settle and sae_to_precharge.
+     - 0.93 mV at ss_cold.
+   * - C4
+     - minor
+     - Step loss 5.08 mV at x_ss_pass_low on the drawn column, over the 5 mV of
+       vref_step_loss, where the MIMs are at their smallest.
+     - CVR2, a further MIM from VREF to VDD in the column (27 % more MIM area).
+     - ``make crossings``. Row vref_step_loss.
+     - 4.46 mV at x_ss_pass_low, 4.30 mV at fs_cold.
+   * - C5
+     - minor
+     - sa_iso read 90 nA at x_ss_cold, against 100 nA. The input pair's gate charge was drawn
+       from VDD as VDDP passed the reset devices' threshold, a displacement current set by the
+       bench's 10 µs ramp.
+     - No circuit change. The bench ramps VDDP over 100 µs each way, so the figure is the
+       static current the row asks for.
+     - Row sa_iso_current. ``signoff sim records/isaram_records.toml sa_iso``.
+     - 6.67 nA (ff_hot), 8.5 nA (x_ss_cold).
+   * - C6
+     - minor
+     - The drawn latch decides in 1.52 ns at ss_cold against the sense column's 1.1 ns
+       stretch row.
+     - None. The access time holds at 3.98 ns against 6 ns, and a faster latch would cost
+       offset.
+     - Row decision_delay in signoff/sense_col.toml (tt, ss_cold, ff_hot).
+     - 1.04, 1.52, 0.83 ns. Stretch missed at ss_cold.
+   * - C7
+     - serious
+     - A second-row sense amp takes its RBL from the first row's RBLN feed-through. With its
+       own RBLN left on a precharged source its RREF is the lighter line, and its trip point
+       was −28.9 mV at tt (two cells on one offset bench).
+     - RREF is a pin of the cell. The level above ties each second-row cell's RBLN to it, so
+       the feed-through loads that cell's reference as the array loads its RBL.
+     - Dev runs of two cells on one offset bench, outside CI. In CI, ``pattern`` and
+       ``ripple`` read every column, the second row's included.
+     - Second-row trip point +0.62 mV (tt), +1.03 mV (ss_cold), +0.55 mV (ff_hot). 0 errors
+       in pattern and ripple at all five corners.
 
-If PD falls during the entry (high at edge k only, or at k and k+1), a sequencer that
-completes its entry switches the header off at k+2 and can turn it on only at k+3; wake-up
-then exceeds 200 ns, and the wake bench, with its 2 us of power-down, never shows it.
+3. Records outside CI
+=====================
 
-*Design:* pd_seq steps back from HOLD or ISOL when PD is low at k+1 or k+2, so HDR_B never
-rises and READY returns within three edges. seq_bench (not built yet) carries one-cycle and
-two-cycle PD pulses.
-
-3. Neighbour's read bitline beside the column
----------------------------------------------
-
-*Where:* block ``sense_col`` (R10); budget "Read-1 margin"; bench ``access``.
-
-With the sense amps in two staggered rows, every second RBL passes a first-row sense amp on
-its way to its own. When that neighbour reads 0 beside a column reading 1, its falling line
-couples into the floating RBL, which the budget does not carry and a column extracted alone
-cannot show.
-
-*Design:* the ``access`` bench carries the coupling as an estimated 1.5 fF between RBL14 and
-RBL15 while column 14 reads 0 beside column 15's 1; sense_col is to be drawn with the
-neighbour's RBL as a shielded feed-through (not drawn yet).
+The make targets of ``records/records.mk`` run outside CI. Their figures are given in the
+design notes, section 10, with the run that made each. All of them are on the extracted sense
+column.

@@ -1,127 +1,210 @@
 # Isaram
 
+## 1. Description
+
 Isaram is a 16-word by 16-bit 8T SRAM hard macro for a SKY130 microcontroller, on 1.8 V devices.
-Each read bitline is single-ended and is read through a StrongARM latch against a reference
-sampled for each column from a resistive tap on the macro supply. It replaces a register-flop
-scratchpad: smaller, far less leaky, with a retention power-down and a defined wake-up.
+It replaces a register-flop scratchpad, so it is smaller, leaks far less, and has a retention
+power-down with a defined wake-up. Each read bitline (RBL) is single-ended. A StrongARM latch
+reads it against RREF, a reference sampled for each column from the VREF pin at the end of
+every precharge, so that the latch's kick and any supply step after precharge land on both
+inputs alike.
 
-This is the first cut: every block at transistor level on the schematic, nothing drawn yet.
+An access happens at a rising CLK edge when READY was high before it and CE is high there.
+Rising-edge flops capture A, WE, CE and D. The wordline enable rises only after the row select
+has settled. For a read, RWL rises, a stored 0 discharges RBL, SAE fires the latch, and an SR
+latch drives Q, which holds through writes and idle cycles. After CLK falls the wordlines and
+SAE fall, WEN falls after the wordlines, and PRE_B falls four delay cells after that, so every
+sense amp has reset before precharge joins RREF to VREF. The periphery runs on VDDP behind a soft-started header, and the
+array and the precharge run on VDD. In power-down pd_seq lowers READY, raises ISO one edge
+later and turns the header off one edge after that. The header then discharges VDDP, so every
+wake starts from a collapsed VDDP.
 
-## Block diagram
+The block diagram below shows the supplies and the main signals.
 
 ```
  VDD (always on) ──┬──────────────┬─────────────────────┬──────────────────────────────┐
                    │              │                     │                              │
- PD,RST_N,CLK ─► pd_seq ─ HDR_B ─► header ─► VDDP (gated periphery; soft start, discharged while off)
+ PD,RST_N,CLK ─► pd_seq ─ HDR_B ─► header ─► VDDP (gated periphery, soft start, discharged while off)
   (kit clock gate ─ ISO ───────────────────────┐         │                              │
    stops its clock)─ RDY_I ─► READY             │         ▼                              ▼
- A,WE,CE,D ─► timing_ctrl (VDDP): input flops, decode-then-enable timing, SAE delay, WEN
+ A,WE,CE,D ─► timing_ctrl (VDDP): input flops, decode-then-enable timing, SAE delay, WEN, PRE_B
                    │ RDEN/WREN, A_q          │ WEN, D_q          │ SAE     PRE_B (forced low by ISO)
                    ▼                         ▼                   ▼          ▼
-           row_decoder (VDDP)       write_driver[16]     sense_col[16]: precharge + RREF sample (VDD)
-           ─► RWL/WWL[15:0]         ─► WBL/WBLB             + StrongARM + SR latch (VDDP)
-              (ISO clamps low)                              + ISO-gated output stage (VDD) ─► Q[15:0]
-                   │                         │                   ▲ RBL
-                   ▼                         ▼                   │
-           bitcell8t array 16x16 on VDD ────────────────────────┘        VREF pin ─► RREF of each column
+           row_decoder (VDDP)       write_driver[16]     sense_col[16], drawn, in two staggered rows:
+           ─► RWL/WWL[15:0]         ─► WBL/WBLB            precharge and RREF sample (VDD)
+              (ISO clamps low)                             + StrongARM + SR latch (VDDP)
+                   │                         │             + ISO-gated output stage (VDD) ─► Q[15:0]
+                   ▼                         ▼                   ▲ RBL (odd columns pass the
+           bitcell8t array 16x16 on VDD ────────────────────────┘  even cell as shielded RBLN)
+                                                         VREF pin ─► RREF of each column
 ```
 
-## Results
+## 2. Pins
 
-Figures from the clean-clone CI run of 2026-12-25 (`.ci/run`, `signoff run signoff/isaram.toml`,
-commit 5adff47; the clean-clone run of commit 6535e70 gave every figure the same), all on the
-**schematic** with estimated wire loads: nothing is drawn or extracted yet, and the model is not
-built. Where a row holds at several corners, the worst corner is given and the others follow.
+The macro's pins are given below in their SPICE order.
 
-| row (locked unless marked *own*) | limit | figure | corner | status |
-|---|---|---|---|---|
-| function_tt: pattern read errors | 0 bits | 0 | tt | met |
-| function: pattern read errors | 0 bits | 0 at every corner | all five | met |
-| access_time: clock edge to valid Q | ≤ 6 ns | 3.87 (tt 2.28, ff_hot 1.79, fs_cold 2.76, sf_hot 2.83) | ss_cold | met on the schematic; the row asks for the extracted column (not drawn yet) |
-| access_time_stretch | ≤ 3 ns | 3.87 | ss_cold | missed (stretch) |
-| offset_sigma: sense amp offset, untrimmed | ≤ 8 mV | 5.69, sigma of 30 samples | tt | met on the schematic; the row asks for extracted mismatch |
-| offset_sigma_stretch | ≤ 4 mV | 5.69 | tt | missed (stretch) |
-| rbl_swing: read-0 swing at SAE | ≥ 250 mV | 587 | ss_cold | met |
-| ripple_errors: pattern under 50 mV pp ripple | 0 bits | 0 at every corner | all five | met |
-| wake_time: release to first correct read | ≤ 200 ns | 162.61 (tt 161.19, ff_hot 160.68, fs_cold 161.69, sf_hot 161.67) | ss_cold | met |
-| retention_errors: bits lost over 2 us off | 0 bits | 0 at every corner | all five | met |
-| pd_current: power-down current | ≤ 5 uA | 1.33 (VDDP 0.49 mV) | ff_hot | met |
-| read_power: continuous 25 MHz reads | ≤ 400 uW | 210.6 (tap apart: 37 uA) | tt | met |
-| model_agreement | ≤ 15 % | model not built | tt | pending |
-| seq_* (bench, reset, slack, routing) | | not built | | pending |
-| *own* ripple_phase_gaps | 0 steps | 0 (41 of 41 covered) | tt | met |
-| *own* ripple_read1_margin | ≥ 24 mV | 82.6 (tt 93.2, ff_hot 103.6, fs_cold 86.6, sf_hot 86.0) | ss_cold | met |
-| *own* ripple_read1_after_offset | ≥ 70 mV | 82.6 | ss_cold | met |
-| *own* vref_step_loss: gap lost to a 50 mV step before PRE_B rises | ≤ 5 mV | 4.24 | fs_cold | met |
-| *own* access_read1_margin, with 1.5 fF of neighbour coupling | ≥ 24 mV | 78.9 (sf_hot 79.1) | ss_cold | met |
-| *own* access_read0_margin | ≥ 24 mV | 316 | fs_cold | met |
-| *own* decode_enable_margin | ≥ 100 ps | 250 (ss_cold 482) | ff_hot | met |
-| *own* offset_mean | ±5 mV | −1.11, mean of 30 samples | tt | met |
-| *own* sa_iso_current (R7) | ≤ 100 nA | 31.9 | ff_hot | met |
-| *own* sa_iso_q (R7) | ≤ 100 mV | 0.00005 | ff_hot | met |
-| *own* write_margin: shortest WWL pulse that writes both ways | ≤ 5 ns | 0.18 | fs_cold | met |
-| *own* header_settle: HDR_B falling to VDDP at 99 % | ≤ 36 ns | 29.9 (tt 20.0, ff_hot 14.2, fs_cold 23.7, sf_hot 22.1) | ss_cold | met |
-| *own* header_inrush: peak current into a collapsed VDDP | ≤ 5 mA | 2.84 (tt 2.04, ss_cold 1.35, fs_cold 1.64, sf_hot 1.63) | ff_hot | met |
+| pin       | direction | function |
+|-----------|-----------|----------|
+| VDD, VSS  | supply    | 1.8 V supply (1.62 to 1.98 V) and ground |
+| VREF      | input     | read reference, a tap 100 mV below VDD at 1.8 V (a ratio of VDD) |
+| CLK       | input     | 25 MHz clock, 50 % duty |
+| RST_N     | input     | asynchronous reset, active low, puts pd_seq in power-down |
+| PD        | input     | power-down request, synchronous |
+| CE, WE    | input     | access enable and write enable, synchronous |
+| A0..A3    | input     | word address |
+| D0..D15   | input     | write data |
+| Q0..Q15   | output    | read data, valid t_access after a read's edge, 0 while ISO is high |
+| READY     | output    | high when the next edge may start an access |
 
-The last line of that run was `SIGNOFF OPEN` (exit 0): not signed off, with every failing row
-(the model and pd_seq's bench and flow, not built yet) standing in `signoff/pending`. What stays
-open is in `signoff/pending`.
+VREF is loaded by the 16 columns' precharge at every read. To keep the RBL-RREF gap within
+1 mV over consecutive reads at 25 MHz, its source must stay under about 1.6 kΩ with the
+macro's own VREF decoupling (design notes, section 8.2).
 
-## Two commands
+## 3. Results
 
-    make          # builds every netlist, then simulates the pattern at typical and prints its result
-    make test     # the test command: pytest, then signoff run on each configuration in signoff/,
-                  # then prints signoff/pending
+The figures below are from the clean-clone CI run of commit 46555af (`.ci/run`, 2026-12-25).
+Every bench that holds the sense column simulates Magic's extraction of its drawn layout, and
+every other block its schematic. header_ramp and write_margin hold no sense column and run on
+the schematic alone. Routes outside the sense column are still estimated in the benches: the
+array's wordlines and bitlines, PRE_B, SAE and VREF across the 16 columns (12 fF each), and
+5 fF on each Q. The model is not built yet. Where a row holds at several corners, the
+worst corner is given and the range covers all five.
 
-`make test` is what CI runs (`.ci/run` installs pytest and checks the tools first). Only a last
-line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending`.
+| row (locked unless marked *own*)            | limit     | figure, worst          | corner  | range over corners | sense column | status |
+|---------------------------------------------|-----------|------------------------|---------|--------------------|--------------|--------|
+| function_tt, pattern read errors            | 0 bits    | 0                      | tt      |                    | extracted    | met    |
+| function, pattern read errors               | 0 bits    | 0                      | all     |                    | extracted    | met    |
+| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                   | ss_cold | 1.94 to 3.98       | extracted    | met    |
+| access_time_stretch                         | ≤ 3 ns    | 3.98                   | ss_cold | 3 corners over     | extracted    | missed (stretch) |
+| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                   | tt      |                    | extracted    | met    |
+| offset_sigma_stretch                        | ≤ 4 mV    | 5.72                   | tt      |                    | extracted    | missed (stretch) |
+| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                    | ss_cold |                    | extracted    | met    |
+| ripple_errors, full pattern under ripple    | 0 bits    | 0                      | all     |                    | extracted    | met    |
+| wake_time, release to first correct read    | ≤ 200 ns  | 163.2                  | ss_cold | 160.9 to 163.2     | extracted    | met    |
+| retention_errors, 2 µs off                  | 0 bits    | 0                      | all     |                    | extracted    | met    |
+| pd_current, settled, CLK running            | ≤ 5 µA    | 1.28 (VDDP 0.46 mV)    | ff_hot  |                    | extracted    | met    |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt    |                    | extracted    | met    |
+| model_agreement                             | ≤ 15 %    | model not built        |         |                    |              | pending |
+| seq_bench_failures, seq_reset_unknowns      | 0         | not built              |         |                    |              | pending |
+| seq_setup_slack, seq_hold_slack, seq_route_violations | | not built             |         |                    |              | pending |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)           | all     |                    | extracted    | met    |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                   | ss_cold | 78.7 to 100.2      | extracted    | met    |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                   | ss_cold | 78.7 to 100.2      | extracted    | met    |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.30                   | fs_cold | 3.35 to 4.30       | extracted    | met    |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.93                   | ss_cold | 0.36 to 0.93       | extracted    | met    |
+| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                   | ss_cold | 92.3 to 113.4      | extracted    | met    |
+| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                  | fs_cold | 240.3 to 386.0     | extracted    | met    |
+| *own* decode_enable_margin                  | ≥ 100 ps  | 213                    | ff_hot  | 213 to 459         | extracted    | met    |
+| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                   | ff_hot  | 1.15 to 2.53       | extracted    | met    |
+| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                  | tt      |                    | extracted    | met    |
+| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                   | ss_cold | −1.37 to 0.96      | extracted    | met    |
+| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                   | ff_hot  |                    | extracted    | met    |
+| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                 | ff_hot  |                    | extracted    | met    |
+| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                   | fs_cold |                    | none         | met    |
+| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                    | ff_hot  | 389 to 862         | extracted    | met    |
+| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                   | ff_hot  | 0.37 to 0.60       | extracted    | met    |
+| *own* write_end_errors                      | 0 bits    | 0                      | all     |                    | extracted    | met    |
+| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                   | ff_hot  | 0.17 to 0.58       | extracted    | met    |
+| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                   | ss_cold | 14.2 to 29.9       | none         | met    |
+| *own* header_inrush                         | ≤ 5 mA    | 2.84                   | ff_hot  | 1.35 to 2.84       | none         | met    |
 
-## Tools it needs
+The last line of `signoff run signoff/isaram.toml` in that run was `SIGNOFF OPEN`: not signed
+off, with 30 of 36 rows met and every failing row (the model and pd_seq's bench and flow, not
+built yet) standing in `signoff/pending`. Both planted faults failed their rows, as they must.
+signoff names each row "on the schematic" in its table because the blocks other than the sense
+column are not drawn.
 
-- ngspice (45), xschem, Yosys (with read_slang), Python 3 with pytest, GNU make;
-- the SKY130 kit (sky130A) under `PDK_ROOT` (default /opt/pdk);
-- `signoff`, the project's sign-off: it runs the benches at the corners of the specification
-  and holds each figure to its limit. Its last line, and only `SIGNOFF PASS`, says signed off.
+## 4. Sense column
 
-## What is where
+The sense column is drawn by `layout/sense_col.tcl` with Magic's device generators, at a pitch
+of two bitcell columns (7.36 x 49.77 µm, 366.34 µm² as `signoff run signoff/sense_col.toml`
+prints it). The input pair is an ABBA column with dummies at both ends in its own ring, RBL and
+RREF enter it as mirror images, and the neighbour column's RBL passes as RBLN between two VSS
+shields. RREF carries 20 replica read ports in place of the array's 16 on RBL and its wire.
+The image below is `layout/sense_col.png`, rendered from the built GDS by `layout/render.py`.
 
-| path | what |
-|---|---|
-| `xschem/` | leaf cells as xschem schematics, a reason for each size beside the device: bitcell8t, row_decoder, precharge, write_driver, sense_amp, header |
-| `spice/` | levels above, hand-written: sense_col, array (generated by `tools/gen_array.py`), timing_ctrl, isaram |
-| `rtl/pd_seq.sv`, `synth/` | the power-down sequencer; Yosys maps it to kit cells, `tools/yosys2spice.py` writes its SPICE |
-| `benches/` | plain ngspice decks, one a bench; whole-macro stimulus from `tools/gen_stimulus.py` |
-| `isaram_meas/` | measurements a deck can't print by itself (errors from sampled Q, ripple phases, wake time) |
-| `signoff/` | the locked limits (copied unchanged), the configuration, and `pending` |
-| `docs/review.md`, `docs/design-notes.md`, `doc/design_review.rst` | review table, design failures, review cases |
+![sense column layout](layout/sense_col.png)
 
-## Ports
+The sense column's own configuration gave the following, on its extraction alone (same CI run).
+Its last line was `SIGNOFF PASS`.
 
-`isaram` has the architecture's pins in its order: `VDD VSS VREF CLK RST_N PD CE WE A0..A3
-D0..D15 Q0..Q15 READY`. One leaf differs from the architecture's port table: `header` is
-`HDR_B VDD VDDP VSS`, with VSS added for the device that discharges VDDP while the header is
-off, so that power-down always settles with VDDP at 0 V and every wake starts from a collapsed
-VDDP (finding R8). `timing_ctrl` takes ISO beside the architecture's inputs
-(`CLK CE WE RDY_I ISO A0..A3 D0..D15`, then AQ, DQ, RDEN WREN WEN SAE PRE_B VDDP VSS): ISO holds
-its two access flops reset, so a periphery coming up from 0 V cannot start a write before ISO
-falls. `sense_col` is `PRE_B VREF RBL SAE ISO Q VDDP VDD VSS`.
+| item                                   | limit      | tt    | ss_cold | ff_hot | status |
+|----------------------------------------|------------|-------|---------|--------|--------|
+| DRC, LVS, capacitance extraction       |            |       |         |        | pass   |
+| trip_point, no mismatch                | ≤ 5 mV     | 0.45  | 1.04    | 0.15   | met    |
+| decision_delay, SAE to Q (stretch)     | ≤ 1.1 ns   | 1.04  | 1.52    | 0.83   | missed at ss_cold (stretch) |
 
-## Run times
+## 5. Records outside CI
 
-Minutes of each run in the clean-clone CI run of commit 6535e70 (8 cores, `signoff run -j 6`, so six
-runs share the machine; from each run folder's file times): pattern 12.4 to 14.7 a corner, ripple
-13.8 to 15.2, wake 11.7 to 13.6, standby 1.3, access 0.3 to 0.5; each offset sample, header_ramp,
-vref_step, sa_iso and write_margin under 0.5. The spec group took 2394 s, nearly all of `make test`
-(39 minutes as `.ci/run` prints it, whole minutes rounded down; 40 minutes for the whole `.ci/run`;
-the run of commit 5adff47, with the same benches, took 46): over the plan's 30 minutes and its 8 minutes a long
-run (R11). A run alone is not much faster (pattern at tt: 11.5 to 15 minutes in runs alone). KLU is set for all runs in
-signoff/isaram.toml; without it the pattern at tt did not finish in 30 minutes.
+The make targets in `records/records.mk` run once outside CI. Their figures, with the run that
+made each, are in the design notes (section 10). In short, on the extracted sense column:
 
-Where the time goes: the pattern at tt alone (`signoff sim`, and the same deck straight in
-ngspice, on the tree of commit 1a7ebae) took 11.5 minutes, 688 s of ngspice time for 8970 time
-points over 2.8 us (77 ms a point for the whole macro on transistors), with 3.1 GB resident
-(likely most of it the kit's model library; not measured apart). Six runs side by side take some 19 of the machine's 23 GB,
-so eight would not fit. The 2.8 us are 70 clock cycles, nearly all of them the writes and reads
-that R1 asks for; no cut was found that keeps the bench's checks. The miss stands in
-`signoff/pending` (ci_time).
+| target                   | what                                                       | figure |
+|--------------------------|------------------------------------------------------------|--------|
+| `make crossings`         | shortest benches at four crossings of the ranges           | every row met |
+| `make offset300`         | offset, 300 fixed-seed samples at tt                       | σ 5.89 mV, mean −0.16 mV, worst −18.1 and +15.1 mV |
+| `make standby-header-x4` | standby at ff_hot with the header four times wider         | 1.282 µA to 1.631 µA |
+| `make ripple-mismatch`   | ripple at ss_cold, fs_cold, sf_hot, three seeds each       | 0 errors in 9 runs, least read-1 margin 74.9 mV |
+
+## 6. Build and test
+
+The two commands below do all the set-up on a fresh machine.
+
+    make          # builds every netlist and the sense column's layout, then simulates the
+                  # pattern at typical and prints its result
+    make test     # pytest, then signoff run on each configuration in signoff/, then prints
+                  # signoff/pending
+
+`make test` is what CI runs (`.ci/run` checks the tools and installs pytest first). It sizes
+`signoff run -j` from the cores and the memory available, at about 3.6 GB a whole-macro run.
+
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys
+with read_slang, Python 3 with pytest and GNU make, and the SKY130 kit (sky130A) under
+`PDK_ROOT` (default /opt/pdk). It also needs `signoff`, the project's sign-off, which runs
+the benches at the specification's corners, checks the layout and holds each figure to its
+limit. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means not signed
+off, with every failing item standing in `signoff/pending`.
+
+## 7. Run times
+
+The clean-clone CI run of commit 46555af took 52 minutes on 8 cores (`make test` 51 minutes),
+with `signoff run -j 6`, so six runs shared the machine. The following table gives the minutes
+of its runs, from each run folder's file times.
+
+| runs                                   | minutes a run  | sum (min) |
+|----------------------------------------|----------------|----------:|
+| pattern, five corners                  | 15.8 to 19.7   | 86.5      |
+| ripple, five corners                   | 18.4 to 21.7   | 98.9      |
+| wake, five corners                     | 12.4 to 14.2   | 67.1      |
+| access, five corners                   | 1.4 to 1.6     | 7.5       |
+| vref_step, write_end, standby          | 0.9 to 2.4     | 17.6      |
+| offset, 30 samples and five nominal    | 0.1 to 0.2     | 5.9       |
+| sa_iso, header_ramp, write_margin      | under 0.2      | 0.1       |
+
+The runs add up to 284 minutes, and the user CPU time of the run was 283 minutes. From that sum
+a machine with 2 cores and two runs side by side would need about 142 minutes for `make test`,
+over CI's limit of 120. That estimate is high, because six runs side by side are slower than
+two: single runs beside fewer others summed to about 197 minutes (design notes, section 9.2),
+or about 100 minutes on 2 cores. CI's aim of 30 minutes is not met, and ci_time stands in
+`signoff/pending`. Each whole-macro time point costs about 0.1 s for some 4,200 transistors,
+so the minutes follow the simulated time. The wake run stores its data with .ic and stops the
+clock while off, and pattern and ripple take a 5 ns largest step. No further cut was found
+that keeps the rows' checks.
+
+## 8. Files
+
+The source tree is laid out as follows.
+
+| path                          | contents |
+|-------------------------------|----------|
+| `xschem/`                     | leaf cells as xschem schematics, with the reason for each size beside the device: bitcell8t, row_decoder (generated by `tools/gen_row_decoder.py`), precharge, sense_amp, sense_col, write_driver, header |
+| `spice/`                      | levels above the leaves, hand-written: timing_ctrl, isaram, array (generated by `tools/gen_array.py`) |
+| `layout/`                     | the sense column's Magic script, its render script and PNG |
+| `rtl/pd_seq.sv`, `synth/`     | the power-down sequencer; Yosys maps it to kit cells and `tools/yosys2spice.py` writes its SPICE |
+| `benches/`                    | plain ngspice decks, one a bench; whole-macro stimulus generated by `tools/gen_stimulus.py` |
+| `isaram_meas/`                | measurements a deck can't print by itself (errors from sampled Q, ripple phases, wake time) |
+| `signoff/`                    | the locked limits (copied unchanged), the two configurations, and `pending` |
+| `records/`                    | targets and corners of the records outside CI |
+| `tests/`                      | pytest for the measurement code and generators; `tests/cases/` holds the project's test inputs and planted faults |
+| `doc/design_review.rst`       | the review table |
+| `doc/design_notes.md`         | design failures, each with its cause and fix, and the records |

@@ -532,3 +532,34 @@ with the 100 us ramps) gave the figures below, every row met.
 | wen_next_edge       | mV   | 0.18      | 0.41         | 0.17          | 0.54           |
 | header_settle       | ns   | 26.6      | 19.7         | 23.2          | 18.1           |
 | header_inrush       | mA   | 1.51      | 1.71         | 1.74          | 2.17           |
+
+The records of mismatch and header width ran on the same tree (commit ea58616, extracted sense
+column, `make offset300` and `make standby-header-x4`). Their figures are given below.
+
+| record                          | corner | figure |
+|---------------------------------|--------|--------|
+| offset, 300 fixed-seed samples  | tt     | σ 5.893 mV, mean −0.160 mV, samples from −18.13 to +15.14 mV |
+| offset, 30 samples (CI)         | tt     | σ 5.721 mV, mean −0.355 mV (clean-clone CI of commit 46555af) |
+| standby, header as drawn        | ff_hot | i_pd_ua 1.282, VDDP 0.46 mV |
+| standby, header four times wider| ff_hot | i_pd_ua 1.631, VDDP 1.87 mV |
+
+The 300-sample σ lies 3 % above the 30-sample figure, inside the spread that 30 samples allow,
+and under the 8 mV limit but over the plan's 5 mV. The wider header leaks 0.35 µA more while
+off, so the standby bench does see the header's share of the current.
+
+Ripple with mismatch (`make ripple-mismatch`, commit c709576, extracted sense column) ran the
+ripple bench at the three 1.62 V corners with three fixed mismatch seeds each. Every run read
+the full pattern without error and covered all 21 phase bins. The following table gives the
+least margins at SAE over each run's reads (mV), without the latch's own offset, which the
+error count carries.
+
+| corner  | errors, 3 seeds | read-1 margin  | read-0 margin    |
+|---------|-----------------|----------------|------------------|
+| ss_cold | 0, 0, 0         | 74.85 to 79.50 | 180.63 to 241.42 |
+| fs_cold | 0, 0, 0         | 76.06 to 80.10 | 118.55 to 192.22 |
+| sf_hot  | 0, 0, 0         | 78.64 to 83.54 | 207.86 to 297.33 |
+
+Without mismatch the least read-1 margins were 78.68 (ss_cold), 79.61 (fs_cold) and 83.40 mV
+(sf_hot) in the clean-clone CI run of commit 46555af, so mismatch of the precharge and replica
+devices takes up to 3.8 mV off the gap. The least read-0 margin, 118.55 mV at fs_cold, is
+77 mV under the run without mismatch (195.8 mV), still far above the read-1 side.
