@@ -11,7 +11,7 @@ PYTHON     ?= python3
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists pd_seq stimulus pattern test pytest signoff clean
+.PHONY: all netlists pd_seq stimulus pattern test pytest signoff clean seq-flow
 all: pattern
 
 netlists: $(NETLISTS) pd_seq layout
@@ -58,6 +58,12 @@ clean:
 
 # pd_seq: SystemVerilog synthesised by Yosys to sky130_fd_sc_hd, then written as SPICE (rules in synth/pd_seq.mk).
 -include synth/pd_seq.mk
+
+# pd_seq through the stock OpenROAD flow on sky130hd, and the PNG of the routed block.
+seq-flow:
+	$(PYTHON) flow/run_flow.py $(BUILD)/flow
+	klayout -zz -rd gds=$(BUILD)/flow/results/sky130hd/pd_seq/base/6_final.gds \
+	  -rd png=doc/pd_seq_routed.png -r flow/render.py
 
 # The drawn sense column: Magic Tcl to .mag and GDS (rules in layout/layout.mk).
 include layout/layout.mk
