@@ -406,6 +406,15 @@ let dec_en_margin_ps = (t_en - t_sel)*1e12
 meas tran t_saef when v(SAE)=$&vhalf fall=2
 meas tran t_pref when v(PRE_B)=$&vhalf fall=2
 let sae_to_pre_ns = (t_pref - t_saef)*1e9
+
+* split of the read 0 at edge 2: row select, enable, wordline, bitline to SAE, latch to Q
+meas tran t_rwl when v(RWL15)=$&vhalf rise=1 from=t_e2
+let split_sel_ns = (t_sel - t_e2)*1e9
+let split_enable_ns = (t_en - t_sel)*1e9
+let split_wordline_ns = (t_rwl - t_en)*1e9
+let split_bitline_ns = (t_sae2 - t_rwl)*1e9
+let split_latch_q_ns = (t_q0 - t_sae2)*1e9
 print t_access_ns t_fall_ns t_rise_ns rbl_swing_mv read0_margin_mv read1_margin_mv vdd_minus_rbl_mv dec_en_margin_ps sae_to_pre_ns
+print split_sel_ns split_enable_ns split_wordline_ns split_bitline_ns split_latch_q_ns
 .endc
 .end

@@ -13,7 +13,7 @@ from pathlib import Path
 
 FLOW_SOURCE = Path(__file__).resolve().parent
 STAGE       = "sky130hd/pd_seq/base"
-THREADS     = 2
+THREADS     = max(1, min(2, len(os.sched_getaffinity(0))))
 DERATES     = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
 AGREEMENT   = 0.001
 

@@ -11,7 +11,7 @@ RECORD_JOBS   ?= $(SIGNOFF_JOBS)
 CROSSINGS     := x_ss_cold,x_ff_hot_low,x_ss_pass_low,x_ff_pass_high
 SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin write_end standby
 
-.PHONY: crossings offset300 ripple-mismatch standby-header-x4
+.PHONY: crossings offset300 ripple-mismatch standby-header-x4 setup-hold sa-noise
 
 # ---- crossings: each block's shortest bench, offset with no mismatch -------------------------
 crossings: netlists
@@ -46,3 +46,14 @@ standby-header-x4: netlists
 	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/standby_header_x4
 	@echo "header as drawn:"; cat $(RECORD_OUT)/standby_header_x1/spec/table.md
 	@echo "header four times wider:"; cat $(RECORD_OUT)/standby_header_x4/spec/table.md
+
+# ---- input setup and hold at the five corners -------------------------------------------------
+setup-hold: netlists
+	signoff sim $(RECORDS) setup_hold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/setup_hold; rc=$$?; \
+	  cat $(RECORD_OUT)/setup_hold/spec/table.md; exit $$rc
+
+# ---- latch noise at tt, an estimate from .noise -------------------------------------------------
+sa-noise: netlists
+	signoff sim $(RECORDS) sa_noise --corner tt -j 1 --out $(RECORD_OUT)/sa_noise; rc=$$?; \
+	  cat $(RECORD_OUT)/sa_noise/spec/table.md; exit $$rc
