@@ -40,10 +40,10 @@ module isaram (
   real c_rbl_ff;         // RBL with its 16 ports, wire and sense column
   real k_rbl;            // dV(RBL)/dV(VDD) while floating
   real k_rref;           // dV(RREF)/dV(VDD) while floating
-  // Latch: t_decide = t_dec0 + tau_dec * ln(1 mV / |dv|), SAE to the SR latch
-  real t_dec0;
-  real tau_dec;
-  real t_out;            // SR latch to Q through the isolation gate and buffer
+  // Latch: t_decide = t_dec0 + tau_dec * ln(1 mV / |dv|), SAE to the SR latch, for a
+  // rising (read 1) and a falling (read 0) output
+  real t_dec0_rise, tau_dec_rise, t_dec0_fall, tau_dec_fall;
+  real t_out_rise, t_out_fall;  // SR latch to Q through the isolation gate and buffer
   real offset_mean_mv;
   real offset_sigma_mv;
   // Header: first-order settling, on and off
@@ -68,6 +68,8 @@ module isaram (
   real         energy_pj = 0.0;     // drawn from VDD since time 0
   real         t_last_access = 0.0; // CLK edge to the slowest Q of the last read, ns
   integer      reads = 0;
+  real         swing0_min_mv  = 1e9;  // least read-0 swing of RBL at SAE
+  real         margin1_min_mv = 1e9;  // least read-1 V(RBL) - V(RREF) at SAE, offset apart
 
   // ---- power-down sequencer ------------------------------------------------------------------
   logic hdr_b, iso, rdy_i;
@@ -116,9 +118,12 @@ module isaram (
     c_rbl_ff        = param("c_rbl_ff");
     k_rbl           = param("k_rbl");
     k_rref          = param("k_rref");
-    t_dec0          = param("t_dec0_ns");
-    tau_dec         = param("tau_dec_ns");
-    t_out           = param("t_out_ns");
+    t_dec0_rise     = param("t_dec0_rise_ns");
+    tau_dec_rise    = param("tau_dec_rise_ns");
+    t_dec0_fall     = param("t_dec0_fall_ns");
+    tau_dec_fall    = param("tau_dec_fall_ns");
+    t_out_rise      = param("t_out_rise_ns");
+    t_out_fall      = param("t_out_fall_ns");
     offset_mean_mv  = param("offset_mean_mv");
     offset_sigma_mv = param("offset_sigma_mv");
     tau_hdr_on      = param("tau_hdr_on_ns");
@@ -186,7 +191,7 @@ module isaram (
   // RWL rising to SAE; the 15 other cells of the column leak into it. The decision is
   // V(RBL) - V(RREF) against the column's offset, and its delay grows as the input shrinks.
   task automatic read_access(input logic [3:0] row, input real t0);
-    real    dt_read, dv_mv, dv_abs, t_decide, t_q, worst, vdd_pre;
+    real    dt_read, dv_mv, dv_abs, t_decide, t_out, t_q, worst, vdd_pre;
     real    rref_pre [0:15];
     logic   bit_value;
     logic [15:0] word;
@@ -208,11 +213,16 @@ module isaram (
       if (word[c] === 1'b0) rbl[c] -= i_read_ua * dt_read / c_rbl_ff;
       if (rbl[c] < VSS) rbl[c] = VSS;
       rref[c] = rref_pre[c] + k_rref * (VDD - vdd_pre);
+      if (word[c] === 1'b0 && (VDD - rbl[c]) * 1e3 < swing0_min_mv) swing0_min_mv = (VDD - rbl[c]) * 1e3;
+      if (word[c] === 1'b1 && (rbl[c] - rref[c]) * 1e3 < margin1_min_mv)
+        margin1_min_mv = (rbl[c] - rref[c]) * 1e3;
       dv_mv   = (rbl[c] - rref[c]) * 1e3 - offset_mv[c];
       dv_abs  = (dv_mv < 0.0) ? -dv_mv : dv_mv;
       if (dv_abs < 1e-3) dv_abs = 1e-3;
       bit_value = (word[c] === 1'bx) ? 1'bx : (dv_mv > 0.0);
-      t_decide  = t_dec0 + tau_dec * $ln(1.0 / dv_abs);
+      t_decide  = (dv_mv > 0.0) ? t_dec0_rise + tau_dec_rise * $ln(1.0 / dv_abs)
+                                : t_dec0_fall + tau_dec_fall * $ln(1.0 / dv_abs);
+      t_out     = (dv_mv > 0.0) ? t_out_rise : t_out_fall;
       if (t_decide < 0.0) t_decide = 0.0;
       t_q = t_clk_sae + t_decide + t_out;
       if (q_out[c] !== bit_value && t_q > worst) worst = t_q;
@@ -226,6 +236,13 @@ module isaram (
     // CLK falling ends the access; PRE_B falls last, after the latch has reset.
     @(negedge CLK);
     sae = 1'b0;
+
+    // A stored 0 keeps discharging RBL until RWL falls; precharge then returns that charge.
+    for (int c = 0; c < 16; c++) if (word[c] === 1'b0) begin
+      dv_mv = i_read_ua * ($realtime - t0 - t_clk_rwl + t_clkf_rwl) / c_rbl_ff;
+      if (dv_mv > vdd_pre) dv_mv = vdd_pre;
+      energy_pj += VDD * c_rbl_ff * 1e-3 * dv_mv;
+    end
     fork
       #(t_clkf_rwl) rwl_on = 1'b0;
     join_none

@@ -102,6 +102,8 @@ module tb_pattern;
     $display("model_errors = %0d", errors);
     $display("model_reads = %0d", reads);
     $display("model_access_ns = %.4f", worst);
+    $display("model_rbl_swing_mv = %.2f", dut.swing0_min_mv);
+    $display("model_read1_margin_mv = %.2f", dut.margin1_min_mv);
     $display("model_read_power_uw = %.2f",
              (dut.energy_pj - e_first) / ($realtime - t_first) * 1e3);
     $finish;

@@ -1,5 +1,5 @@
 # -------------------------------------------------------------------------------------------
-# records.mk   Records outside CI: crossings, mismatch, header width
+# records.mk   Records outside CI: crossings, mismatch, header, model
 # -------------------------------------------------------------------------------------------
 # Included by the top Makefile. Each target runs signoff sim and leaves its table under
 # build/records/NAME/spec/table.md; the figures go into the design notes by hand, with the
@@ -11,7 +11,7 @@ RECORD_JOBS   ?= $(SIGNOFF_JOBS)
 CROSSINGS     := x_ss_cold,x_ff_hot_low,x_ss_pass_low,x_ff_pass_high
 SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin write_end standby
 
-.PHONY: crossings offset300 ripple-mismatch standby-header-x4
+.PHONY: crossings offset300 ripple-mismatch standby-header-x4 model-offset-sweep
 
 # ---- crossings: each block's shortest bench, offset with no mismatch -------------------------
 crossings: netlists
@@ -46,3 +46,23 @@ standby-header-x4: netlists
 	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/standby_header_x4
 	@echo "header as drawn:"; cat $(RECORD_OUT)/standby_header_x1/spec/table.md
 	@echo "header four times wider:"; cat $(RECORD_OUT)/standby_header_x4/spec/table.md
+
+# ---- model: random offsets against clock period and supply ripple ---------------------------
+# The model's checkerboard, 50 rounds a run, each column's offset drawn from one of 20 seeds,
+# at four clock periods, with and without 50 mV pp square ripple. Parameters: the typical file.
+MODEL_OUT    := $(RECORD_OUT)/model_offset_sweep
+KIT_VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+.PHONY: model-offset-sweep
+model-offset-sweep:
+	@mkdir -p $(MODEL_OUT)
+	iverilog -g2012 -DFUNCTIONAL -o $(MODEL_OUT)/model.vvp model/tb_pattern.sv model/isaram.sv \
+	  rtl/pd_seq.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	@printf '%-10s %-10s %-6s %s\n' period_ns ripple_mv seeds errors > $(MODEL_OUT)/table.txt
+	@for period in 40 20 10 6; do for ripple in 0 50; do total=0; \
+	  for seed in $$(seq 1 20); do \
+	    out=$$(vvp -n $(MODEL_OUT)/model.vvp +params=model/isaram_tt.params +seed=$$seed \
+	      +period=$$period +ripple_mv=$$ripple +rounds=50) || exit 1; \
+	    e=$$(echo "$$out" | sed -n 's/^model_errors = //p'); [ -n "$$e" ] || exit 1; \
+	    total=$$((total + e)); done; \
+	  printf '%-10s %-10s %-6s %s\n' $$period $$ripple 20 $$total >> $(MODEL_OUT)/table.txt; \
+	done; done; cat $(MODEL_OUT)/table.txt
