@@ -59,3 +59,25 @@ seed.
 
 **The access deck lost a cell.** First model bench run at tt: ngspice stopped on an unknown
 write_driver, left out of the bench's cell list. Fix: write_driver listed.
+
+## 4. Results at tt
+
+The model bench at tt (`signoff sim signoff/isaram.toml model --corner tt --out build/model_tt`)
+gave the figures below. The transistor figure is the critical row-and-column deck, run by the
+model bench on the drawn sense column's extraction.
+
+| figure                         | model   | transistors |
+|--------------------------------|---------|-------------|
+| access time (ns)               | 2.541   | 2.482       |
+| access error (%)               | 2.375   |             |
+| checkerboard read errors       | 0       |             |
+| read-0 swing at SAE (mV)       | 542.65  | 423.44      |
+| least read-1 input at SAE (mV) | 100.00  |             |
+| read power (µW), tap apart     | 165.45  |             |
+
+The model's read-0 swing is about 28 % above the transistors', because its read current is
+held constant as RBL falls. The model's read power is well below the 278.5 µW that the
+pattern bench gives on the whole macro (README), because its timing run holds two rows of
+cells and no write drivers switching. Neither is yet held by a row at another corner. The
+bench took about 13 minutes on a machine with a load average near 20, over its 5-minute aim,
+and the first attempt timed out at 10 minutes.
