@@ -152,7 +152,9 @@ module isaram (
     #(STEP);
     if (hdr_b === 1'b0) vddp = VDD - (VDD - vddp) * $exp(-STEP / tau_hdr_on);
     else                vddp = VSS + (vddp - VSS) * $exp(-STEP / tau_hdr_off);
-    periph_ok = (vddp >= vddp_ok_ratio * VDD);
+    // Once reached, the level holds until the header turns off: VDDP lags a VDD step by
+    // its settling, and a ripple edge must not read as a power loss.
+    periph_ok = (vddp >= vddp_ok_ratio * VDD) || (periph_ok && hdr_b === 1'b0);
     if (!periph_ok && vddp < 0.5 * VDD) begin
       qi    = 'x;
       q_out = 'x;

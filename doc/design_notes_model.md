@@ -81,3 +81,18 @@ pattern bench gives on the whole macro (README), because its timing run holds tw
 cells and no write drivers switching. Neither is yet held by a row at another corner. The
 bench took about 13 minutes on a machine with a load average near 20, over its 5-minute aim,
 and the first attempt timed out at 10 minutes.
+
+## 5. Record: model-offset-sweep
+
+`make model-offset-sweep` runs the model's checkerboard 50 rounds a run (1600 words), each
+column's offset drawn from seeds 1 to 20, at clock periods of 40, 20, 10 and 6 ns, with and
+without 50 mV pp square ripple on VDD and the tap, on the typical parameter file. The tap's
+impedance is not a parameter of the model (section 2), so the sweep is over clock period and
+ripple in its place.
+
+**Ripple read as a power loss.** First sweep: no errors without ripple, and 92,800 to 124,160
+bit errors in 512,000 with ripple, at every period. Cause: periph_ok compared VDDP with 99 %
+of VDD at every step, and VDDP, settling over 4.3 ns, fell below that level for a while after
+each 25 mV rise of VDD, so reads in that window returned unknown. Fix: once reached, periph_ok
+holds until the header turns off. The second sweep gave 0 errors in all eight cases
+(1,024,000 bits each, model only).
