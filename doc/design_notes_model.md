@@ -95,4 +95,4 @@ bit errors in 512,000 with ripple, at every period. Cause: periph_ok compared VD
 of VDD at every step, and VDDP, settling over 4.3 ns, fell below that level for a while after
 each 25 mV rise of VDD, so reads in that window returned unknown. Fix: once reached, periph_ok
 holds until the header turns off. The second sweep gave 0 errors in all eight cases
-(1,024,000 bits each, model only).
+(512,000 bits each, model only).
