@@ -365,7 +365,7 @@ Cw_q15 Q15 VSS 5f
 
 * ---- measurement -----------------------------------------------------------------------------
 .csparam vhalf={vdd/2}
-.save v(CLK) v(Q15) v(SAE) v(RDEN) v(PRE_B) v(VDD) v(RBL15) v(rref15) v(xdec.sel14) v(xdec.sel15)
+.save v(CLK) v(Q15) v(SAE) v(RDEN) v(PRE_B) v(VDD) v(RBL15) v(rref15) v(xdec.sel14) v(xdec.sel15) v(RWL15)
 .control
 set num_threads=1
 tran 0.05n 125n 0 0.125n

@@ -7,7 +7,9 @@ Isaram latch noise: input pair and tail biased as in the integration phase, .noi
 * white input-referred density taken over the bandwidth of an integration time t_int.
 * KLU breaks .noise: this deck asks for the default solver.
 .option sparse
-.param vcm=1.75 vdrain=1.2 t_int=0.3n c_line=35f
+* t_int: about SAEI rising to XN falling at tt; c_line: RBL with its 16 ports, wire and the
+* sense column, 62.7 fF from the model bench's column deck at tt
+.param vcm=1.75 vdrain=1.2 t_int=0.3n c_line=62.7f
 .csparam t_int={t_int}
 .csparam c_line={c_line}
 

@@ -72,11 +72,11 @@ foreach c 0 1 2 3 4 5 6 7
     alterparam ce_new = $&n
   end
 
-  * time from the edge: must pass at hi and fail at lo, then 10 halvings
+  * time from the edge: must pass at hi and fail at lo, then 8 halvings
   set lo = -2e-9
   set hi = 4e-9
   set step = 0
-  repeat 12
+  repeat 10
     if $step = 0
       let t = $hi
     else

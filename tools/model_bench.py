@@ -299,7 +299,8 @@ xscl vz vds vds vds vds vz isoh qz vz vds VSS sense_col
 .save v(VDDP) v(HDR_B) i(Vimac) i(Vcell) i(Vsc) i(Vhoff)
 .control
 set num_threads=1
-tran 0.02n 600n 0 0.2n
+* 900 ns after HDR_B rises: at sf_hot VDDP was still above 10 % 300 ns after it
+tran 0.02n 1200n 0 0.2n
 let vh = vddc/2
 let v99 = 0.99*vddc
 let v10 = 0.1*vddc
@@ -307,9 +308,9 @@ meas tran t_b when v(HDR_B)=$&vh fall=1
 meas tran t99 when v(VDDP)=$&v99 rise=1
 meas tran t_r when v(HDR_B)=$&vh rise=1
 meas tran toff when v(VDDP)=$&v10 fall=1
-meas tran ihdr avg i(Vhoff) from=580n to=600n
-meas tran icell avg i(Vcell) from=580n to=600n
-meas tran isc avg i(Vsc) from=580n to=600n
+meas tran ihdr avg i(Vhoff) from=1180n to=1200n
+meas tran icell avg i(Vcell) from=1180n to=1200n
+meas tran isc avg i(Vsc) from=1180n to=1200n
 let tau_hdr_on_ns = (t99-t_b)*1e9/log(100)
 let tau_hdr_off_ns = (toff-t_r)*1e9/log(10)
 let i_pd_ua = (ihdr + 128*icell + 16*isc)*1e6

@@ -469,6 +469,18 @@ shared the machine, not a run on 2 cores. On 8 cores with six runs side by side 
 gives at least 33 minutes, and the 15 long runs of 9 to 16 minutes in six slots make about 35
 to 40 minutes likely; this was not run.
 
+### 9.3 Runs beside CI
+
+**Two CI runs lost to the memory limit.** A clean-clone CI of commit 77b51dc (`signoff run -j 4`,
+sized from the memory free at its start) and a second one held to two cores ran while the
+model bench, access, standby and setup-hold runs were started beside them. The machine's
+23 GB ran out, and the kernel stopped ten ngspice processes of about 3.4 GB each, among them
+wake and standby runs of both CI runs, which were then abandoned. Cause: `make test` sizes its
+jobs from the memory free when it starts, and the runs started later were not counted. Fix: no
+whole-macro or model run starts beside a CI run unless the memory free at that moment holds it
+with 1 GB to spare. The model bench holds one whole-macro deck (its access deck) at a time,
+about 3.4 GB.
+
 ## 10. Crossings and the macro on the drawn column
 
 `make crossings` runs each block's shortest bench (access, offset with no mismatch, vref_step,
@@ -563,3 +575,147 @@ Without mismatch the least read-1 margins were 78.68 (ss_cold), 79.61 (fs_cold) 
 (sf_hot) in the clean-clone CI run of commit 46555af, so mismatch of the precharge and replica
 devices takes up to 3.8 mV off the gap. The least read-0 margin, 118.55 mV at fs_cold, is
 77 mV under the run without mismatch (195.8 mV), still far above the read-1 side.
+
+## 11. Real-number model
+
+### 11.1 Model and its bench
+
+`model/isaram.sv` is a real-number SystemVerilog model of the macro, run in Icarus 13 with the
+real `rtl/pd_seq.sv` inside it (`u_seq`) and the kit's functional Verilog model of
+sky130_fd_sc_hd__dlclkp_1 (compiled with -DFUNCTIONAL). The `model` bench
+(`tools/model_bench.py`) runs its own block decks at the corner, writes the parameter file,
+runs the model on the checkerboard and its inverse at 25 MHz, and runs the critical
+row-and-column deck of the access bench on the transistors beside it. Each parameter and the
+block run that gives it is listed below.
+
+| parameter                                  | block run (deck in the run folder) |
+|--------------------------------------------|------------------------------------|
+| t_clk_pre, t_clk_rwl, t_clk_sae            | timing: timing_ctrl, row_decoder, header, two rows of cells, 16 sense columns on SAE and PRE_B |
+| t_clkf_rwl, t_clkf_pre, q_read, i_idle     | timing, VDD charge of one read cycle and of one idle cycle, tap apart |
+| i_read, i_leak                             | column: one cell with RBL held 100 mV below VDD, RWL high and low |
+| c_rbl                                      | column: 10 fC drawn from a floating RBL with 16 cells and the sense column |
+| k_rbl, k_rref                              | column: a 50 mV VDD step while RBL and RREF float |
+| t_dec0, tau_dec, t_out (rise and fall)     | latch: ten reads from ±15 to ±400 mV, SAE to QI and QI to Q |
+| offset_mean, offset_sigma                  | offset decks: bisection with no mismatch, and 10 kit mismatch seeds |
+| tau_hdr_on, tau_hdr_off, i_pd              | header: soft start and turn-off, a held-off header, two cells and an isolated sense column |
+
+The model's access time is the sum of its equations: CLK to SAE, then the latch's decision
+delay at the input V(RBL) − V(RREF) less the column's offset, then the output stage.
+
+### 11.2 What the model does not model
+
+- Delays do not follow VDD or VDDP within a run. They are taken at the corner's supply, so
+  ripple moves the latch's input but not the timing.
+- RBL discharges at a constant read current (taken with RBL 100 mV below VDD), so a read-0
+  swing larger than a few hundred mV is overstated.
+- The reference tap's impedance and the settling of RREF over consecutive reads are not
+  modelled. RREF is VREF as the model's input holds it at PRE_B rising.
+- The latch's kickback, thermal noise and metastability beyond the fitted logarithm are not
+  modelled, and inputs under 1 µV are clamped there.
+- Writes are ideal once the periphery is up. Write margin and the write-end order are not
+  modelled.
+- Read power is one charge per read cycle from the timing run, plus the recharge of each
+  read-0 line. Power-down current omits pd_seq, the ISO gates and the PRE_B buffer.
+- Array retention is assumed while VDD is present.
+
+### 11.3 Failures met
+
+**Read power counted the reference tap.** First timing deck (development run at tt): q_read
+8.05 pC a cycle, i_idle 94 µA, about 20 µA of which was the 18-unit tap between VDD and VSS.
+Cause: the tap sat behind the VDD current probe. Fix: the tap hangs on the supply side of the
+probe, as the README reports read power with the tap apart.
+
+**Power-down current from a header still turning off.** First header deck (development run
+at tt): i_pd 8.66 µA, read 280 ns after HDR_B rose, while VDDP was still falling (it reached
+10 % of VDD 247 ns after HDR_B). Fix: a second header held off from time 0 with VDDP
+collapsed gives the settled leakage (6.8 nA at tt, model bench run).
+
+**Every offset sample drew the same mismatch.** First model bench run at tt: ten samples,
+each 3.15 mV. Cause: the simulation header sets `.option seed=1`, and a later seed option in
+the deck did not replace it. Fix: each sample includes its own copy of the header with its
+seed.
+
+**The access deck lost a cell.** First model bench run at tt: ngspice stopped on an unknown
+write_driver, left out of the bench's cell list. Fix: write_driver listed.
+
+### 11.4 Results at tt
+
+The model bench at tt (`signoff sim signoff/isaram.toml model --corner tt --out build/model_tt`)
+gave the figures below. The transistor figure is the critical row-and-column deck, run by the
+model bench on the drawn sense column's extraction.
+
+| figure                         | model   | transistors |
+|--------------------------------|---------|-------------|
+| access time (ns)               | 2.541   | 2.482       |
+| access error (%)               | 2.375   |             |
+| checkerboard read errors       | 0       |             |
+| read-0 swing at SAE (mV)       | 542.65  | 423.44      |
+| least read-1 input at SAE (mV) | 100.00  |             |
+| read power (µW), tap apart     | 165.45  |             |
+
+The model's read-0 swing is about 28 % above the transistors', because its read current is
+held constant as RBL falls. The model's read power is well below the 278.5 µW that the
+pattern bench gives on the whole macro (README), because its timing run holds two rows of
+cells and no write drivers switching. Neither is yet held by a row at another corner. The
+bench took about 13 minutes on a machine with a load average near 20, over its 5-minute aim,
+and the first attempt timed out at 10 minutes.
+
+### 11.5 Record: model-offset-sweep
+
+`make model-offset-sweep` runs the model's checkerboard 50 rounds a run (1600 words), each
+column's offset drawn from seeds 1 to 20, at clock periods of 40, 20, 10 and 6 ns, with and
+without 50 mV pp square ripple on VDD and the tap, on the typical parameter file. The tap's
+impedance is not a parameter of the model (section 2), so the sweep is over clock period and
+ripple in its place.
+
+**Ripple read as a power loss.** First sweep: no errors without ripple, and 92,800 to 124,160
+bit errors in 512,000 with ripple, at every period. Cause: periph_ok compared VDDP with 99 %
+of VDD at every step, and VDDP, settling over 4.3 ns, fell below that level for a while after
+each 25 mV rise of VDD, so reads in that window returned unknown. Fix: once reached, periph_ok
+holds until the header turns off. The second sweep gave 0 errors in all eight cases
+(512,000 bits each, model only).
+
+### 11.6 Corners and the planted fault
+
+**The header deck lost its turn-off at sf_hot.** The model bench at sf_hot (signoff sim, commit
+9a692c4) stopped with tau_hdr_on_ns, tau_hdr_off_ns and i_pd_ua missing: VDDP was still above
+10 % of VDD 300 ns after HDR_B rose, where the deck ended. Fix: the header deck runs 900 ns
+past HDR_B's rise and takes the leakage over its last 20 ns.
+
+The model bench at the other corners (`signoff sim signoff/isaram.toml model`, commit 9a692c4,
+sf_hot after the fix above, extracted sense column on the transistors' side) gave the
+following.
+
+| corner  | model access (ns) | transistors (ns) | error (%) | model errors | model read-0 swing (mV) |
+|---------|------------------:|-----------------:|----------:|-------------:|------------------------:|
+| ss_cold | 4.148             | 3.979            | 4.26      | 0            | 528.5                   |
+| ff_hot  | 1.966             | 1.942            | 1.22      | 0            | 568.2                   |
+| fs_cold | 3.075             | 3.026            | 1.62      | 0            | 461.3                   |
+| sf_hot  | 3.164             | 3.054            | 3.61      | 0            | 575.5                   |
+
+The model holds the locked 15 % at every corner, so the own row model_agreement_corners holds
+it at the four corners other than tt, and model_function runs at all five.
+
+**A read-stack device at L 0.5 um is not caught.** The first planted circuit fault drew the
+bitcell's read-stack device MRD at L 0.5 um instead of 0.15 um. On a patched copy the model
+bench at ss_cold gave a read current of 44.7 µA against 63.5 µA and a model read-0 swing of
+371.3 mV, over the 250 mV of model_rbl_swing, so the row still holds. The fault stays in as
+fault_read_stack_half, a listed miss in signoff/pending. The same slip at L 1.5 um, a
+misplaced decimal point (fault_circuit_model), gave 186.1 mV at ss_cold and fails the row.
+
+## 12. Power-down sequencer, bench and reset test
+
+**A reset held from time zero never reached the RTL flops.** First cut of seq_bench declared
+RST_N with the value 0. In Icarus that value is in place at time zero without an event that
+the flops' process sees, so no falling edge of RST_N occurred, pd_seq's state stayed unknown and the first check
+("reset: not in the off state", at 1 ns) failed. Cause: the bench, not the design. Fix: the
+bench starts RST_N unknown and drives it to 0 at 0.5 ns, which is also the order the reset test
+uses on the netlist.
+
+**The netlist clears its own unknowns with PD low.** Reset test on build/pd_seq/pd_seq.v with
+RST_N never asserted (`+no_reset`): while PD is high the clock gate's enable is unknown and all
+four outputs stay unknown, but once PD falls HDR_B, ISO and then READY become known within three
+edges, because every next-state function of the wake path forces its flop with PD low. A test
+that only looked after the wake would therefore pass without any reset. The reset test samples
+from the assertion of RST_N onwards, through four edges with PD high before the wake, so the
+run without reset counts all four outputs (reset_unknowns = 4) and the run with reset counts 0.
