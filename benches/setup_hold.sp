@@ -100,7 +100,7 @@ foreach c 0 1 2 3 4 5 6 7
     else
       meas tran q_end find v(xtc.rd_q) at=85n
     end
-    let got = q_end > vh
+    let got = q_end gt vh
     if $hold = 1
       let pass = got eq $o
     else
@@ -133,22 +133,22 @@ foreach c 0 1 2 3 4 5 6 7
   let r = $hi * 1e9
   let cat = floor(cv/2)
   if cat = 0
-    if r > $setup_d
+    if r gt $setup_d
       set setup_d = "$&r"
     end
   end
   if cat = 1
-    if r > $hold_d
+    if r gt $hold_d
       set hold_d = "$&r"
     end
   end
   if cat = 2
-    if r > $setup_ce
+    if r gt $setup_ce
       set setup_ce = "$&r"
     end
   end
   if cat = 3
-    if r > $hold_ce
+    if r gt $hold_ce
       set hold_ce = "$&r"
     end
   end
