@@ -92,10 +92,10 @@ The following table holds every case.
        total over 5 µA.
      - The kit clock gate sky130_fd_sc_hd__dlclkp_1 stops pd_seq's clock while off and is
        opened combinationally by PD falling.
-     - ``standby`` averages I(VDD) over whole clock periods with CLK running. The check that no
-       edge reaches a flop while off needs seq_bench, which is not built yet (signoff/pending:
-       seq_bench).
-     - 1.282 µA at ff_hot.
+     - ``standby`` averages I(VDD) over whole clock periods with CLK running. ``seq_bench``
+       checks at every CLK edge while off that no gated clock edge occurs, and that release is
+       taken at the first edge.
+     - 1.282 µA at ff_hot. seq_bench 0 failed checks of 268 (commit ffc1da7).
    * - R7
      - serious
      - A clamp on Q fights VDD drivers fed from a collapsing VDDP. At ff_hot with VDDP near 1 V
@@ -121,8 +121,10 @@ The following table holds every case.
      - Entry order in pd_seq: READY falls after k, ISO at k+1, HDR_B at k+2, Q forced to 0
        only by ISO.
      - ``wake`` writes one word and reads another on the PD edge and reads every word after
-       the wake. The seq_bench cases are not built yet (signoff/pending: seq_bench).
-     - 0 errors and 0 bits lost at all five corners.
+       the wake. ``seq_bench`` checks the order with a read and with a write on the PD edge,
+       inside the model. fault_logic (ISO on the READY edge) must fail it.
+     - 0 errors and 0 bits lost at all five corners. seq_bench 0 failures, 11 with the fault
+       (patched copy).
    * - R10
      - serious
      - A true σ of 7.2 mV gives an 18 % chance that 30 samples show more than 8 mV. A
@@ -155,9 +157,8 @@ The following table holds every case.
      - PD high at k and k+1 only. The header goes off at k+2 and on at k+3, and wake takes
        204 to 245 ns.
      - pd_seq steps back from its entry when PD is low at k+1 or k+2.
-     - seq_bench with one-cycle and two-cycle PD pulses, not built yet (signoff/pending:
-       seq_bench).
-     - None yet.
+     - ``seq_bench`` with one-cycle and two-cycle PD pulses, inside the model.
+     - HDR_B stays low in both, 0 failures (commit ffc1da7).
    * - S3
      - minor
      - Column A reads 1 while its neighbour B reads 0 beside it. About 1.5 fF into 35 fF costs
@@ -205,9 +206,10 @@ The following table holds every case.
    * - L5
      - minor
      - Access time 3.87 ns at ss_cold against the split's 3.6 ns (the 6 ns limit still holds).
-     - The datasheet is to give the measured split (signoff/pending: datasheet).
-     - Row access_time at every corner on the extracted column.
-     - 3.98 ns (ss_cold), 1.94 ns (ff_hot). The 3 ns stretch is missed at three corners.
+     - The datasheet gives the measured split, which the access bench prints.
+     - Row access_time at every corner on the extracted column. Split from ``access``.
+     - 3.98 ns (ss_cold), 1.94 ns (ff_hot). At ss_cold the latch and output stage take 1.54 ns
+       against the split's 1.1, and the flop and predecode 1.16 against 0.9.
    * - C1
      - serious
      - First drawn column, no mismatch: trip point +27.4 mV at tt. The crossing of XN and XP

@@ -67,8 +67,8 @@ Every bench that holds the sense column simulates Magic's extraction of its draw
 every other block its schematic. header_ramp and write_margin hold no sense column and run on
 the schematic alone. Routes outside the sense column are still estimated in the benches: the
 array's wordlines and bitlines, PRE_B, SAE and VREF across the 16 columns (12 fF each), and
-5 fF on each Q. The model is not built yet. Where a row holds at several corners, the
-worst corner is given and the range covers all five.
+5 fF on each Q. Where a row holds at several corners, the worst corner is given and the range
+covers all five. The model and logic rows below the table come from later runs, named there.
 
 | row (locked unless marked *own*)            | limit     | figure, worst          | corner  | range over corners | sense column | status |
 |---------------------------------------------|-----------|------------------------|---------|--------------------|--------------|--------|
@@ -84,9 +84,6 @@ worst corner is given and the range covers all five.
 | retention_errors, 2 µs off                  | 0 bits    | 0                      | all     |                    | extracted    | met    |
 | pd_current, settled, CLK running            | ≤ 5 µA    | 1.28 (VDDP 0.46 mV)    | ff_hot  |                    | extracted    | met    |
 | read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt    |                    | extracted    | met    |
-| model_agreement                             | ≤ 15 %    | model not built        |         |                    |              | pending |
-| seq_bench_failures, seq_reset_unknowns      | 0         | not built              |         |                    |              | pending |
-| seq_setup_slack, seq_hold_slack, seq_route_violations | | not built             |         |                    |              | pending |
 | *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)           | all     |                    | extracted    | met    |
 | *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                   | ss_cold | 78.7 to 100.2      | extracted    | met    |
 | *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                   | ss_cold | 78.7 to 100.2      | extracted    | met    |
@@ -110,9 +107,31 @@ worst corner is given and the range covers all five.
 
 The last line of `signoff run signoff/isaram.toml` in that run was `SIGNOFF OPEN`: not signed
 off, with 30 of 36 rows met and every failing row (the model and pd_seq's bench and flow, not
-built yet) standing in `signoff/pending`. Both planted faults failed their rows, as they must.
-signoff names each row "on the schematic" in its table because the blocks other than the sense
-column are not drawn.
+built at that commit) standing in `signoff/pending`. Both planted faults of that commit failed
+their rows, as they must. signoff names each row "on the schematic" in its table because the
+blocks other than the sense column are not drawn.
+
+The model and logic rows were met in the runs named below (`signoff sim signoff/isaram.toml
+BENCH`); the datasheet (doc/datasheet.md, sections 7, 10 and 11) gives them in full.
+
+| row (locked unless marked *own*)            | limit     | figure, worst       | corner  | run |
+|---------------------------------------------|-----------|---------------------|---------|-----|
+| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %               | tt      | model, commit ceffba2 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.3 % (1.2 to 4.3)  | ss_cold | model, commit 9a692c4 |
+| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, as above |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, commit 9a692c4 |
+| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, commit ffc1da7 |
+| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, commit ffc1da7 |
+| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, commit ffc1da7 |
+| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, commit ffc1da7 |
+| seq_route_violations                        | 0         | 0                   |         | seq_flow, commit ffc1da7 |
+
+The model's figures compare its own equations with the transistors' critical read, which the
+model bench runs itself on the extracted sense column. Its planted fault (the bitcell's
+read-stack device at L 1.5 um) gave a model read-0 swing of 186.1 mV at ss_cold, under the row.
+The same slip at L 0.5 um gave 371.3 mV and is not caught; it stays in signoff/pending as a
+listed miss. The logic fault (ISO raised on the edge that lowers READY) gave 11 failed checks
+in seq_bench on a patched copy.
 
 ## 4. Sense column
 
@@ -137,7 +156,7 @@ Its last line was `SIGNOFF PASS`.
 ## 5. Records outside CI
 
 The make targets in `records/records.mk` run once outside CI. Their figures, with the run that
-made each, are in the design notes (section 10). In short, on the extracted sense column:
+made each, are in the design notes (sections 10 and 11) and the datasheet. In short:
 
 | target                   | what                                                       | figure |
 |--------------------------|------------------------------------------------------------|--------|
@@ -145,6 +164,9 @@ made each, are in the design notes (section 10). In short, on the extracted sens
 | `make offset300`         | offset, 300 fixed-seed samples at tt                       | σ 5.89 mV, mean −0.16 mV, worst −18.1 and +15.1 mV |
 | `make standby-header-x4` | standby at ff_hot with the header four times wider         | 1.282 µA to 1.631 µA |
 | `make ripple-mismatch`   | ripple at ss_cold, fs_cold, sf_hot, three seeds each       | 0 errors in 9 runs, least read-1 margin 74.9 mV |
+| `make setup-hold`        | input setup and hold of D and CE by bisection, five corners | setup 0.016 ns, hold 0.297 ns at worst (CE at sf_hot, D at ss_cold) |
+| `make sa-noise`          | the latch's noise, an estimate from .noise at tt           | 0.63 mV rms against 5.72 mV of offset sigma |
+| `make model-offset-sweep`| the model's checkerboard with drawn offsets, four clock periods, with and without ripple | 0 errors in 8 cases of 512,000 bits (model) |
 
 ## 6. Build and test
 
@@ -159,7 +181,8 @@ The two commands below do all the set-up on a fresh machine.
 `signoff run -j` from the cores and the memory available, at about 3.6 GB a whole-macro run.
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys
-with read_slang, Python 3 with pytest and GNU make, and the SKY130 kit (sky130A) under
+with read_slang, Icarus Verilog 13, OpenROAD with the stock flow in `FLOW_HOME`, Python 3 with
+pytest (and matplotlib for `tools/plot_datasheet.py` only) and GNU make, and the SKY130 kit (sky130A) under
 `PDK_ROOT` (default /opt/pdk). It also needs `signoff`, the project's sign-off, which runs
 the benches at the specification's corners, checks the layout and holds each figure to its
 limit. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means not signed
@@ -201,11 +224,14 @@ The source tree is laid out as follows.
 | `spice/`                      | levels above the leaves, hand-written: timing_ctrl, isaram, array (generated by `tools/gen_array.py`) |
 | `layout/`                     | the sense column's Magic script, its render script and PNG |
 | `rtl/pd_seq.sv`, `synth/`     | the power-down sequencer; Yosys maps it to kit cells and `tools/yosys2spice.py` writes its SPICE |
+| `model/`                      | the real-number model (`isaram.sv`), its checkerboard testbench and its typical parameters, written by the model bench |
 | `flow/`                       | pd_seq through the stock OpenROAD flow: config.mk, SDC, the corner-slack hook, the script the seq_flow bench runs, the render script of `doc/pd_seq_routed.png` |
-| `benches/`                    | plain ngspice decks, one a bench; whole-macro stimulus generated by `tools/gen_stimulus.py` |
+| `benches/`                    | plain ngspice decks, one a bench; whole-macro stimulus generated by `tools/gen_stimulus.py`; pd_seq's SystemVerilog bench and reset test with their script |
+| `tools/`                      | generators (array, row decoder, stimulus), yosys2spice, the model bench's script, the datasheet's plot script |
 | `isaram_meas/`                | measurements a deck can't print by itself (errors from sampled Q, ripple phases, wake time) |
 | `signoff/`                    | the locked limits (copied unchanged), the two configurations, and `pending` |
 | `records/`                    | targets and corners of the records outside CI |
-| `tests/`                      | pytest for the measurement code and generators; `tests/cases/` holds the project's test inputs and planted faults |
+| `tests/`                      | pytest for the measurement code, generators and scripts; `tests/cases/` holds the project's test inputs and planted faults |
+| `doc/datasheet.md`            | the datasheet, with its plots (`access_corners.png`, `offset_hist.png`, `pd_current.png`, `pd_seq_routed.png`) |
 | `doc/design_review.rst`       | the review table |
 | `doc/design_notes.md`         | design failures, each with its cause and fix, and the records |

@@ -70,7 +70,7 @@ The macro is specified and simulated over the conditions below.
 | CLK frequency, 50 % duty          |       | 25    | 25    | MHz  |
 | VREF, as a fraction of VDD        |       | 17/18 |       |      |
 | VREF source resistance at 25 MHz  |       |       | 1.6   | kΩ   |
-| Q load                            |       |       | one kit inverter and 5 fF | |
+| Q load (kit inv_1 and wire)       |       |       | 5     | fF of wire |
 
 The VREF source is loaded by the 16 columns' precharge at every read. Above about 1.6 kΩ the
 RBL-RREF gap settles by more than 1 mV between consecutive reads at 25 MHz (design notes,
@@ -83,12 +83,22 @@ ff_hot (ff, 1.98 V, 85 °C), fs_cold (fs, 1.62 V, −40 °C) and sf_hot (sf, 1.6
 ## 4. Timing
 
 The input setup and hold times below are measured at the pins by bisection (`make setup-hold`,
-{{SH_RUN}}, schematic of timing_ctrl and the header, inputs through 200 Ω with 0.2 ns edges).
+commit 280df81, schematic of timing_ctrl and the header, inputs through 200 Ω with 0.2 ns edges).
 Setup is the least time the input must be stable before CLK's 50 % point and hold the least
 time after it, the worse of a rising and a falling input. A negative figure means the input may
 change after (setup) or before (hold) the edge.
 
-{{SH_TABLE}}
+| input       | figure      | tt     | ss_cold | ff_hot | fs_cold | sf_hot | worst  |
+|-------------|-------------|-------:|--------:|-------:|--------:|-------:|-------:|
+| D0 (and A)  | setup (ns)  | −0.125 | −0.195  | −0.102 | −0.172  | −0.125 | −0.102 |
+| D0 (and A)  | hold (ns)   |  0.203 |  0.297  |  0.180 |  0.227  |  0.250 |  0.297 |
+| CE (and WE) | setup (ns)  | −0.031 | −0.031  | −0.031 | −0.078  |  0.016 |  0.016 |
+| CE (and WE) | hold (ns)   |  0.109 |  0.156  |  0.109 |  0.086  |  0.133 |  0.156 |
+
+The bisection resolves 23 ps. A's flops are the same kit cell as D0's, on the same clock
+branch, and WE enters the same two gates as CE, so their times are expected to be close; they
+were not measured apart. The clock reaches the flops through two buffers, so the setup times are near zero or
+negative and the hold times positive.
 
 Every whole-macro bench moves its inputs 1 ns after each rising edge, which meets these times
 at every corner.
@@ -96,7 +106,7 @@ at every corner.
 The access time is measured from CLK's 50 % point to the last Q at 50 % on the critical row and
 column (row 14 then row 15, column 15, all 16 sense amps on one VREF tap), with the sense
 column extracted from its layout. The following table gives it and the read margins at the
-latch's decision (clean-clone CI run of commit {{CI}}).
+latch's decision (clean-clone CI run of commit 46555af).
 
 | corner  | access time (ns) | read-1 margin (mV) | read-0 margin (mV) | RBL swing at SAE (mV) |
 |---------|-----------------:|-------------------:|-------------------:|----------------------:|
@@ -119,12 +129,12 @@ VDD current over whole clock periods in a settled power-down with CLK running.
 
 | parameter                               | figure      | corner | limit    | run |
 |-----------------------------------------|-------------|--------|----------|-----|
-| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit {{CI}} |
+| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 46555af |
 | VREF tap current                        | 74.1 µA     | tt     |          | same |
 | power-down current                      | 1.282 µA    | ff_hot | 5 µA     | same |
 | VDDP in power-down                      | 0.46 mV     | ff_hot |          | same |
 
-The power-down current at each corner is plotted below ({{PD_RUN}}).
+The power-down current at each corner is plotted below (`signoff sim signoff/isaram.toml standby` at each corner, commit ffc1da7, extracted sense column).
 
 ![power-down current over the corners](pd_current.png)
 
@@ -145,7 +155,7 @@ discharges VDDP while off, so every wake starts from a collapsed VDDP.
 | header, HDR_B falling to VDDP at 99 %           | 14.2 to 29.9 ns     | 36 ns   |
 | header inrush, peak VDD current                 | 1.35 to 2.84 mA     | 5 mA    |
 
-Figures are from the clean-clone CI run of commit {{CI}}, over the five corners.
+Figures are from the clean-clone CI run of commit 46555af, over the five corners.
 
 ## 7. Results
 
@@ -154,7 +164,56 @@ netlist it was simulated on and the run that made it. "Extracted" means the sens
 Magic's extraction of its layout and every other block its schematic. Rows marked *own* are
 the project's own.
 
-{{RESULTS}}
+| row (locked unless marked *own*)            | limit     | figure, worst            | corner  | sense column | run |
+|---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
+| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 46555af |
+| function, pattern read errors               | 0 bits    | 0                        | all     | extracted    | CI 46555af |
+| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 46555af |
+| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 46555af |
+| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 46555af |
+| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 46555af |
+| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 46555af |
+| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 46555af |
+| wake_time, release to first correct read    | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | CI 46555af |
+| retention_errors, 2 µs off                  | 0 bits    | 0                        | all     | extracted    | CI 46555af |
+| pd_current, settled, CLK running            | ≤ 5 µA    | 1.28 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 46555af |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 46555af |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 46555af |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 46555af |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 46555af |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.30                     | fs_cold | extracted    | CI 46555af |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.93                     | ss_cold | extracted    | CI 46555af |
+| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 46555af |
+| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 46555af |
+| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 46555af |
+| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 46555af |
+| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 46555af |
+| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 46555af |
+| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 46555af |
+| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 46555af |
+| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 46555af |
+| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 46555af |
+| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 46555af |
+| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 46555af |
+| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 46555af |
+| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 46555af |
+| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 46555af |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | extracted    | model bench, ceffba2 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | extracted    | model bench, 9a692c4 |
+| *own* model_function, model read errors     | 0 bits    | 0                        | all     | extracted    | model bench |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | extracted    | model bench, 9a692c4 |
+| seq_bench_failures                          | 0 checks  | 0 of 268                 |         |              | seq_bench, ffc1da7 |
+| seq_reset_unknowns                          | 0 outputs | 0                        |         |              | seq_bench, ffc1da7 |
+| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    |              | seq_flow, ffc1da7 |
+| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    |              | seq_flow, ffc1da7 |
+| seq_route_violations                        | 0         | 0                        |         |              | seq_flow, ffc1da7 |
+
+Runs named "CI 46555af" are the clean-clone CI run of that commit. The model rows come from the
+model bench (section 10), and the logic rows from `signoff sim signoff/isaram.toml seq_bench`
+and `seq_flow` at the commit named. The last line of `signoff run` in the CI run was
+`SIGNOFF OPEN`, with every row that failed then (the model and the logic, not built at that
+commit) in `signoff/pending`. The sense column's own configuration signs off with `SIGNOFF
+PASS` (section 8).
 
 ## 8. Sense column
 
@@ -174,15 +233,73 @@ samples lie between −18.1 and +15.1 mV.
 ![offset of 300 samples](offset_hist.png)
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its devices are
-silent in a transient. {{NOISE}}
+silent in a transient. The input pair and tail of the latch, biased as in its integration phase (283 µA
+a side, drains near 1.2 V), give a white input-referred density of 12.6 nV/√Hz at 1 GHz in
+.noise (`make sa-noise`, tt, schematic devices). Over the bandwidth 1/(2 t_int) of an
+integration time t_int of 0.3 ns, about SAEI rising to XN falling at tt, that is 0.51 mV rms.
+kT/C of the two floating lines, each 62.7 fF (the model bench's column run at tt), adds
+0.36 mV rms in difference. Together about 0.63 mV rms, a ninth of the 5.72 mV offset sigma,
+so the read margins are set by offset and not by noise. The estimate scales with
+1/√t_int, and it leaves out the latch's regeneration and the reset devices.
 
 ## 9. Access time split
 
-{{SPLIT}}
+The access bench prints the split of its read 0 (row 15, Q15 falling) along the path, from
+CLK's 50 % point: the row select settled (input flop and predecode), RDEN rising, RWL15
+rising, SAE rising, and Q15 at 50 %. The following table gives it in ns (`signoff sim
+signoff/isaram.toml access` at each corner, commit ffc1da7, extracted sense column), beside the
+architecture's plan at ss_cold.
+
+| step                                   | plan, ss_cold |    tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|----------------------------------------|--------------:|------:|--------:|-------:|--------:|-------:|
+| CLK to row select (flop, predecode)    |           0.9 | 0.734 |   1.163 |  0.568 |  0.874 |  0.874 |
+| row select to RDEN (enable margin)     | 0.6 with next | 0.254 |   0.459 |  0.213 |  0.310 |  0.355 |
+| RDEN to RWL15                          |               | 0.152 |   0.259 |  0.110 |  0.203 |  0.183 |
+| RWL15 to SAE (bitline)                 |           1.0 | 0.324 |   0.557 |  0.250 |  0.407 |  0.389 |
+| SAE to Q15 (latch, SR latch, output)   |           1.1 | 1.018 |   1.541 |  0.801 |  1.232 |  1.252 |
+| access time                            |           3.6 | 2.482 |   3.979 |  1.942 |  3.026 |  3.054 |
+
+The plan gives 0.6 ns to the enable, driver and wordline together. At ss_cold the path is
+0.38 ns over the plan's 3.6 ns, nearly all of it in the latch and output stage (1.54 ns against
+1.1) and the input flop and predecode (1.16 against 0.9). The bitline needs about half of its
+1.0 ns. The 3 ns stretch would need the latch and output stage faster by about 1 ns at
+ss_cold, which the design notes (section 7) put in stronger buffers, SR latch and output stage.
 
 ## 10. Model
 
-{{MODEL}}
+`model/isaram.sv` is a real-number SystemVerilog model of the macro with the same pins and
+cycle, run in Icarus with the real pd_seq inside it. Its read is the sum of its equations: CLK
+to SAE from the timing run, RBL falling at the read current over the line capacitance, the
+latch's decision delay t_dec0 + tau ln(1 mV / |V(RBL) − V(RREF) − offset|) with each column's
+offset drawn from the measured sigma with a fixed seed, then the output stage. A VDD step after
+precharge moves RBL and RREF by their measured coupling to VDD (k_rbl, k_rref). The header's
+soft start and turn-off follow time constants from the header run, and READY comes from
+pd_seq's own edges. Each parameter comes from a block run that the `model` bench makes at the
+corner it runs at, through the extracted sense column; the design notes (section 11) list them
+and what the model leaves out.
+
+The following table gives the model's access time against the transistors' critical
+row-and-column read, which the model bench runs itself (`signoff sim signoff/isaram.toml
+model`; tt on the model branch at commit ceffba2, the other corners at commit 9a692c4, sf_hot
+after the header deck's fix).
+
+| corner  | model (ns) | transistors (ns) | error | model read errors | limit |
+|---------|-----------:|-----------------:|------:|------------------:|------:|
+| tt      | 2.541      | 2.482            | 2.4 % | 0                 | 15 %  |
+| ss_cold | 4.148      | 3.979            | 4.3 % | 0                 | 15 % (own) |
+| ff_hot  | 1.966      | 1.942            | 1.2 % | 0                 | 15 % (own) |
+| fs_cold | 3.075      | 3.026            | 1.6 % | 0                 | 15 % (own) |
+| sf_hot  | 3.164      | 3.054            | 3.6 % | 0                 | 15 % (own) |
+
+The model overstates the read-0 swing (542.7 mV against 423.4 mV at tt), because it holds the
+read current constant as RBL falls. Its read power (165.5 µW at tt) leaves out the write
+drivers and most of the array, so the transistors' 278.5 µW stands.
+
+`make model-offset-sweep` uses the model for a record too long for CI: the checkerboard 50
+rounds a run with each column's offset drawn from 20 seeds, at clock periods of 40, 20, 10 and
+6 ns, with and without 50 mV pp square ripple, on the typical parameters. All eight cases read
+their 512,000 bits without error (model only). The tap's impedance is not a parameter of the
+model.
 
 ## 11. Logic
 
@@ -192,6 +309,21 @@ the synthesised netlist with the kit's cell models. The stock OpenROAD flow plac
 it on sky130hd with slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners and
 a 5 % derate. The following table gives their figures.
 
-{{LOGIC}}
+| figure                                    | slow          | fast          | limit | run |
+|-------------------------------------------|---------------|---------------|-------|-----|
+| self-checking bench, failed checks        | 0 of 268      |               | 0     | seq_bench, ffc1da7 |
+| outputs unknown after reset (netlist)     | 0 of 4        |               | 0     | seq_bench, ffc1da7 |
+| setup slack after routing, 5 % derate     | 16.99 ns      | 18.88 ns      | ≥ 0   | seq_flow, ffc1da7 |
+| hold slack after routing, 5 % derate      | 0.138 ns      | 0.112 ns      | ≥ 0   | seq_flow, ffc1da7 |
+| detailed routing violations               | 0             |               | 0     | seq_flow, ffc1da7 |
+| cells, area                               | 42, 306.5 µm² |               |       | seq_flow, ffc1da7 |
+
+The bench checks the entry order (READY after k, ISO at k+1, HDR_B at k+2), PD on the edge of a
+read and of a write with the data read back after 2 µs off and a wake within 200 ns, one-cycle
+and two-cycle PD pulses that keep HDR_B low, no gated clock edge while off and release at the
+first edge, and READY never rising before the model's periphery can read. The reset test drives
+RST_N from unknown to 0 on the synthesised netlist, and counts all four outputs unknown when
+RST_N is never asserted. The flow's netlist carries its own port, hold and clock buffers, so it
+is not the netlist that the whole-macro benches simulate.
 
 ![pd_seq routed](pd_seq_routed.png)
