@@ -14,10 +14,10 @@ Rising-edge flops capture A, WE, CE and D. The wordline enable rises only after 
 has settled. For a read, RWL rises, a stored 0 discharges RBL, SAE fires the latch, and an SR
 latch drives Q, which holds through writes and idle cycles. After CLK falls the wordlines and
 SAE fall, WEN falls after the wordlines, and PRE_B falls four delay cells after that, so every
-sense amp has reset before precharge joins RREF to VREF. The periphery runs on VDDP behind a soft-started header, and the
-array and the precharge run on VDD. In power-down pd_seq lowers READY, raises ISO one edge
-later and turns the header off one edge after that. The header then discharges VDDP, so every
-wake starts from a collapsed VDDP.
+sense amp has reset before precharge joins RREF to VREF. The periphery runs on VDDP behind a
+soft-started header, and the array and the precharge run on VDD. In power-down pd_seq lowers
+READY, raises ISO one edge later and turns the header off one edge after that. The header then
+discharges VDDP, so every wake starts from a collapsed VDDP.
 
 The block diagram below shows the supplies and the main signals.
 
@@ -34,8 +34,8 @@ The block diagram below shows the supplies and the main signals.
            ─► RWL/WWL[15:0]         ─► WBL/WBLB            precharge and RREF sample (VDD)
               (ISO clamps low)                             + StrongARM + SR latch (VDDP)
                    │                         │             + ISO-gated output stage (VDD) ─► Q[15:0]
-                   ▼                         ▼                   ▲ RBL (odd columns pass the
-           bitcell8t array 16x16 on VDD ────────────────────────┘  even cell as shielded RBLN)
+                   ▼                         ▼                   ▲ RBL (an even column's RBL
+           bitcell8t array 16x16 on VDD ────────────────────────┘  passes the odd cell as RBLN)
                                                          VREF pin ─► RREF of each column
 ```
 

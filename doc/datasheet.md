@@ -27,8 +27,8 @@ The block diagram below shows the supplies and the main signals.
            ─► RWL/WWL[15:0]         ─► WBL/WBLB            precharge and RREF sample (VDD)
               (ISO clamps low)                             + StrongARM + SR latch (VDDP)
                    │                         │             + ISO-gated output stage (VDD) ─► Q[15:0]
-                   ▼                         ▼                   ▲ RBL (odd columns pass the
-           bitcell8t array 16x16 on VDD ────────────────────────┘  even cell as shielded RBLN)
+                   ▼                         ▼                   ▲ RBL (an even column's RBL
+           bitcell8t array 16x16 on VDD ────────────────────────┘  passes the odd cell as RBLN)
                                                          VREF pin ─► RREF of each column
 ```
 
@@ -83,7 +83,8 @@ ff_hot (ff, 1.98 V, 85 °C), fs_cold (fs, 1.62 V, −40 °C) and sf_hot (sf, 1.6
 ## 4. Timing
 
 The input setup and hold times below are measured at the pins by bisection (`make setup-hold`,
-commit 280df81, schematic of timing_ctrl and the header, inputs through 200 Ω with 0.2 ns edges).
+commit 280df81, schematic of timing_ctrl and the header, inputs through 200 Ω with 0.2 ns
+edges).
 Setup is the least time the input must be stable before CLK's 50 % point and hold the least
 time after it, the worse of a rising and a falling input. A negative figure means the input may
 change after (setup) or before (hold) the edge.
@@ -108,16 +109,17 @@ column (row 14 then row 15, column 15, all 16 sense amps on one VREF tap), with 
 column extracted from its layout. The following table gives it and the read margins at the
 latch's decision (clean-clone CI run of commit 46555af).
 
-| corner  | access time (ns) | read-1 margin (mV) | read-0 margin (mV) | RBL swing at SAE (mV) |
-|---------|-----------------:|-------------------:|-------------------:|----------------------:|
-| tt      | 2.48             | 102.9              | 310.5              |                       |
-| ss_cold | 3.98             | 92.3               | 322.4              | 425                   |
-| ff_hot  | 1.94             | 113.4              | 386.0              |                       |
-| fs_cold | 3.03             | 92.7               | 240.3              |                       |
-| sf_hot  | 3.05             | 92.5               | 347.8              |                       |
+| corner  | access time (ns) | read-1 margin (mV) | read-0 margin (mV) |
+|---------|-----------------:|-------------------:|-------------------:|
+| tt      | 2.48             | 102.9              | 310.5              |
+| ss_cold | 3.98             | 92.3               | 322.4              |
+| ff_hot  | 1.94             | 113.4              | 386.0              |
+| fs_cold | 3.03             | 92.7               | 240.3              |
+| sf_hot  | 3.05             | 92.5               | 347.8              |
 
 The limit is 6 ns at every corner. The 3 ns stretch is missed at ss_cold, fs_cold and sf_hot.
-The split of the access time at ss_cold is given in section 9.
+The read-0 swing of RBL at SAE is 425 mV at ss_cold, against at least 250 mV. The split of the
+access time is given in section 9.
 
 ![access time and margins over the corners](access_corners.png)
 
@@ -134,7 +136,8 @@ VDD current over whole clock periods in a settled power-down with CLK running.
 | power-down current                      | 1.282 µA    | ff_hot | 5 µA     | same |
 | VDDP in power-down                      | 0.46 mV     | ff_hot |          | same |
 
-The power-down current at each corner is plotted below (`signoff sim signoff/isaram.toml standby` at each corner, commit ffc1da7, extracted sense column).
+The power-down current at each corner is plotted below (`signoff sim signoff/isaram.toml
+standby` at each corner, commit ffc1da7, extracted sense column).
 
 ![power-down current over the corners](pd_current.png)
 
@@ -160,11 +163,13 @@ Figures are from the clean-clone CI run of commit 46555af, over the five corners
 ## 7. Results
 
 The following table gives every row of the sign-off with its worst figure, its corner, the
-netlist it was simulated on and the run that made it. "Extracted" means the sense column is
-Magic's extraction of its layout and every other block its schematic. Rows marked *own* are
+source of the figure and the run that made it. "Extracted" means a transistor run in which the
+sense column is Magic's extraction of its layout and every other block its schematic, "none" a
+transistor run that holds no sense column (schematic only), and "model" a figure of the
+real-number model, whose parameters come from block runs on the extracted sense column. Rows marked *own* are
 the project's own.
 
-| row (locked unless marked *own*)            | limit     | figure, worst            | corner  | sense column | run |
+| row (locked unless marked *own*)            | limit     | figure, worst            | corner  | from         | run |
 |---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
 | function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 46555af |
 | function, pattern read errors               | 0 bits    | 0                        | all     | extracted    | CI 46555af |
@@ -198,15 +203,15 @@ the project's own.
 | *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 46555af |
 | *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 46555af |
 | *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 46555af |
-| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | extracted    | model bench, ceffba2 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | extracted    | model bench, 9a692c4 |
-| *own* model_function, model read errors     | 0 bits    | 0                        | all     | extracted    | model bench |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | extracted    | model bench, 9a692c4 |
-| seq_bench_failures                          | 0 checks  | 0 of 268                 |         |              | seq_bench, ffc1da7 |
-| seq_reset_unknowns                          | 0 outputs | 0                        |         |              | seq_bench, ffc1da7 |
-| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    |              | seq_flow, ffc1da7 |
-| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    |              | seq_flow, ffc1da7 |
-| seq_route_violations                        | 0         | 0                        |         |              | seq_flow, ffc1da7 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | model        | model bench, ceffba2 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | model        | model bench, 9a692c4 |
+| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | model bench, ceffba2 and 9a692c4 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | model bench, 9a692c4 |
+| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | seq_bench, ffc1da7 |
+| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | seq_bench, ffc1da7 |
+| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | seq_flow, ffc1da7 |
+| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | seq_flow, ffc1da7 |
+| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | seq_flow, ffc1da7 |
 
 Runs named "CI 46555af" are the clean-clone CI run of that commit. The model rows come from the
 model bench (section 10), and the logic rows from `signoff sim signoff/isaram.toml seq_bench`
@@ -221,8 +226,15 @@ The sense column is drawn in Magic at a pitch of two bitcell columns, 7.36 x 49.
 (366.34 µm²). Its input pair is an ABBA column with dummies at both ends in its own ring, the
 cross-coupled pairs are matched, RBL and RREF enter the pair as mirror images, and the
 neighbour column's RBL passes as RBLN between two VSS shields. RREF carries 20 replica read
-ports in place of the array's ports and wire on RBL. DRC, LVS and extraction pass in
-`signoff run signoff/sense_col.toml`.
+ports in place of the array's ports and wire on RBL. The cell's own configuration
+(`signoff run signoff/sense_col.toml`, clean-clone CI of commit 46555af) gave the following on
+its extraction alone, with the last line `SIGNOFF PASS`.
+
+| item                                   | limit      | tt    | ss_cold | ff_hot | status |
+|----------------------------------------|------------|-------|---------|--------|--------|
+| DRC, LVS, capacitance extraction       |            |       |         |        | pass   |
+| trip_point, no mismatch (mV)           | ≤ 5        | 0.45  | 1.04    | 0.15   | met    |
+| decision_delay, SAE to Q (ns)          | ≤ 1.1      | 1.04  | 1.52    | 0.83   | stretch, missed at ss_cold |
 
 ![sense column layout](../layout/sense_col.png)
 

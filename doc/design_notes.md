@@ -471,16 +471,15 @@ to 40 minutes likely; this was not run.
 
 ### 9.3 Runs beside CI
 
-**Two CI runs lost to the memory limit.** A clean-clone CI of commit 77b51dc (`signoff run -j 4`,
-sized from the memory free at its start) and one of commit c709576 held to two cores (to
-measure a 2-core machine) ran while the
-model bench, access, standby and setup-hold runs were started beside them. The machine's
-23 GB ran out, and the kernel stopped ten ngspice processes of about 3.4 GB each, among them
-wake and standby runs of both CI runs, which were then abandoned. Cause: `make test` sizes its
-jobs from the memory free when it starts, and the runs started later were not counted. Fix: no
-whole-macro or model run starts beside a CI run unless the memory free at that moment holds it
-with 1 GB to spare. The model bench holds one whole-macro deck (its access deck) at a time,
-about 3.4 GB.
+**Two CI runs lost to the memory limit.** A clean-clone CI of commit 77b51dc (`signoff run -j
+4`, sized from the memory free at its start) and one of commit c709576 held to two cores (to
+measure a 2-core machine) ran while the model bench, access, standby and setup-hold runs were
+started beside them. The machine's 23 GB ran out, and the kernel stopped ten ngspice processes
+of about 3.4 GB each, among them wake and standby runs of both CI runs, which were then
+abandoned. Cause: `make test` sizes its jobs from the memory free when it starts, and the runs
+started later were not counted. Fix: no whole-macro or model run starts beside a CI run unless
+the memory free at that moment holds it with 1 GB to spare. The model bench holds one
+whole-macro deck (its access deck) at a time, about 3.4 GB.
 
 ## 10. Crossings and the macro on the drawn column
 
