@@ -11,8 +11,9 @@ was held to the same standard, and the cases it found are C1 to C7. Each case is
 with the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with the figure it printed.
 
-Unless a cell names another run, figures are from the clean-clone CI run of commit 46555af
-(``.ci/run``, ``signoff run signoff/isaram.toml``, 2026-12-25). In that run the sense column
+Unless a cell names another run, figures are from the clean-clone CI run of commit 529b1f7
+(``.ci/run``, ``signoff run signoff/isaram.toml``, 2026-12-26), whose transistor figures equal
+those of the earlier CI run of commit 46555af. In that run the sense column
 is simulated from its extracted layout and every other block from its schematic. Where a row
 holds at several corners, the worst figure is given with its corner, and a range covers the
 five corners.
@@ -95,7 +96,7 @@ The following table holds every case.
      - ``standby`` averages I(VDD) over whole clock periods with CLK running. ``seq_bench``
        checks at every CLK edge while off that no gated clock edge occurs, and that release is
        taken at the first edge.
-     - 1.282 µA at ff_hot. seq_bench 0 failed checks of 268 (commit ffc1da7).
+     - 1.282 µA at ff_hot. seq_bench 0 failed checks of 268.
    * - R7
      - serious
      - A clamp on Q fights VDD drivers fed from a collapsing VDDP. At ff_hot with VDDP near 1 V
@@ -142,8 +143,8 @@ The following table holds every case.
        in pattern and ripple). signoff run -j sized from the cores and free memory.
      - Row ripple_phase_gaps, with known-answer tests in pytest. Minutes of each run from the
        clean-clone CI, in the README.
-     - 0 gaps (21 of 21 steps). CI 52 minutes on 8 cores, so the aim of 30 is not met
-       (signoff/pending: ci_time).
+     - 0 gaps (21 of 21 steps). CI 53 minutes on 8 cores, so the aim of 30 is not met, and the
+       run times sum to 297 minutes, about 150 on 2 cores (signoff/pending: ci_time).
    * - S1
      - serious
      - At 1.62 V, VDD falls 50 mV in 1 ns ending as PRE_B rises. RBL follows, VREF moves
@@ -158,7 +159,7 @@ The following table holds every case.
        204 to 245 ns.
      - pd_seq steps back from its entry when PD is low at k+1 or k+2.
      - ``seq_bench`` with one-cycle and two-cycle PD pulses, inside the model.
-     - HDR_B stays low in both, 0 failures (commit ffc1da7).
+     - HDR_B stays low in both, 0 failures.
    * - S3
      - minor
      - Column A reads 1 while its neighbour B reads 0 beside it. About 1.5 fF into 35 fF costs

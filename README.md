@@ -62,7 +62,8 @@ macro's own VREF decoupling (design notes, section 8.2).
 
 ## 3. Results
 
-The figures below are from the clean-clone CI run of commit 46555af (`.ci/run`, 2026-12-25).
+The figures below are from the clean-clone CI run of commit 529b1f7 (`.ci/run`, 2026-12-26),
+whose transistor figures equal those of the CI run of commit 46555af to the last digit.
 Every bench that holds the sense column simulates Magic's extraction of its drawn layout, and
 every other block its schematic. header_ramp and write_margin hold no sense column and run on
 the schematic alone. Routes outside the sense column are still estimated in the benches: the
@@ -106,32 +107,33 @@ covers all five. The model and logic rows below the table come from later runs, 
 | *own* header_inrush                         | ≤ 5 mA    | 2.84                   | ff_hot  | 1.35 to 2.84       | none         | met    |
 
 The last line of `signoff run signoff/isaram.toml` in that run was `SIGNOFF OPEN`: not signed
-off, with 30 of 36 rows met and every failing row (the model and pd_seq's bench and flow, not
-built at that commit) standing in `signoff/pending`. Both planted faults of that commit failed
-their rows, as they must. signoff names each row "on the schematic" in its table because the
-blocks other than the sense column are not drawn.
+off, with all 39 rows met, four of the five planted faults caught, and the fifth, a slip that
+is not caught, standing in `signoff/pending` as a listed miss. signoff names each transistor
+row "on the schematic" in its table because the blocks other than the sense column are not
+drawn.
 
-The model and logic rows were met in the runs named below (`signoff sim signoff/isaram.toml
-BENCH`); the datasheet (doc/datasheet.md, sections 7, 10 and 11) gives them in full.
+The model and logic rows of the same run are given below; the datasheet (doc/datasheet.md,
+sections 7, 10 and 11) gives them in full.
 
 | row (locked unless marked *own*)            | limit     | figure, worst       | corner  | run |
 |---------------------------------------------|-----------|---------------------|---------|-----|
-| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %               | tt      | model, commit ceffba2 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.3 % (1.2 to 4.3)  | ss_cold | model, commit 9a692c4 |
-| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, as above |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, commit 9a692c4 |
-| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, commit ffc1da7 |
-| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, commit ffc1da7 |
-| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, commit ffc1da7 |
-| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, commit ffc1da7 |
-| seq_route_violations                        | 0         | 0                   |         | seq_flow, commit ffc1da7 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %               | tt      | model, CI 529b1f7 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.3 % (1.2 to 4.3)  | ss_cold | model, CI 529b1f7 |
+| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, CI 529b1f7 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, CI 529b1f7 |
+| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, CI 529b1f7 |
+| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, CI 529b1f7 |
+| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, CI 529b1f7 |
+| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, CI 529b1f7 |
+| seq_route_violations                        | 0         | 0                   |         | seq_flow, CI 529b1f7 |
 
 The model's figures compare its own equations with the transistors' critical read, which the
 model bench runs itself on the extracted sense column. Its planted fault (the bitcell's
-read-stack device at L 1.5 um) gave a model read-0 swing of 186.1 mV at ss_cold, under the row.
-The same slip at L 0.5 um gave 371.3 mV and is not caught; it stays in signoff/pending as a
-listed miss. The logic fault (ISO raised on the edge that lowers READY) gave 11 failed checks
-in seq_bench on a patched copy.
+read-stack device at L 1.5 um) gave a model read-0 swing of 186.1 mV at ss_cold, under the row,
+on a patched copy. The same slip at L 0.5 um gave 371.3 mV and is not caught; it stays in
+signoff/pending as a listed miss. The logic fault (ISO raised on the edge that lowers READY)
+gave 11 failed checks in seq_bench on a patched copy. The CI run's fault check found the four
+caught and the L 0.5 um case not caught, as listed.
 
 ## 4. Sense column
 
@@ -190,29 +192,33 @@ off, with every failing item standing in `signoff/pending`.
 
 ## 7. Run times
 
-The clean-clone CI run of commit 46555af took 52 minutes on 8 cores (`make test` 51 minutes),
-with `signoff run -j 6`, so six runs shared the machine. The following table gives the minutes
-of its runs, from each run folder's file times.
+The clean-clone CI run of commit 529b1f7 took 53 minutes on 8 cores (`make test` 53 minutes,
+the spec group 3019 s and the fault check 164 s), with `signoff run -j 6`, so six runs shared
+the machine, and nothing else ran beside it. The following table gives the minutes of its
+runs, from each run folder's file times.
 
 | runs                                   | minutes a run  | sum (min) |
 |----------------------------------------|----------------|----------:|
-| pattern, five corners                  | 15.8 to 19.7   | 86.5      |
-| ripple, five corners                   | 18.4 to 21.7   | 98.9      |
-| wake, five corners                     | 12.4 to 14.2   | 67.1      |
-| access, five corners                   | 1.4 to 1.6     | 7.5       |
-| vref_step, write_end, standby          | 0.9 to 2.4     | 17.6      |
+| pattern, five corners                  | 15.4 to 19.3   | 84.3      |
+| ripple, five corners                   | 18.9 to 22.3   | 101.4     |
+| wake, five corners                     | 11.9 to 13.7   | 65.1      |
+| model bench, five corners              | 2.3 to 3.2     | 14.8      |
+| access, five corners                   | 1.3 to 1.7     | 7.8       |
+| vref_step, write_end, standby          | 0.9 to 2.5     | 16.7      |
 | offset, 30 samples and five nominal    | 0.1 to 0.2     | 5.9       |
-| sa_iso, header_ramp, write_margin      | under 0.2      | 0.1       |
+| seq_flow                               | 0.8            | 0.8       |
+| sa_iso, header_ramp, write_margin, seq_bench | under 0.2 | 0.2      |
 
-The runs add up to 284 minutes, and the user CPU time of the run was 283 minutes. From that sum
-a machine with 2 cores and two runs side by side would need about 142 minutes for `make test`,
-over CI's limit of 120. That estimate is high, because six runs side by side are slower than
-two: single runs beside fewer others summed to about 197 minutes (design notes, section 9.2),
-or about 100 minutes on 2 cores. CI's aim of 30 minutes is not met, and ci_time stands in
-`signoff/pending`. Each whole-macro time point costs about 0.1 s for some 4,200 transistors,
-so the minutes follow the simulated time. The wake run stores its data with .ic and stops the
-clock while off, and pattern and ripple take a 5 ns largest step. No further cut was found
-that keeps the rows' checks.
+The runs add up to 297 minutes, and the five faults rerun their rows for another 164 s of
+wall time. From that sum a machine with 2 cores and two runs side by side would need about
+150 minutes for `make test`, over CI's limit of 120. That estimate is high, because six runs
+side by side are slower than two: single runs beside fewer others took about 30 % less
+(design notes, section 9.2), which gives about 105 minutes. A run on 2 cores was started but
+not completed (design notes, section 9.3). CI's aim of 30 minutes is not met, and ci_time
+stands in `signoff/pending`. Each whole-macro time point costs about 0.1 s for some 4,200
+transistors, so the minutes follow the simulated time. The wake run stores its data with .ic
+and stops the clock while off, and pattern and ripple take a 5 ns largest step. No further cut
+was found that keeps the rows' checks.
 
 ## 8. Files
 

@@ -107,7 +107,7 @@ at every corner.
 The access time is measured from CLK's 50 % point to the last Q at 50 % on the critical row and
 column (row 14 then row 15, column 15, all 16 sense amps on one VREF tap), with the sense
 column extracted from its layout. The following table gives it and the read margins at the
-latch's decision (clean-clone CI run of commit 46555af).
+latch's decision (clean-clone CI run of commit 529b1f7).
 
 | corner  | access time (ns) | read-1 margin (mV) | read-0 margin (mV) |
 |---------|-----------------:|-------------------:|-------------------:|
@@ -131,7 +131,7 @@ VDD current over whole clock periods in a settled power-down with CLK running.
 
 | parameter                               | figure      | corner | limit    | run |
 |-----------------------------------------|-------------|--------|----------|-----|
-| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 46555af |
+| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 529b1f7 |
 | VREF tap current                        | 74.1 µA     | tt     |          | same |
 | power-down current                      | 1.282 µA    | ff_hot | 5 µA     | same |
 | VDDP in power-down                      | 0.46 mV     | ff_hot |          | same |
@@ -158,7 +158,7 @@ discharges VDDP while off, so every wake starts from a collapsed VDDP.
 | header, HDR_B falling to VDDP at 99 %           | 14.2 to 29.9 ns     | 36 ns   |
 | header inrush, peak VDD current                 | 1.35 to 2.84 mA     | 5 mA    |
 
-Figures are from the clean-clone CI run of commit 46555af, over the five corners.
+Figures are from the clean-clone CI run of commit 529b1f7, over the five corners.
 
 ## 7. Results
 
@@ -171,54 +171,54 @@ the project's own.
 
 | row (locked unless marked *own*)            | limit     | figure, worst            | corner  | from         | run |
 |---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
-| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 46555af |
-| function, pattern read errors               | 0 bits    | 0                        | all     | extracted    | CI 46555af |
-| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 46555af |
-| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 46555af |
-| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 46555af |
-| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 46555af |
-| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 46555af |
-| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 46555af |
-| wake_time, release to first correct read    | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | CI 46555af |
-| retention_errors, 2 µs off                  | 0 bits    | 0                        | all     | extracted    | CI 46555af |
-| pd_current, settled, CLK running            | ≤ 5 µA    | 1.28 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 46555af |
-| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 46555af |
-| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 46555af |
-| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 46555af |
-| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 46555af |
-| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.30                     | fs_cold | extracted    | CI 46555af |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.93                     | ss_cold | extracted    | CI 46555af |
-| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 46555af |
-| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 46555af |
-| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 46555af |
-| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 46555af |
-| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 46555af |
-| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 46555af |
-| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 46555af |
-| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 46555af |
-| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 46555af |
-| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 46555af |
-| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 46555af |
-| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 46555af |
-| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 46555af |
-| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 46555af |
-| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 46555af |
-| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | model        | model bench, ceffba2 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | model        | model bench, 9a692c4 |
-| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | model bench, ceffba2 and 9a692c4 |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | model bench, 9a692c4 |
-| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | seq_bench, ffc1da7 |
-| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | seq_bench, ffc1da7 |
-| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | seq_flow, ffc1da7 |
-| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | seq_flow, ffc1da7 |
-| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | seq_flow, ffc1da7 |
+| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 529b1f7 |
+| function, pattern read errors               | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
+| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 529b1f7 |
+| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 529b1f7 |
+| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 529b1f7 |
+| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 529b1f7 |
+| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 529b1f7 |
+| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
+| wake_time, release to first correct read    | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | CI 529b1f7 |
+| retention_errors, 2 µs off                  | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
+| pd_current, settled, CLK running            | ≤ 5 µA    | 1.28 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 529b1f7 |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 529b1f7 |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 529b1f7 |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 529b1f7 |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 529b1f7 |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.30                     | fs_cold | extracted    | CI 529b1f7 |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.93                     | ss_cold | extracted    | CI 529b1f7 |
+| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 529b1f7 |
+| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 529b1f7 |
+| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 529b1f7 |
+| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 529b1f7 |
+| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 529b1f7 |
+| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 529b1f7 |
+| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 529b1f7 |
+| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 529b1f7 |
+| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 529b1f7 |
+| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 529b1f7 |
+| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 529b1f7 |
+| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
+| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 529b1f7 |
+| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 529b1f7 |
+| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 529b1f7 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | model        | CI 529b1f7 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | model        | CI 529b1f7 |
+| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | CI 529b1f7 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | CI 529b1f7 |
+| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | CI 529b1f7 |
+| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | CI 529b1f7 |
+| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | CI 529b1f7 |
+| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | CI 529b1f7 |
+| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | CI 529b1f7 |
 
-Runs named "CI 46555af" are the clean-clone CI run of that commit. The model rows come from the
-model bench (section 10), and the logic rows from `signoff sim signoff/isaram.toml seq_bench`
-and `seq_flow` at the commit named. The last line of `signoff run` in the CI run was
-`SIGNOFF OPEN`, with every row that failed then (the model and the logic, not built at that
-commit) in `signoff/pending`. The sense column's own configuration signs off with `SIGNOFF
-PASS` (section 8).
+Runs named "CI 529b1f7" are the clean-clone CI run of that commit (`.ci/run`, 2026-12-26),
+whose transistor figures equal those of the earlier CI run of commit 46555af to the last digit.
+Its last line of `signoff run signoff/isaram.toml` was `SIGNOFF OPEN`: all 39 rows met, four
+of the five planted faults caught, and the fifth (fault_read_stack_half, not caught) standing
+in `signoff/pending` as a listed miss. The sense column's own configuration signs off with
+`SIGNOFF PASS` (section 8).
 
 ## 8. Sense column
 
@@ -227,7 +227,7 @@ The sense column is drawn in Magic at a pitch of two bitcell columns, 7.36 x 49.
 cross-coupled pairs are matched, RBL and RREF enter the pair as mirror images, and the
 neighbour column's RBL passes as RBLN between two VSS shields. RREF carries 20 replica read
 ports in place of the array's ports and wire on RBL. The cell's own configuration
-(`signoff run signoff/sense_col.toml`, clean-clone CI of commit 46555af) gave the following on
+(`signoff run signoff/sense_col.toml`, clean-clone CI of commit 529b1f7) gave the following on
 its extraction alone, with the last line `SIGNOFF PASS`.
 
 | item                                   | limit      | tt    | ss_cold | ff_hot | status |
@@ -291,9 +291,9 @@ corner it runs at, through the extracted sense column; the design notes (section
 and what the model leaves out.
 
 The following table gives the model's access time against the transistors' critical
-row-and-column read, which the model bench runs itself (`signoff sim signoff/isaram.toml
-model`; tt on the model branch at commit ceffba2, the other corners at commit 9a692c4, sf_hot
-after the header deck's fix).
+row-and-column read, which the model bench runs itself (the `model` bench in the clean-clone
+CI of commit 529b1f7, which gave the same figures as the `signoff sim` runs made while it was
+built).
 
 | corner  | model (ns) | transistors (ns) | error | model read errors | limit |
 |---------|-----------:|-----------------:|------:|------------------:|------:|
@@ -323,12 +323,12 @@ a 5 % derate. The following table gives their figures.
 
 | figure                                    | slow          | fast          | limit | run |
 |-------------------------------------------|---------------|---------------|-------|-----|
-| self-checking bench, failed checks        | 0 of 268      |               | 0     | seq_bench, ffc1da7 |
-| outputs unknown after reset (netlist)     | 0 of 4        |               | 0     | seq_bench, ffc1da7 |
-| setup slack after routing, 5 % derate     | 16.99 ns      | 18.88 ns      | ≥ 0   | seq_flow, ffc1da7 |
-| hold slack after routing, 5 % derate      | 0.138 ns      | 0.112 ns      | ≥ 0   | seq_flow, ffc1da7 |
-| detailed routing violations               | 0             |               | 0     | seq_flow, ffc1da7 |
-| cells, area                               | 42, 306.5 µm² |               |       | seq_flow, ffc1da7 |
+| self-checking bench, failed checks        | 0 of 268      |               | 0     | CI 529b1f7 |
+| outputs unknown after reset (netlist)     | 0 of 4        |               | 0     | CI 529b1f7 |
+| setup slack after routing, 5 % derate     | 16.99 ns      | 18.88 ns      | ≥ 0   | CI 529b1f7 |
+| hold slack after routing, 5 % derate      | 0.138 ns      | 0.112 ns      | ≥ 0   | CI 529b1f7 |
+| detailed routing violations               | 0             |               | 0     | CI 529b1f7 |
+| cells, area                               | 42, 306.5 µm² |               |       | CI 529b1f7 |
 
 The bench checks the entry order (READY after k, ISO at k+1, HDR_B at k+2), PD on the edge of a
 read and of a write with the data read back after 2 µs off and a wake within 200 ns, one-cycle
