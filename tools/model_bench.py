@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-NGSPICE_JOBS = 2
+# block decks side by side: two at most, fewer where the bench is given fewer cores
+NGSPICE_JOBS = max(1, min(2, len(os.sched_getaffinity(0))))
 OFFSET_SAMPLES = 10
 
 # Latch inputs V(RBL) - V(RREF) of the decision-delay run, mV, alternating so that Q moves
@@ -345,8 +346,8 @@ def run_ngspice(name, text, names, workdir):
 def block_params(header, netlist, workdir):
     jobs = {}
     t_deck, t_names = timing_deck()
-    jobs["access"] = (preamble("Isaram model: access", header, netlist) + access_deck()[0],
-                      access_deck()[1])
+    a_deck, a_names = access_deck()
+    jobs["access"] = (preamble("Isaram model: access", header, netlist) + a_deck, a_names)
     jobs["timing"] = (preamble("Isaram model: timing", header, netlist) + t_deck, t_names)
     c_deck, c_names = column_deck()
     jobs["column"] = (preamble("Isaram model: column", header, netlist) + c_deck, c_names)
