@@ -2,7 +2,8 @@
 * macro_frame.inc   Whole-macro bench frame: supply, tap, drivers, loads
 * ---------------------------------------------------------------------------
 * The deck sets rip_pp, rip_t0, rip_period and sup_start before including this file, and
-* includes its stimulus after it.
+* includes its stimulus after it. A ripple source of zero amplitude still puts a breakpoint at
+* each of its edges, so a deck without ripple gives it a period far longer than the run.
 
 * ---- supply ---------------------------------------------------------------------------------
 * The source ramps in 10 ns from sup_start times VDD; the square ripple source sits in series

@@ -74,10 +74,11 @@ Cw_q Q VSS 5f
 set num_threads=1
 let vh = vddc/2
 
-* bisection over the reference, 13 steps of a 160 mV window
-set lo = -0.08
-set hi = 0.08
-repeat 13
+* bisection over the reference, 12 steps of an 80 mV window (every trip point found lies
+* within 20 mV of zero)
+set lo = -0.04
+set hi = 0.04
+repeat 12
   let mid = ($lo + $hi)/2
   alterparam dvx = $&mid
   reset

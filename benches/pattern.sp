@@ -2,7 +2,7 @@ Isaram pattern: checkerboard and inverse over all 256 bits at 25 MHz, whole macr
 * ---------------------------------------------------------------------------
 * pattern.sp   Checkerboard and inverse, read power, whole macro
 * ---------------------------------------------------------------------------
-.param rip_pp=0 rip_t0=0 rip_period=41n sup_start=0
+.param rip_pp=0 rip_t0=0 rip_period=1 sup_start=0
 .include ../spice/isaram.sp
 .include macro_frame.inc
 .include pattern_stim.inc

@@ -4,11 +4,17 @@ Isaram standby: power-down current from a settled state, clock running, macro VD
 * ---------------------------------------------------------------------------
 * PD is high from reset on, so the sequencer never leaves OFF. The operating point is the
 * settled power-down state, VDDP where the header's leakage meets the periphery's (R8).
-.param rip_pp=0 rip_t0=0 rip_period=41n sup_start=1
+.param rip_pp=0 rip_t0=0 rip_period=1 sup_start=1
 .include ../spice/isaram.sp
 .include macro_frame.inc
 .include standby_stim.inc
 .include cb_nodeset.inc
+
+* The operating point's first Newton attempt fails on the stored array after 100 iterations,
+* each slowed by every .nodeset node, before gmin stepping finds the state. noopiter starts at
+* gmin stepping: the same operating point at every printed node, in 9 s against 132 s (op
+* runs of this deck at ff_hot).
+.option noopiter
 
 .save v(vdd) i(vimac) v(xdut.vddp) v(xdut.xarr.xr0c0.q) v(xdut.xarr.xr0c0.qb) v(xdut.xarr.xr15c15.q) v(xdut.xarr.xr15c15.qb)
 

@@ -13,7 +13,7 @@
 
 * ---- clock and inputs -----------------------------------------------------
 Vclk_s clk_s 0 pulse(0 {vdd} 39.900n 0.2n 0.2n 19.800n 40.0n)
-Vrst_n_s rst_n_s 0 pwl(0.000n 0 50.000n 0 50.200n {vdd})
+Vrst_n_s rst_n_s 0 pwl(0.000n 0 20.000n 0 20.200n {vdd})
 Vpd_s pd_s 0 pwl(0.000n {vdd} 40.000n {vdd})
 Vce_s ce_s 0 pwl(0.000n 0 40.000n 0)
 Vwe_s we_s 0 pwl(0.000n 0 40.000n 0)

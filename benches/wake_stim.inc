@@ -4,38 +4,38 @@
 * Written by tools/gen_stimulus.py (make stimulus); do not edit.
 
 * ---- parameters -----------------------------------------------------------
-.param t_release=2281.100n
+.param t_release=2201.100n
 .csparam t_release={t_release}
-.param t_pdedge=280.000n
+.param t_pdedge=200.000n
 .csparam t_pdedge={t_pdedge}
-.param tstop=3162.000n
+.param tstop=3002.000n
 .csparam tstop={tstop}
 
 * ---- clock and inputs -----------------------------------------------------
-Vclk_s clk_s 0 pwl(0.000n 0 39.900n 0 40.100n {vdd} 59.900n {vdd} 60.100n 0 79.900n 0 80.100n {vdd} 99.900n {vdd} 100.100n 0 119.900n 0 120.100n {vdd} 139.900n {vdd} 140.100n 0 159.900n 0 160.100n {vdd} 179.900n {vdd} 180.100n 0 199.900n 0 200.100n {vdd} 219.900n {vdd} 220.100n 0 239.900n 0 240.100n {vdd} 259.900n {vdd} 260.100n 0 279.900n 0 280.100n {vdd} 299.900n {vdd} 300.100n 0 319.900n 0 320.100n {vdd} 339.900n {vdd} 340.100n 0 359.900n 0 360.100n {vdd} 379.900n {vdd} 380.100n 0 399.900n 0 400.100n {vdd} 419.900n {vdd} 420.100n 0 439.900n 0 440.100n {vdd} 459.900n {vdd} 460.100n 0 1999.900n 0 2000.100n {vdd} 2019.900n {vdd} 2020.100n 0 2039.900n 0 2040.100n {vdd} 2059.900n {vdd} 2060.100n 0 2079.900n 0 2080.100n {vdd} 2099.900n {vdd} 2100.100n 0 2119.900n 0 2120.100n {vdd} 2139.900n {vdd} 2140.100n 0 2159.900n 0 2160.100n {vdd} 2179.900n {vdd} 2180.100n 0 2199.900n 0 2200.100n {vdd} 2219.900n {vdd} 2220.100n 0 2239.900n 0 2240.100n {vdd} 2259.900n {vdd} 2260.100n 0 2279.900n 0 2280.100n {vdd} 2299.900n {vdd} 2300.100n 0 2319.900n 0 2320.100n {vdd} 2339.900n {vdd} 2340.100n 0 2359.900n 0 2360.100n {vdd} 2379.900n {vdd} 2380.100n 0 2399.900n 0 2400.100n {vdd} 2419.900n {vdd} 2420.100n 0 2439.900n 0 2440.100n {vdd} 2459.900n {vdd} 2460.100n 0 2479.900n 0 2480.100n {vdd} 2499.900n {vdd} 2500.100n 0 2519.900n 0 2520.100n {vdd} 2539.900n {vdd} 2540.100n 0 2559.900n 0 2560.100n {vdd} 2579.900n {vdd} 2580.100n 0 2599.900n 0 2600.100n {vdd} 2619.900n {vdd} 2620.100n 0 2639.900n 0 2640.100n {vdd} 2659.900n {vdd} 2660.100n 0 2679.900n 0 2680.100n {vdd} 2699.900n {vdd} 2700.100n 0 2719.900n 0 2720.100n {vdd} 2739.900n {vdd} 2740.100n 0 2759.900n 0 2760.100n {vdd} 2779.900n {vdd} 2780.100n 0 2799.900n 0 2800.100n {vdd} 2819.900n {vdd} 2820.100n 0 2839.900n 0 2840.100n {vdd} 2859.900n {vdd} 2860.100n 0 2879.900n 0 2880.100n {vdd} 2899.900n {vdd} 2900.100n 0 2919.900n 0 2920.100n {vdd} 2939.900n {vdd} 2940.100n 0 2959.900n 0 2960.100n {vdd} 2979.900n {vdd} 2980.100n 0 2999.900n 0 3000.100n {vdd} 3019.900n {vdd} 3020.100n 0 3039.900n 0 3040.100n {vdd} 3059.900n {vdd} 3060.100n 0 3079.900n 0 3080.100n {vdd} 3099.900n {vdd} 3100.100n 0 3119.900n 0 3120.100n {vdd} 3139.900n {vdd} 3140.100n 0 3159.900n 0 3160.100n {vdd} 3179.900n {vdd} 3180.100n 0)
-Vrst_n_s rst_n_s 0 pwl(0.000n 0 50.000n 0 50.200n {vdd})
-Vpd_s pd_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd} 2281.000n {vdd} 2281.200n 0)
-Vce_s ce_s 0 pwl(0.000n 0 201.000n 0 201.200n {vdd} 281.000n {vdd} 281.200n 0 2281.000n 0 2281.200n {vdd} 3121.000n {vdd} 3121.200n 0)
-Vwe_s we_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd} 281.000n {vdd} 281.200n 0)
-Va0_s a0_s 0 pwl(0.000n 0 201.000n 0 201.200n {vdd} 241.000n {vdd} 241.200n 0 2521.000n 0 2521.200n {vdd} 2601.000n {vdd} 2601.200n 0 2681.000n 0 2681.200n {vdd} 2761.000n {vdd} 2761.200n 0 2841.000n 0 2841.200n {vdd} 2921.000n {vdd} 2921.200n 0 3001.000n 0 3001.200n {vdd} 3081.000n {vdd} 3081.200n 0)
-Va1_s a1_s 0 pwl(0.000n 0 2521.000n 0 2521.200n {vdd} 2561.000n {vdd} 2561.200n 0 2601.000n 0 2601.200n {vdd} 2681.000n {vdd} 2681.200n 0 2721.000n 0 2721.200n {vdd} 2761.000n {vdd} 2761.200n 0 2841.000n 0 2841.200n {vdd} 2881.000n {vdd} 2881.200n 0 2921.000n 0 2921.200n {vdd} 3001.000n {vdd} 3001.200n 0 3041.000n 0 3041.200n {vdd} 3081.000n {vdd} 3081.200n 0)
-Va2_s a2_s 0 pwl(0.000n 0 2521.000n 0 2521.200n {vdd} 2561.000n {vdd} 2561.200n 0 2601.000n 0 2601.200n {vdd} 2641.000n {vdd} 2641.200n 0 2681.000n 0 2681.200n {vdd} 2721.000n {vdd} 2721.200n 0 2761.000n 0 2761.200n {vdd} 2841.000n {vdd} 2841.200n 0 2881.000n 0 2881.200n {vdd} 2921.000n {vdd} 2921.200n 0 2961.000n 0 2961.200n {vdd} 3001.000n {vdd} 3001.200n 0 3041.000n 0 3041.200n {vdd} 3081.000n {vdd} 3081.200n 0)
-Va3_s a3_s 0 pwl(0.000n 0 201.000n 0 201.200n {vdd} 2281.000n {vdd} 2281.200n 0 2521.000n 0 2521.200n {vdd} 2561.000n {vdd} 2561.200n 0 2601.000n 0 2601.200n {vdd} 2641.000n {vdd} 2641.200n 0 2681.000n 0 2681.200n {vdd} 2721.000n {vdd} 2721.200n 0 2761.000n 0 2761.200n {vdd} 2801.000n {vdd} 2801.200n 0 2841.000n 0 2841.200n {vdd} 2881.000n {vdd} 2881.200n 0 2921.000n 0 2921.200n {vdd} 2961.000n {vdd} 2961.200n 0 3001.000n 0 3001.200n {vdd} 3041.000n {vdd} 3041.200n 0 3081.000n 0 3081.200n {vdd})
-Vd0_s d0_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vclk_s clk_s 0 pwl(0.000n 0 39.900n 0 40.100n {vdd} 59.900n {vdd} 60.100n 0 79.900n 0 80.100n {vdd} 99.900n {vdd} 100.100n 0 119.900n 0 120.100n {vdd} 139.900n {vdd} 140.100n 0 159.900n 0 160.100n {vdd} 179.900n {vdd} 180.100n 0 199.900n 0 200.100n {vdd} 219.900n {vdd} 220.100n 0 239.900n 0 240.100n {vdd} 259.900n {vdd} 260.100n 0 279.900n 0 280.100n {vdd} 299.900n {vdd} 300.100n 0 319.900n 0 320.100n {vdd} 339.900n {vdd} 340.100n 0 359.900n 0 360.100n {vdd} 379.900n {vdd} 380.100n 0 2079.900n 0 2080.100n {vdd} 2099.900n {vdd} 2100.100n 0 2119.900n 0 2120.100n {vdd} 2139.900n {vdd} 2140.100n 0 2159.900n 0 2160.100n {vdd} 2179.900n {vdd} 2180.100n 0 2199.900n 0 2200.100n {vdd} 2219.900n {vdd} 2220.100n 0 2239.900n 0 2240.100n {vdd} 2259.900n {vdd} 2260.100n 0 2279.900n 0 2280.100n {vdd} 2299.900n {vdd} 2300.100n 0 2319.900n 0 2320.100n {vdd} 2339.900n {vdd} 2340.100n 0 2359.900n 0 2360.100n {vdd} 2379.900n {vdd} 2380.100n 0 2399.900n 0 2400.100n {vdd} 2419.900n {vdd} 2420.100n 0 2439.900n 0 2440.100n {vdd} 2459.900n {vdd} 2460.100n 0 2479.900n 0 2480.100n {vdd} 2499.900n {vdd} 2500.100n 0 2519.900n 0 2520.100n {vdd} 2539.900n {vdd} 2540.100n 0 2559.900n 0 2560.100n {vdd} 2579.900n {vdd} 2580.100n 0 2599.900n 0 2600.100n {vdd} 2619.900n {vdd} 2620.100n 0 2639.900n 0 2640.100n {vdd} 2659.900n {vdd} 2660.100n 0 2679.900n 0 2680.100n {vdd} 2699.900n {vdd} 2700.100n 0 2719.900n 0 2720.100n {vdd} 2739.900n {vdd} 2740.100n 0 2759.900n 0 2760.100n {vdd} 2779.900n {vdd} 2780.100n 0 2799.900n 0 2800.100n {vdd} 2819.900n {vdd} 2820.100n 0 2839.900n 0 2840.100n {vdd} 2859.900n {vdd} 2860.100n 0 2879.900n 0 2880.100n {vdd} 2899.900n {vdd} 2900.100n 0 2919.900n 0 2920.100n {vdd} 2939.900n {vdd} 2940.100n 0 2959.900n 0 2960.100n {vdd} 2979.900n {vdd} 2980.100n 0 2999.900n 0 3000.100n {vdd} 3019.900n {vdd} 3020.100n 0)
+Vrst_n_s rst_n_s 0 pwl(0.000n 0 20.000n 0 20.200n {vdd})
+Vpd_s pd_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd} 2201.000n {vdd} 2201.200n 0)
+Vce_s ce_s 0 pwl(0.000n 0 121.000n 0 121.200n {vdd} 201.000n {vdd} 201.200n 0 2201.000n 0 2201.200n {vdd} 2961.000n {vdd} 2961.200n 0)
+Vwe_s we_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd} 201.000n {vdd} 201.200n 0)
+Va0_s a0_s 0 pwl(0.000n 0 121.000n 0 121.200n {vdd} 161.000n {vdd} 161.200n 0 2361.000n 0 2361.200n {vdd} 2441.000n {vdd} 2441.200n 0 2521.000n 0 2521.200n {vdd} 2601.000n {vdd} 2601.200n 0 2681.000n 0 2681.200n {vdd} 2761.000n {vdd} 2761.200n 0 2841.000n 0 2841.200n {vdd} 2921.000n {vdd} 2921.200n 0)
+Va1_s a1_s 0 pwl(0.000n 0 2361.000n 0 2361.200n {vdd} 2401.000n {vdd} 2401.200n 0 2441.000n 0 2441.200n {vdd} 2521.000n {vdd} 2521.200n 0 2561.000n 0 2561.200n {vdd} 2601.000n {vdd} 2601.200n 0 2681.000n 0 2681.200n {vdd} 2721.000n {vdd} 2721.200n 0 2761.000n 0 2761.200n {vdd} 2841.000n {vdd} 2841.200n 0 2881.000n 0 2881.200n {vdd} 2921.000n {vdd} 2921.200n 0)
+Va2_s a2_s 0 pwl(0.000n 0 2361.000n 0 2361.200n {vdd} 2401.000n {vdd} 2401.200n 0 2441.000n 0 2441.200n {vdd} 2481.000n {vdd} 2481.200n 0 2521.000n 0 2521.200n {vdd} 2561.000n {vdd} 2561.200n 0 2601.000n 0 2601.200n {vdd} 2681.000n {vdd} 2681.200n 0 2721.000n 0 2721.200n {vdd} 2761.000n {vdd} 2761.200n 0 2801.000n 0 2801.200n {vdd} 2841.000n {vdd} 2841.200n 0 2881.000n 0 2881.200n {vdd} 2921.000n {vdd} 2921.200n 0)
+Va3_s a3_s 0 pwl(0.000n 0 121.000n 0 121.200n {vdd} 2201.000n {vdd} 2201.200n 0 2361.000n 0 2361.200n {vdd} 2401.000n {vdd} 2401.200n 0 2441.000n 0 2441.200n {vdd} 2481.000n {vdd} 2481.200n 0 2521.000n 0 2521.200n {vdd} 2561.000n {vdd} 2561.200n 0 2601.000n 0 2601.200n {vdd} 2641.000n {vdd} 2641.200n 0 2681.000n 0 2681.200n {vdd} 2721.000n {vdd} 2721.200n 0 2761.000n 0 2761.200n {vdd} 2801.000n {vdd} 2801.200n 0 2841.000n 0 2841.200n {vdd} 2881.000n {vdd} 2881.200n 0 2921.000n 0 2921.200n {vdd})
+Vd0_s d0_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd1_s d1_s 0 pwl(0.000n 0 40.000n 0)
-Vd2_s d2_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vd2_s d2_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd3_s d3_s 0 pwl(0.000n 0 40.000n 0)
-Vd4_s d4_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vd4_s d4_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd5_s d5_s 0 pwl(0.000n 0 40.000n 0)
-Vd6_s d6_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vd6_s d6_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd7_s d7_s 0 pwl(0.000n 0 40.000n 0)
-Vd8_s d8_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vd8_s d8_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd9_s d9_s 0 pwl(0.000n 0 40.000n 0)
-Vd10_s d10_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vd10_s d10_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd11_s d11_s 0 pwl(0.000n 0 40.000n 0)
-Vd12_s d12_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vd12_s d12_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd13_s d13_s 0 pwl(0.000n 0 40.000n 0)
-Vd14_s d14_s 0 pwl(0.000n 0 241.000n 0 241.200n {vdd})
+Vd14_s d14_s 0 pwl(0.000n 0 161.000n 0 161.200n {vdd})
 Vd15_s d15_s 0 pwl(0.000n 0 40.000n 0)
 
 * ---- stored data ----------------------------------------------------------

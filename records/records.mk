@@ -11,7 +11,8 @@ RECORD_JOBS   ?= $(SIGNOFF_JOBS)
 CROSSINGS     := x_ss_cold,x_ff_hot_low,x_ss_pass_low,x_ff_pass_high
 SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin write_end standby
 
-.PHONY: crossings offset300 ripple-mismatch standby-header-x4 setup-hold sa-noise model-offset-sweep
+.PHONY: crossings offset300 ripple-mismatch standby-header-x4 setup-hold sa-noise model-offset-sweep \
+        latch-tolerance
 
 # ---- crossings: each block's shortest bench, offset with no mismatch -------------------------
 crossings: netlists
@@ -57,6 +58,17 @@ setup-hold: netlists
 sa-noise: netlists
 	signoff sim $(RECORDS) sa_noise --corner tt -j 1 --out $(RECORD_OUT)/sa_noise; rc=$$?; \
 	  cat $(RECORD_OUT)/sa_noise/spec/table.md; exit $$rc
+
+# ---- latch decision against the solver's tolerances, drawn column and schematic ---------------
+# Every figure is in the run logs under each folder's spec/latch_tolerance; the table holds the
+# printed rows only.
+latch-tolerance: netlists
+	signoff sim $(RECORDS) latch_tolerance --corner tt,ss_cold \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/latch_tolerance; rc=$$?; \
+	  cat $(RECORD_OUT)/latch_tolerance/spec/table.md; \
+	  signoff sim $(RECORDS) latch_tolerance --corner tt,ss_cold --schematic \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/latch_tolerance_schematic || rc=1; \
+	  cat $(RECORD_OUT)/latch_tolerance_schematic/spec/table.md; exit $$rc
 
 # ---- model: random offsets against clock period and supply ripple ---------------------------
 # The model's checkerboard, 50 rounds a run, each column's offset drawn from one of 20 seeds,

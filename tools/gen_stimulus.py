@@ -11,8 +11,8 @@ PERIOD_NS         = 40.0      # 25 MHz
 EDGE_NS           = 0.2       # input and clock edges, 0 to 100 %
 HOLD_NS           = 1.0       # inputs move at the hold limit (R1)
 SAMPLE_NS         = 30.0      # Q sampled after a read's edge
-RST_RELEASE_NS    = 50.0
-FIRST_ACCESS_EDGE = 6         # READY rises at edge 4 after reset
+RST_RELEASE_NS    = 20.0      # 10 ns after the supply ramp, before edge 1 (E0)
+FIRST_ACCESS_EDGE = 4         # READY rises at edge 3, and an access may take the next edge
 
 INPUTS = ["RST_N", "PD", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
 
@@ -24,15 +24,15 @@ CHECKER = 0x5555              # even words; odd words hold the inverse
 # into every 1 ns step of the ripple period (tests/test_stimulus.py), so no extra
 # reads are needed. A period near the clock's would need over 40 reads.
 RIPPLE_PERIOD_NS  = 21.0
-RIPPLE_T0_NS      = 3.0
+RIPPLE_T0_NS      = 7.0       # sets which phase each read meets
 
 # ---- power-down ------------------------------------------------------------
 PD_NS             = 2000.0
 PD_WRITE_WORD     = 8         # written on the PD edge
 PD_READ_WORD      = 9         # read on the edge before
 CLOCK_RUNS_AFTER  = 4         # edges after the PD edge, OFF from the second
-CLOCK_BACK_BEFORE = 8         # edges before the release
-WAKE_ASK_EDGES    = 5         # word 0 asked for until READY lets a read through
+CLOCK_BACK_BEFORE = 4         # edges before the release
+WAKE_ASK_EDGES    = 3         # word 0 asked for from E0 to E2, until READY lets a read through
 
 
 def checkerboard(addr, inverse=False):

@@ -481,6 +481,179 @@ started later were not counted. Fix: no whole-macro or model run starts beside a
 the memory free at that moment holds it with 1 GB to spare. The model bench holds one
 whole-macro deck (its access deck) at a time, about 3.4 GB.
 
+### 9.4 Latch decision and the solver's tolerance
+
+**A loosened tolerance read whole words as 0000.** A whole ripple run at ss_cold with
+`.option reltol=2e-3` read four words as 0000 while every RBL - RREF margin at SAE was
+positive, and one with `trtol=20` read 80 bits wrong. The default tolerances read every bit
+right in both. `make latch-tolerance` (`benches/latch_tolerance.sp` through `signoff sim` at
+tt and ss_cold) looks at the decision on two sense columns alone. Columns 0 and 1 of the macro
+sit on their column loads with VREF 70 mV below VDD. Column 0 reads 0 in cycles 0 and 4 and
+1 in the other six, and column 1 reads 1 in all eight, so a run makes 16 reads. SAE and PRE_B
+come from kit cells behind a clock edge, as in timing_ctrl, so the solver chooses its own
+step across SAE. One transient runs for each set of options, with a 5 ns largest step as in
+the pattern and ripple decks, and a run with a 10 ps largest step is the reference. Figures
+are on the drawn column unless a note says schematic.
+
+**How the latch decides a read 1.** When SAEI rises, the reset pfets S1 to S4 turn off and
+lift XN and XP to 1.862 V, 0.24 V above VDDP at ss_cold, with P1 and P2 higher still. At the
+top of this lift XN - XP is only -2.3 mV and P1 - P2 is -35 mV (10 ps run). P1 then falls
+ahead of P2, and XN - XP first swings the wrong way, to +43 mV, before M3's current turns it
+round. XN and XP are 100 mV apart 277 ps after SAEI's 50 % point. On the schematic the
+wrong-way swing is +109 mV and that point comes at 147 ps. The sign of the decision is carried
+by P1 - P2 and the pair's current, and XN - XP takes it up only after crossing zero. With the
+reset pfets at L 0.15 instead of L 1 (a copy of the schematic netlist at ss_cold, 10 ps step)
+the top of the lift fell from 1.860 to 1.701 V while the wrong-way swing stayed at 95 mV, so
+the lift is mostly the reset pfets' gate charge and the swing is not.
+
+**The solver steps across the decision.** ngspice holds each device charge's truncation error
+to reltol times the larger of the charge and chgtol, 1e-14 C by default. The charges of the
+latch's devices and of the kit cells that make SAE are well under that floor, so the step
+control does not see them. The following table gives the ss_cold runs on the drawn column.
+The step across SAE is the one that spans SAEI's 50 % point, and XN - XP is the solver's
+value at the top of the lift, against Newton's tolerance reltol × V(XN) + vntol there.
+
+| options                    | largest step | wrong reads of 16 | XN - XP at top (mV) | Newton tolerance (mV) | step across SAE (ps) | points | iterations |
+|----------------------------|--------------|-------------------|---------------------|-----------------------|----------------------|--------|------------|
+| default                    | 5 ns         | 0                 | -2.2                | 1.8                   | 155                  | 630    | 3656       |
+| reltol 2e-3                | 5 ns         | 6                 | +3.3                | 3.6                   | 279                  | 486    | 3344       |
+| reltol 2e-3, chgtol 1e-16  | 5 ns         | 0                 | -2.1                | 3.7                   | 63                   | 1349   | 6775       |
+| reltol 2e-3, chgtol 1e-17  | 5 ns         | 0                 | -2.4                | 3.7                   | 59                   | 1847   | 8714       |
+| reltol 2e-3                | 100 ps       | 0                 | -1.7                | 3.7                   | 100                  | 3328   | 11050      |
+| reltol 5e-4                | 5 ns         | 0                 | -2.3                | 0.9                   | 87                   | 840    | 4959       |
+| trtol 20                   | 5 ns         | 13                | -1.3                | 1.8                   | 437                  | 449    | 2734       |
+| chgtol 1e-16               | 5 ns         | 0                 | -2.5                | 1.9                   | 47                   | 2024   | 9941       |
+| default                    | 10 ps        | 0                 | -2.3                | 1.9                   | 10                   | 32125  | 94184      |
+
+With reltol 2e-3 the step across SAE grew to 279 ps, longer than the 277 ps the latch takes
+to separate XN and XP by 100 mV. At the top of the lift the solver held XN - XP at +3.3 mV
+against -2.3 mV in the reference, an error of the wrong sign larger than Newton's tolerance,
+and the latch regenerated from there. Both columns read 0 together, as the macro's words did,
+because the error sits in the step that every column shares. Lowering chgtol to 1e-16 or
+1e-17 at the same reltol cut that step to about 60 ps and read every bit right. At tt on the
+drawn column and at both corners on the schematic, the default, chgtol and 10 ps sets read
+every bit right. The schematic at ss_cold read 1 wrong with reltol 2e-3 and 6 with trtol 20.
+
+**The pair's kick costs read-1 margin on the drawn column.** When the tail turns on, the input
+gates pull both lines down. From the top of the lift to 2 ns later RBL fell 300 mV and RREF
+285 mV at ss_cold, leaving 57.5 mV of the 72.4 mV at SAE, and 55 mV when XN and XP reached
+100 mV apart. On the schematic the two kicks were 344 and 342 mV. The drawn column therefore
+loses about 15 mV of a 70 mV read 1 during the decision, which the schematic does not. Its
+cause in the layout was not isolated.
+
+**What follows.** The circuit reads 70 mV right at both corners in every 10 ps run, and the
+offset bench steps at 10 ps throughout, so its sigma is not a solver figure. The decision is
+made inside about 0.3 ns from an XN - XP of about one Newton tolerance, after a wrong-way
+swing, and the default tolerances cross SAE at ss_cold in one 155 ps step. A faster latch
+for the stretch rows must be judged with steps well under its decision time. The long
+whole-macro runs keep the default reltol and trtol: loosening either read wrong here. A lower
+chgtol is the direction that makes the step control see the latch, at 2.7 times the
+iterations in this deck, and it was not tried on the whole macro for its figures (section 9.5
+gives its cost on the wake).
+
+### 9.5 CI on two cores
+
+**CI took 147 minutes held to two cores.** A clean-clone `.ci/run` of commit a4496b7 with
+`taskset -c 0,1` took 147 minutes, over CI's limit of 120, where the same run on 8 cores took
+46. Its run times added up to about 263 minutes, with pattern runs of 14 to 18 minutes, ripple
+15 to 19 and wake 10 to 11. Cause: the whole-macro runs cost Newton iterations at about 16 ms
+each (some 4,200 transistors, 90 % of it device evaluation), and their sum over two cores is
+the run. A 500 ns window of the ripple run at tt, two copies pinned to two cores with the rest
+of the machine idle, took 138.7 s for 8,530 iterations (16.3 ms each). The whole run at tt beside
+five others took 903 s for 53,342 iterations (16.9 ms each), so the other cores' load adds only
+about 4 %. Fix: the main function at every corner is now held on the ripple run (the locked
+`function` row), so pattern runs at tt alone, and each long run was cut where its figures allow,
+below. Each change was compared with the bench of commit a4496b7 (`signoff sim` into separate
+folders, extracted sense column) and adopted only where every figure agreed: errors equal,
+margins within 0.5 mV, times within 1 %, power within 0.5 %.
+
+**Where the iterations go.** A copy of the ripple deck at tt stopped at set times with
+`stop when` and `resume` (by hand, ngspice with `ngbehavior=hsa`) gave the following counts.
+
+| window of the ripple run at tt         | iterations | share  |
+|----------------------------------------|------------|--------|
+| 0 to 240 ns, power-up to the first access | 3,627   | 6.8 %  |
+| one access cycle, 40 ns                | about 780  | 1.5 %  |
+| whole run, 2,802 ns                    | 53,342     | 100 %  |
+
+The same on the wake deck at tt (28,553 iterations in all, 6,812 points) put 3,970 iterations
+(13.9 %) in the 1,480 ns with the clock stopped, one point a nanosecond at the 1 ns largest
+step, and 1,729 (6.1 %) in the eight clocked edges before the release. Its operating point took
+183 iterations and about 40 s, because each of the 256 .ic nodes slows every iteration.
+
+**Changes adopted.** The following changes were made, each with its comparison.
+
+| change | benches | comparison |
+|---|---|---|
+| RST_N released at 20 ns, not 50, so READY rises at edge 3, and the first access at edge 4, not 6 | pattern, ripple, wake, standby | tt and ss_cold (stimulus) |
+| ripple's first edge at 7 ns, not 3, so that each read meets the same ripple phase with the same address and data as before | ripple | tt and ss_cold |
+| wake: the clock back 4 edges before the release, not 8; word 0 asked for from E0 to E2, not over five edges | wake | every corner |
+| the ripple source of zero amplitude given a period of 1 s, so that it sets no breakpoints | pattern, wake, standby | every corner each bench runs |
+| `.option noopiter`, after op runs gave the same operating point | wake, standby | op runs at every corner |
+| largest step 0.1 ns, not the 0.02 ns print step | vref_step | every corner |
+| bisection over 80 mV in 12 steps, not 160 mV in 13 | offset, and the model bench's offset samples | every corner, 30 samples |
+
+The wake, before noopiter, gave the following figures (17 reads checked at each corner).
+
+| corner  | points, a4496b7 | points, new | t_wake_ns, a4496b7 | t_wake_ns, new | errors |
+|---------|-----------------|-------------|--------------------|----------------|--------|
+| tt      | 6,753           | 5,279       | 161.46             | 161.51         | 0, 0   |
+| ss_cold | 6,691           | 5,210       | 163.15             | 163.14         | 0, 0   |
+| ff_hot  | 6,921           | 5,414       | 160.90             | 160.91         | 0, 0   |
+| fs_cold | 6,783           | 5,289       | 162.19             | 162.10         | 0, 0   |
+| sf_hot  | 6,679           | 5,183       | 162.21             | 162.15         | 0, 0   |
+
+At tt the new wake took 24,472 iterations against 28,553 (by hand, with `rusage`). With
+noopiter the operating point printed the same value at every one of its 1,507 nodes at all five
+corners, in 82 to 113 iterations instead of 183 to 214. The standby's took 229 iterations and
+9 s instead of 330 and 132 s at ff_hot, again at the same value on every node.
+
+The ripple and the pattern gave the following figures.
+
+| bench, corner   | points       | errors | read-1 margin (mV) | read-0 margin (mV) | phases | read power (µW) |
+|-----------------|--------------|--------|--------------------|--------------------|--------|-----------------|
+| ripple, tt      | 9,638, 9,452 | 0, 0   | 89.96, 89.96       | 262.96, 262.95     | 21, 21 |                 |
+| ripple, ss_cold | 9,582, 9,420 | 0, 0   | 78.68, 78.68       | 253.26, 252.96     | 21, 21 |                 |
+| pattern, tt     | 8,106, 6,847 | 0, 0   |                    |                    |        | 278.53, 278.48  |
+
+Each cell gives commit a4496b7's figure and then the new one. The tap current stayed at
+74.138 µA. Before the ripple's first edge moved, the same stimulus gave a read-0 margin of
+259.28 mV at tt and a read-1 margin of 79.54 mV at ss_cold, over the 0.5 mV allowed: each read
+had met another phase of the ripple, so the least margin fell on another read. Standby at
+ff_hot gave 1.2853 µA against 1.2823 µA (0.23 %), VDDP 0.461 mV in both.
+
+vref_step's figures moved by 0.17 mV at most over the five corners (gap_loss_mv 4.031 to 4.066
+at tt, 3.347 to 3.354 at ss_cold, 4.720 to 4.688 at ff_hot, 4.295 to 4.254 at fs_cold, 3.571 to
+3.547 at sf_hot, reads_loss_mv 0.926 to 0.920 at ss_cold and within 0.016 mV elsewhere), with
+about 2,300 and 555 points in its two transients against 10,769 and 2,673, and 30 to 40 s a run
+against 76 to 106 s. Every trip point of the offset bench found so far lies within 20 mV of
+zero, so the narrower bisection repeats the wider one's steps after its second and reaches the
+same last reference. The offset bench gave the same offset_mv to the last printed digit in all
+5 nominal runs and 150 samples (30 at each corner), and the model bench at tt the same 32
+figures.
+
+**Attempts not adopted.** The following were tried and set aside.
+- Wake with a 5 ns largest step and a source of breakpoints every 1 ns over 84 ns from each
+  move of the header (first wake, power-down, release): 4,631 points instead of 6,921 at
+  ff_hot, but tt and ff_hot lost data over power-down (at tt every word read wrong after the
+  wake, the first as 74b7 instead of 5555). After HDR_B rises, VDDP takes about 250 ns to
+  collapse (1.98 V at 360 ns, 0.035 V at 600 ns at ff_hot), well past the window.
+- Offset with precharge ending at 2 ns instead of 10 ns: 9.4 s instead of 14.5 s a run, and the
+  same trip points within 2 µV at tt, but two ss_cold samples moved by 0.6 and 1.8 mV. For
+  sample 18 at ss_cold the latch trips at -4.29 mV after 10 ns of precharge and at -2.53 mV after
+  5 or 2 ns, with the same input at SAE to 0.6 µV, and a 5 ps step changes neither. At -40 C the
+  decision depends on how long the latch has sat in reset, which is worth a look in the stretch
+  work on the latch.
+- On the 500 ns ripple window, `itl4` of 20, 50 and 100 gave the same 8,530 iterations and
+  1,740 points: no point reaches Newton's limit, and the 202 rejected points are
+  truncation-error rejections. `bypass=1` gave 8,513 iterations and `rshunt=1e12` 8,654, neither
+  a gain.
+- Wake with `chgtol` 1e-15 and 1e-16 and a 5 ns step: both were stopped after 13 minutes, past
+  the default run's 9 to 10 minutes beside the same load. Loosened reltol and trtol are out
+  (section 9.4).
+- noopiter on write_end: at ff_hot the first Newton attempt converges in 86 iterations, and
+  starting at gmin stepping gave another operating point (694 of 809 printed nodes differ).
+
 ## 10. Crossings and the macro on the drawn column
 
 `make crossings` runs each block's shortest bench (access, offset with no mismatch, vref_step,
