@@ -7,7 +7,7 @@ Isaram design review
 
 The plan was reviewed before any circuit (findings R1 to R11), a second reading added S1 to S3,
 and a reading of the landed first cut added L1 to L5. Later work that changed the architecture
-was held to the same standard, and the cases it found are C1 to C7. Each case is given once,
+was held to the same standard, and the cases it found are C1 to C8. Each case is given once,
 with the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with the figure it printed.
 
@@ -42,9 +42,9 @@ The following table holds every case.
        pulse a wordline at the next edge.
      - Rising-edge input flops for A, WE, CE and D in timing_ctrl. The wordline enable rises
        only after the row select has settled.
-     - ``pattern`` at every corner (address order 0, 15, 1, 14, ..., opposite data in
-       neighbours, inputs moved 1 ns after each edge). Row decode_enable_margin (≥ 100 ps)
-       from ``access`` at ss_cold and ff_hot.
+     - The full pattern (address order 0, 15, 1, 14, ..., opposite data in neighbours, inputs
+       moved 1 ns after each edge) in ``ripple`` at every corner and in ``pattern`` at tt.
+       Row decode_enable_margin (≥ 100 ps) from ``access`` at ss_cold and ff_hot.
      - 0 errors at all five corners. Decode-to-enable margin 213 ps (ff_hot), 459 ps
        (ss_cold).
    * - R2
@@ -84,8 +84,8 @@ The following table holds every case.
      - The kit's sf is fast n and slow p, and fs the reverse. Write sizing aimed at the
        wrongly named corner would meet the easiest write corner and fail at fs.
      - Locked corners fs_cold (write) and sf_hot (retention, droop).
-     - ``pattern`` at both. Row write_margin (shortest WWL pulse that writes both ways, ≤ 5 ns)
-       at fs_cold.
+     - The full pattern in ``ripple`` at both. Row write_margin (shortest WWL pulse that
+       writes both ways, ≤ 5 ns) at fs_cold.
      - 0 errors at fs_cold and sf_hot. Shortest pulse 0.162 ns.
    * - R6
      - serious
@@ -138,13 +138,16 @@ The following table holds every case.
    * - R11
      - serious
      - Fifteen long runs and a 1 ns ripple phase sweep do not fit in about 30 minutes.
-     - Ripple in one run a corner, with a ripple period that the pattern's own reads sweep.
-       Long runs shortened (wake data set by .ic, clock stopped while off, 5 ns largest step
-       in pattern and ripple). signoff run -j sized from the cores and free memory.
+     - Ripple in one run a corner, with a ripple period that the pattern's own reads sweep,
+       and the main function at every corner held on it, so pattern runs at tt alone. Long
+       runs shortened (wake data set by .ic, clock stopped while off, 5 ns largest step in
+       pattern and ripple, fewer idle edges, noopiter, design notes section 9.5). signoff run
+       -j sized from the cores and free memory.
      - Row ripple_phase_gaps, with known-answer tests in pytest. Minutes of each run from the
        clean-clone CI, in the README.
-     - 0 gaps (21 of 21 steps). CI 53 minutes on 8 cores, so the aim of 30 is not met, and the
-       run times sum to 297 minutes, about 150 on 2 cores (signoff/pending: ci_time).
+     - 0 gaps (21 of 21 steps). CI 113 minutes held to two cores (commit 35a94b6), against
+       147 before the cuts, so the aim of 90 on two cores and 30 on eight is not met
+       (signoff/pending: ci_time).
    * - S1
      - serious
      - At 1.62 V, VDD falls 50 mV in 1 ns ending as PRE_B rises. RBL follows, VREF moves
@@ -265,10 +268,22 @@ The following table holds every case.
        was −28.9 mV at tt (two cells on one offset bench).
      - RREF is a pin of the cell. The level above ties each second-row cell's RBLN to it, so
        the feed-through loads that cell's reference as the array loads its RBL.
-     - Dev runs of two cells on one offset bench, outside CI. In CI, ``pattern`` and
-       ``ripple`` read every column, the second row's included.
+     - Dev runs of two cells on one offset bench, outside CI. In CI, ``ripple`` at every
+       corner and ``pattern`` at tt read every column, the second row's included.
      - Second-row trip point +0.62 mV (tt), +1.03 mV (ss_cold), +0.55 mV (ff_hot). 0 errors
-       in pattern and ripple at all five corners.
+       in ripple at all five corners and in pattern at tt.
+   * - C8
+     - minor
+     - A whole ripple run at ss_cold with ``reltol=2e-3`` read four words as 0000 with every
+       margin at SAE positive, and one with ``trtol=20`` read 80 bits wrong. The latch decides
+       within about 0.3 ns from an XN − XP of about one Newton tolerance, and the default
+       tolerances cross SAE at ss_cold in one 155 ps step.
+     - No circuit change. The long runs keep the default reltol and trtol, and no tolerance
+       is loosened to save CI time (design notes, sections 9.4 and 9.5).
+     - ``make latch-tolerance``, outside CI: two sense columns reading 70 mV, drawn and
+       schematic, at tt and ss_cold.
+     - Drawn column at ss_cold, wrong reads of 16: 0 at the default, 6 with reltol 2e-3, 13
+       with trtol 20, 0 with chgtol 1e-16.
 
 3. Records outside CI
 =====================

@@ -62,8 +62,10 @@ macro's own VREF decoupling (design notes, section 8.2).
 
 ## 3. Results
 
-The figures below are from the clean-clone CI run of commit 529b1f7 (`.ci/run`, 2026-12-26),
-whose transistor figures equal those of the CI run of commit 46555af to the last digit.
+The figures below are from the clean-clone CI run of commit 35a94b6 (`.ci/run`, 2026-12-26),
+held to two cores. Benches whose stimulus or step changed in that commit (pattern, ripple, wake,
+standby, vref_step) moved by the amounts in the design notes, section 9.5. Every other
+transistor figure equals that of the CI run of commit 529b1f7 to the last digit.
 Every bench that holds the sense column simulates Magic's extraction of its drawn layout, and
 every other block its schematic. header_ramp and write_margin hold no sense column and run on
 the schematic alone. Routes outside the sense column are still estimated in the benches: the
@@ -74,22 +76,22 @@ covers all five. The model and logic rows below the table come from later runs, 
 | row (locked unless marked *own*)            | limit     | figure, worst          | corner  | range over corners | sense column | status |
 |---------------------------------------------|-----------|------------------------|---------|--------------------|--------------|--------|
 | function_tt, pattern read errors            | 0 bits    | 0                      | tt      |                    | extracted    | met    |
-| function, pattern read errors               | 0 bits    | 0                      | all     |                    | extracted    | met    |
+| function, full pattern on the ripple run    | 0 bits    | 0                      | all     |                    | extracted    | met    |
 | access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                   | ss_cold | 1.94 to 3.98       | extracted    | met    |
 | access_time_stretch                         | ≤ 3 ns    | 3.98                   | ss_cold | 3 corners over     | extracted    | missed (stretch) |
 | offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                   | tt      |                    | extracted    | met    |
 | offset_sigma_stretch                        | ≤ 4 mV    | 5.72                   | tt      |                    | extracted    | missed (stretch) |
 | rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                    | ss_cold |                    | extracted    | met    |
 | ripple_errors, full pattern under ripple    | 0 bits    | 0                      | all     |                    | extracted    | met    |
-| wake_time, release to first correct read    | ≤ 200 ns  | 163.2                  | ss_cold | 160.9 to 163.2     | extracted    | met    |
+| wake_time, release to first correct read    | ≤ 200 ns  | 163.1                  | ss_cold | 160.9 to 163.1     | extracted    | met    |
 | retention_errors, 2 µs off                  | 0 bits    | 0                      | all     |                    | extracted    | met    |
-| pd_current, settled, CLK running            | ≤ 5 µA    | 1.28 (VDDP 0.46 mV)    | ff_hot  |                    | extracted    | met    |
+| pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)    | ff_hot  |                    | extracted    | met    |
 | read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt    |                    | extracted    | met    |
 | *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)           | all     |                    | extracted    | met    |
-| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                   | ss_cold | 78.7 to 100.2      | extracted    | met    |
-| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                   | ss_cold | 78.7 to 100.2      | extracted    | met    |
-| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.30                   | fs_cold | 3.35 to 4.30       | extracted    | met    |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.93                   | ss_cold | 0.36 to 0.93       | extracted    | met    |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                   | ss_cold | 78.7 to 100.1      | extracted    | met    |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                   | ss_cold | 78.7 to 100.1      | extracted    | met    |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.25                   | fs_cold | 3.35 to 4.25       | extracted    | met    |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.92                   | ss_cold | 0.34 to 0.92       | extracted    | met    |
 | *own* access_read1_margin                   | ≥ 24 mV   | 92.3                   | ss_cold | 92.3 to 113.4      | extracted    | met    |
 | *own* access_read0_margin                   | ≥ 24 mV   | 240.3                  | fs_cold | 240.3 to 386.0     | extracted    | met    |
 | *own* decode_enable_margin                  | ≥ 100 ps  | 213                    | ff_hot  | 213 to 459         | extracted    | met    |
@@ -117,15 +119,15 @@ sections 7, 10 and 11) gives them in full.
 
 | row (locked unless marked *own*)            | limit     | figure, worst       | corner  | run |
 |---------------------------------------------|-----------|---------------------|---------|-----|
-| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %               | tt      | model, CI 529b1f7 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.3 % (1.2 to 4.3)  | ss_cold | model, CI 529b1f7 |
-| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, CI 529b1f7 |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, CI 529b1f7 |
-| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, CI 529b1f7 |
-| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, CI 529b1f7 |
-| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, CI 529b1f7 |
-| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, CI 529b1f7 |
-| seq_route_violations                        | 0         | 0                   |         | seq_flow, CI 529b1f7 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %               | tt      | model, CI 35a94b6 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.3 % (1.2 to 4.3)  | ss_cold | model, CI 35a94b6 |
+| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, CI 35a94b6 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, CI 35a94b6 |
+| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, CI 35a94b6 |
+| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, CI 35a94b6 |
+| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, CI 35a94b6 |
+| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, CI 35a94b6 |
+| seq_route_violations                        | 0         | 0                   |         | seq_flow, CI 35a94b6 |
 
 The model's figures compare its own equations with the transistors' critical read, which the
 model bench runs itself on the extracted sense column. Its planted fault (the bitcell's
@@ -169,6 +171,7 @@ made each, are in the design notes (sections 10 and 11) and the datasheet. In sh
 | `make setup-hold`        | input setup and hold of D and CE by bisection, five corners | setup 0.016 ns, hold 0.297 ns at worst (CE at sf_hot, D at ss_cold) |
 | `make sa-noise`          | the latch's noise, an estimate from .noise at tt           | 0.63 mV rms against 5.72 mV of offset sigma |
 | `make model-offset-sweep`| the model's checkerboard with drawn offsets, four clock periods, with and without ripple | 0 errors in 8 cases of 512,000 bits (model) |
+| `make latch-tolerance`   | two sense columns reading 70 mV under loosened and tightened solver tolerances, tt and ss_cold | at ss_cold, reltol 2e-3 reads 6 of 16 wrong, trtol 20 reads 13, the default and chgtol 1e-16 none |
 
 ## 6. Build and test
 
@@ -181,6 +184,9 @@ The two commands below do all the set-up on a fresh machine.
 
 `make test` is what CI runs (`.ci/run` checks the tools and installs pytest first). It sizes
 `signoff run -j` from the cores and the memory available, at about 3.6 GB a whole-macro run.
+The pattern without ripple runs at typical only, for function_tt and read_power. The main
+function at the other corners is held on the ripple run, which writes and reads the same full
+pattern with 50 mV of square ripple on VDD.
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys
 with read_slang, Icarus Verilog 13, OpenROAD with the stock flow in `FLOW_HOME`, Python 3 with
@@ -192,33 +198,34 @@ off, with every failing item standing in `signoff/pending`.
 
 ## 7. Run times
 
-The clean-clone CI run of commit 529b1f7 took 53 minutes on 8 cores (`make test` 53 minutes,
-the spec group 3019 s and the fault check 164 s), with `signoff run -j 6`, so six runs shared
-the machine, and nothing else ran beside it. The following table gives the minutes of its
-runs, from each run folder's file times.
+CI's limit is 120 minutes, and the project aims at 90 on a machine with two cores and about 30
+on eight. The clean-clone CI run of commit 35a94b6 was held to two cores (`taskset -c 0,1`, so
+`nproc` gave 2 and `make test` ran `signoff run -j 2`), with an empty HOME and nothing else
+running on the machine. It took 113 minutes (`make test` 112, the spec group 6276 s, the fault
+check 459 s and the sense column's configuration under a minute). The same run of commit
+a4496b7, before the cuts of the design notes (section 9.5), took 147 minutes. The following
+table gives the minutes of each run of commit 35a94b6 from its run folder's file times, beside
+the runs of commit a4496b7 held to two cores.
 
-| runs                                   | minutes a run  | sum (min) |
-|----------------------------------------|----------------|----------:|
-| pattern, five corners                  | 15.4 to 19.3   | 84.3      |
-| ripple, five corners                   | 18.9 to 22.3   | 101.4     |
-| wake, five corners                     | 11.9 to 13.7   | 65.1      |
-| model bench, five corners              | 2.3 to 3.2     | 14.8      |
-| access, five corners                   | 1.3 to 1.7     | 7.8       |
-| vref_step, write_end, standby          | 0.9 to 2.5     | 16.7      |
-| offset, 30 samples and five nominal    | 0.1 to 0.2     | 5.9       |
-| seq_flow                               | 0.8            | 0.8       |
-| sa_iso, header_ramp, write_margin, seq_bench | under 0.2 | 0.2      |
+| runs                                   | a4496b7, minutes a run | 35a94b6, minutes a run | 35a94b6, sum (min) |
+|----------------------------------------|------------------------|------------------------|-------------------:|
+| pattern                                | 14 to 18, five corners | 13.8, tt only          | 13.8               |
+| ripple, five corners                   | 15 to 19               | 16.2 to 20.5           | 90.4               |
+| wake, five corners                     | 10 to 11               | 8.8 to 10.9            | 49.3               |
+| model bench, five corners (two threads)| not given              | 5.2 to 6.3             | 28.5               |
+| access, five corners                   | not given              | 1.5 to 1.8             | 8.6                |
+| offset, 30 samples and five nominal    | not given              | 0.2 to 0.3             | 6.7                |
+| write_end, five corners                | not given              | 0.9 to 1.7             | 6.4                |
+| vref_step, five corners                | not given              | 0.4 to 0.5             | 2.0                |
+| seq_flow, standby, write_margin, header_ramp, sa_iso, seq_bench | not given | under 1.5 | 2.5    |
 
-The runs add up to 297 minutes, and the five faults rerun their rows for another 164 s of
-wall time. From that sum a machine with 2 cores and two runs side by side would need about
-150 minutes for `make test`, over CI's limit of 120. That estimate is high, because six runs
-side by side are slower than two: single runs beside fewer others took about 30 % less
-(design notes, section 9.2), which gives about 105 minutes. A run on 2 cores was started but
-not completed (design notes, section 9.3). CI's aim of 30 minutes is not met, and ci_time
-stands in `signoff/pending`. Each whole-macro time point costs about 0.1 s for some 4,200
-transistors, so the minutes follow the simulated time. The wake run stores its data with .ic
-and stops the clock while off, and pattern and ripple take a 5 ns largest step. No further cut
-was found that keeps the rows' checks.
+The runs add up to 208 minutes, against about 263 for commit a4496b7, so two cores need about
+104 minutes for the spec group alone, as measured. The run is over the 90 minutes aimed at, and
+ci_time stays in `signoff/pending`. The ripple runs are 43 % of the sum, and their cost is
+set by Newton iterations at about 16 ms each on some 4,200 transistors (design notes, section
+9.5), which no stimulus cut that keeps the full pattern reduces much. The last 8-core
+clean-clone run measured is that of commit a4496b7, 46 minutes; this commit was not timed on
+eight cores.
 
 ## 8. Files
 

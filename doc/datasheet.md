@@ -131,9 +131,9 @@ VDD current over whole clock periods in a settled power-down with CLK running.
 
 | parameter                               | figure      | corner | limit    | run |
 |-----------------------------------------|-------------|--------|----------|-----|
-| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 529b1f7 |
+| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 35a94b6 |
 | VREF tap current                        | 74.1 µA     | tt     |          | same |
-| power-down current                      | 1.282 µA    | ff_hot | 5 µA     | same |
+| power-down current                      | 1.285 µA    | ff_hot | 5 µA     | same |
 | VDDP in power-down                      | 0.46 mV     | ff_hot |          | same |
 
 The power-down current at each corner is plotted below (`signoff sim signoff/isaram.toml
@@ -152,13 +152,13 @@ discharges VDDP while off, so every wake starts from a collapsed VDDP.
 
 | parameter                                       | figure              | limit   |
 |-------------------------------------------------|---------------------|---------|
-| release to first correct read                   | 160.9 to 163.2 ns   | 200 ns  |
+| release to first correct read                   | 160.9 to 163.1 ns   | 200 ns  |
 | bits lost over 2 µs of power-down               | 0 at every corner   | 0       |
 | VDD − VDDP when READY rises                     | 0.26 to 0.70 mV     |         |
 | header, HDR_B falling to VDDP at 99 %           | 14.2 to 29.9 ns     | 36 ns   |
 | header inrush, peak VDD current                 | 1.35 to 2.84 mA     | 5 mA    |
 
-Figures are from the clean-clone CI run of commit 529b1f7, over the five corners.
+Figures are from the clean-clone CI run of commit 35a94b6, over the five corners.
 
 ## 7. Results
 
@@ -171,54 +171,56 @@ the project's own.
 
 | row (locked unless marked *own*)            | limit     | figure, worst            | corner  | from         | run |
 |---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
-| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 529b1f7 |
-| function, pattern read errors               | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
-| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 529b1f7 |
-| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 529b1f7 |
-| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 529b1f7 |
-| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 529b1f7 |
-| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 529b1f7 |
-| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
-| wake_time, release to first correct read    | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | CI 529b1f7 |
-| retention_errors, 2 µs off                  | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
-| pd_current, settled, CLK running            | ≤ 5 µA    | 1.28 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 529b1f7 |
-| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 529b1f7 |
-| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 529b1f7 |
-| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 529b1f7 |
-| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 529b1f7 |
-| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.30                     | fs_cold | extracted    | CI 529b1f7 |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.93                     | ss_cold | extracted    | CI 529b1f7 |
-| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 529b1f7 |
-| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 529b1f7 |
-| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 529b1f7 |
-| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 529b1f7 |
-| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 529b1f7 |
-| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 529b1f7 |
-| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 529b1f7 |
-| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 529b1f7 |
-| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 529b1f7 |
-| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 529b1f7 |
-| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 529b1f7 |
-| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 529b1f7 |
-| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 529b1f7 |
-| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 529b1f7 |
-| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 529b1f7 |
-| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | model        | CI 529b1f7 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | model        | CI 529b1f7 |
-| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | CI 529b1f7 |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | CI 529b1f7 |
-| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | CI 529b1f7 |
-| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | CI 529b1f7 |
-| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | CI 529b1f7 |
-| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | CI 529b1f7 |
-| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | CI 529b1f7 |
+| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 35a94b6 |
+| function, full pattern on the ripple run    | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
+| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 35a94b6 |
+| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 35a94b6 |
+| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 35a94b6 |
+| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 35a94b6 |
+| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 35a94b6 |
+| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
+| wake_time, release to first correct read    | ≤ 200 ns  | 163.1                    | ss_cold | extracted    | CI 35a94b6 |
+| retention_errors, 2 µs off                  | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
+| pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 35a94b6 |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 35a94b6 |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 35a94b6 |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 35a94b6 |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 35a94b6 |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.25                     | fs_cold | extracted    | CI 35a94b6 |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.92                     | ss_cold | extracted    | CI 35a94b6 |
+| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 35a94b6 |
+| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 35a94b6 |
+| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 35a94b6 |
+| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 35a94b6 |
+| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 35a94b6 |
+| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 35a94b6 |
+| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 35a94b6 |
+| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 35a94b6 |
+| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 35a94b6 |
+| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 35a94b6 |
+| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 35a94b6 |
+| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
+| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 35a94b6 |
+| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 35a94b6 |
+| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 35a94b6 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | model        | CI 35a94b6 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | model        | CI 35a94b6 |
+| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | CI 35a94b6 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | CI 35a94b6 |
+| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | CI 35a94b6 |
+| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | CI 35a94b6 |
+| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | CI 35a94b6 |
+| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | CI 35a94b6 |
+| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | CI 35a94b6 |
 
-Runs named "CI 529b1f7" are the clean-clone CI run of that commit (`.ci/run`, 2026-12-26),
-whose transistor figures equal those of the earlier CI run of commit 46555af to the last digit.
-Its last line of `signoff run signoff/isaram.toml` was `SIGNOFF OPEN`: all 39 rows met, four
-of the five planted faults caught, and the fifth (fault_read_stack_half, not caught) standing
-in `signoff/pending` as a listed miss. The sense column's own configuration signs off with
-`SIGNOFF PASS` (section 8).
+Runs named "CI 35a94b6" are the clean-clone CI run of that commit (`.ci/run`, 2026-12-26), held
+to two cores. Its last line of `signoff run signoff/isaram.toml` was `SIGNOFF OPEN`: all 39 rows
+met, four of the five planted faults caught, and the fifth (fault_read_stack_half, not caught)
+standing in `signoff/pending` as a listed miss. The pattern without ripple runs at tt alone,
+for function_tt and read_power. The main function at the other corners is held on the ripple
+run, which writes and reads the same full pattern with 50 mV of square ripple on VDD. Figures
+of the benches unchanged in commit 35a94b6 equal those of the CI run of commit 529b1f7 to the
+last digit. The sense column's own configuration signs off with `SIGNOFF PASS` (section 8).
 
 ## 8. Sense column
 

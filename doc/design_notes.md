@@ -654,6 +654,22 @@ figures.
 - noopiter on write_end: at ff_hot the first Newton attempt converges in 86 iterations, and
   starting at gmin stepping gave another operating point (694 of 809 printed nodes differ).
 
+**The run on two cores.** The clean-clone `.ci/run` of commit 35a94b6, held to two cores with
+an empty HOME and nothing else running on the machine, passed in 113 minutes (`make test` 112,
+the spec group 6276 s, the fault check 459 s), against 147 for commit a4496b7. Every row was
+met, and each figure of the changed benches equals its comparison run above, the wake's
+with noopiter equal to those run before it. Its runs add up to
+208 minutes: ripple 90.4 (16.2 to 20.5 a run), wake 49.3, model bench 28.5, pattern 13.8, and
+26 for the rest. Three rounds of cuts were recorded above (the stimulus and the idle ripple
+source, then the wake's pacing, vref_step's step and the offset window, then the operating
+point and the solver options), and the run is still 23 minutes over the 90 aimed at and 3 over
+110. The ripple runs alone take 45 minutes of two cores, and their iterations follow the
+full pattern under ripple at every corner, which stays whole. What is left to weigh: the
+ripple and wake runs' cost per iteration (each run holds about 3.4 GB for some 4,200
+transistors, so device evaluation may be bound by memory rather than arithmetic, which was not
+measured), and the model bench, which runs the access deck and 11 offset decks at each corner
+and twice more for its planted faults.
+
 ## 10. Crossings and the macro on the drawn column
 
 `make crossings` runs each block's shortest bench (access, offset with no mismatch, vref_step,
