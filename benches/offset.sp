@@ -93,6 +93,13 @@ repeat 12
     set lo = "$&mid"
   end
 end
+
+* A bound still at its edge means that every step read the same way, so the trip point may lie
+* outside the window: the run then exits with status 1 and prints no figure.
+if $lo <= -0.04 or $hi >= 0.04
+  echo "offset bisection ended at the window's edge: lo $lo V, hi $hi V"
+  quit 1
+end
 let offset_mv = dd*1000
 let trip_mv = ($lo + $hi)/2*1000
 print offset_mv trip_mv

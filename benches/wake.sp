@@ -22,6 +22,7 @@ set num_threads=1
 * Keep the 1 ns maximum step: with 2 ns or 5 ns, stored cells flipped while VDDP came up
 * (signoff sim wake, tt, schematic).
 tran 0.1n $&tstop 0 1n
+rusage all
 
 * VDDP while off
 meas tran vddp_off min v(xdut.vddp) from=$&t_pdedge to=$&t_release

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# ripple.py   Errors, read margins and phase coverage under ripple
+# ripple.py   Errors, retention, wake, margins and phases under ripple
 # ----------------------------------------------------------------------------
 import sys
 
 from .expect import read_expect
 from .pattern import VDD_NAME, count_errors
+from .wake import PD_NAME, wake_time
 from .waves import WaveError, read_wrdata
 
 BIN_NS              = 1.0
@@ -65,6 +66,18 @@ def phase_coverage(sae_times, ripple_edges, bin_ns=BIN_NS):
     return nbins - missing, nbins
 
 
+def retention_rows(waves, rows):
+    # reads sampled after PD first rose at the pin
+    vdd = max(waves.vector(VDD_NAME))
+    rises = waves.crossings(PD_NAME, vdd / 2, rising=True)
+    if not rises:
+        raise WaveError("PD never rises: no power-down")
+    kept = [r for r in rows if r[0] > rises[0]]
+    if not kept:
+        raise WaveError("no read is sampled after PD rose")
+    return kept
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -74,6 +87,9 @@ def main(argv=None):
         rows = read_expect(argv[0])
         waves = read_wrdata(argv[1])
         errors = count_errors(waves, rows)
+        kept = retention_rows(waves, rows)
+        retention = count_errors(waves, kept)
+        t_wake, gap = wake_time(waves, rows)
         m1, m0 = margins(waves, rows)
         rip = waves.vector(RIPPLE_NAME)
         mid = (max(rip) + min(rip)) / 2
@@ -83,6 +99,11 @@ def main(argv=None):
         print(f"ripple: {err}", file=sys.stderr)
         return 1
     print(f"errors = {errors}")
+    print(f"reads_checked = {len(rows)}")
+    print(f"retention_errors = {retention}")
+    print(f"retention_reads = {len(kept)}")
+    print(f"t_wake_ns = {t_wake * 1e9:.2f}")
+    print(f"vdd_minus_vddp_mv = {gap * 1e3:.2f}")
     print(f"read1_margin_mv = {m1:.2f}")
     print(f"read0_margin_mv = {m0:.2f}")
     print(f"phases_covered = {covered}")

@@ -12,7 +12,7 @@ CROSSINGS     := x_ss_cold,x_ff_hot_low,x_ss_pass_low,x_ff_pass_high
 SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin write_end standby
 
 .PHONY: crossings offset300 ripple-mismatch standby-header-x4 setup-hold sa-noise model-offset-sweep \
-        latch-tolerance
+        latch-tolerance wake-flat ripple-iso-pd offset-window-edge
 
 # ---- crossings: each block's shortest bench, offset with no mismatch -------------------------
 crossings: netlists
@@ -88,3 +88,48 @@ model-offset-sweep:
 	    total=$$((total + e)); done; \
 	  printf '%-10s %-10s %-6s %s\n' $$period $$ripple 20 $$total >> $(MODEL_OUT)/table.txt; \
 	done; done; cat $(MODEL_OUT)/table.txt
+
+# ---- wake on a flat supply, the five corners ----------------------------------------------------
+# The ripple run holds wake_time and retention_errors; this is the same cycle's power-down and
+# wake alone, with the checkerboard set by .ic and no ripple, recorded beside it.
+wake-flat: netlists
+	signoff sim $(RECORDS) wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot \
+	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/wake_flat; rc=$$?; \
+	  cat $(RECORD_OUT)/wake_flat/spec/table.md; exit $$rc
+
+# ---- planted cases on a copy of the tree -----------------------------------------------------
+# A copy without build/ and .git, the deliberate-test-bug patch applied, its netlists built.
+# $(1) is the record's folder, $(2) the patch.
+define patched_copy
+	rm -rf $(1) && mkdir -p $(1)/tree $(HOME)/.xschem
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(1)/tree
+	patch -d $(1)/tree -p1 < $(2)
+	$(MAKE) -C $(1)/tree netlists
+endef
+
+# ---- ripple run with ISO tied to PD, at tt -----------------------------------------------------
+# A [[fault]] would rerun the whole cycle at five corners, so this case is a record: the copy's
+# ripple run at tt must count retention errors.
+ISO_PD := $(abspath $(RECORD_OUT))/ripple_iso_pd
+ripple-iso-pd:
+	$(call patched_copy,$(ISO_PD),tests/cases/faults/ripple_iso_from_pd.patch)
+	cd $(ISO_PD)/tree && signoff sim signoff/isaram.toml ripple --corner tt --out $(ISO_PD)/run \
+	  > $(ISO_PD)/sim.log 2>&1; cat $(ISO_PD)/sim.log; \
+	  n=$$(sed -n 's/.*retention_errors=\([0-9][0-9]*\).*/\1/p' $(ISO_PD)/sim.log | head -1); \
+	  [ -n "$$n" ] || { echo "ripple-iso-pd: no retention_errors printed"; exit 1; }; \
+	  [ "$$n" -gt 0 ] || { echo "ripple-iso-pd: retention_errors = 0, the planted case was not caught"; exit 1; }; \
+	  echo "ripple-iso-pd: retention_errors = $$n, the planted case is caught"
+
+# ---- offset bisection with its trip point outside the window (V4) ----------------------------
+# The copy's offset bench carries a 60 mV reference offset, so its run at tt must fail. The
+# record passes only if signoff reports ngspice's exit status 1 and the run's log holds the
+# bench's window-edge message, so that a failure of another kind is not taken for this one.
+EDGE_OUT := $(abspath $(RECORD_OUT))/offset_window_edge
+offset-window-edge:
+	$(call patched_copy,$(EDGE_OUT),tests/cases/faults/bench_offset_window_edge.patch)
+	cd $(EDGE_OUT)/tree && signoff sim signoff/isaram.toml offset --corner tt --samples 0 \
+	  --out $(EDGE_OUT)/run > $(EDGE_OUT)/sim.log 2>&1; rc=$$?; cat $(EDGE_OUT)/sim.log; \
+	  if [ $$rc -eq 1 ] && grep -q 'ngspice: exit code 1' $(EDGE_OUT)/sim.log \
+	    && grep -q "offset bisection ended at the window's edge" $(EDGE_OUT)/run/spec/offset/tt/run.log; \
+	  then echo "offset-window-edge: the patched run failed at the window's edge, as it must"; \
+	  else echo "offset-window-edge: the patched run did not fail at the window's edge (exit $$rc)"; exit 1; fi

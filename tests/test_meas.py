@@ -232,3 +232,41 @@ def test_read_wrdata_round_trip(tmp_path):
     back = read_wrdata(str(path))
     assert back.at("v(q0)", 1.5 * NS) == pytest.approx(VDD)
     assert back.at("v(q1)", 1.95 * NS) == pytest.approx(VDD / 2)
+
+
+# ---- ripple: retention reads ------------------------------------------------------------------
+
+def _pd_waves(rise_ns):
+    # PD rises at rise_ns and falls at 200 ns; Q holds 0x5555 throughout
+    t = [0, (rise_ns - 0.1) * NS, (rise_ns + 0.1) * NS, 199.9 * NS, 200.1 * NS, 300 * NS]
+    vec = {"v(vdd)": [VDD] * 6, "v(pd)": [0, 0, VDD, VDD, 0, 0]}
+    for bit in range(16):
+        vec[f"v(q{bit})"] = [VDD * ((0x5555 >> bit) & 1)] * 6
+    return make_waves(t, vec)
+
+
+@pytest.mark.parametrize("rise_ns,kept", [(50.0, [70, 250]), (80.0, [250]), (10.0, [30, 70, 250])])
+def test_retention_reads_are_those_sampled_after_pd_rose(rise_ns, kept):
+    rows = [(30 * NS, 0, 0x5555), (70 * NS, 1, 0xAAAA), (250 * NS, 2, 0x5555)]
+    got = ripple.retention_rows(_pd_waves(rise_ns), rows)
+    assert [round(t / NS) for t, _a, _w in got] == kept
+
+
+def test_retention_errors_leave_out_a_wrong_read_before_pd():
+    # the read at 30 ns is wrong (16 bits) but comes before PD; the one at 70 ns is wrong too
+    rows = [(30 * NS, 0, 0xAAAA), (70 * NS, 1, 0xAAAA), (250 * NS, 2, 0x5555)]
+    w = _pd_waves(50.0)
+    assert pattern.count_errors(w, rows) == 32
+    assert pattern.count_errors(w, ripple.retention_rows(w, rows)) == 16
+
+
+def test_retention_without_a_pd_rise_fails():
+    w = _pd_waves(50.0)
+    w.columns["v(pd)"] = [0] * len(w.time)
+    with pytest.raises(WaveError):
+        ripple.retention_rows(w, [(70 * NS, 1, 0x5555)])
+
+
+def test_retention_with_no_read_after_pd_fails():
+    with pytest.raises(WaveError):
+        ripple.retention_rows(_pd_waves(80.0), [(30 * NS, 0, 0x5555), (70 * NS, 1, 0x5555)])

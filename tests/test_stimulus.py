@@ -77,17 +77,95 @@ def test_inputs_move_at_the_hold_limit_after_each_edge():
 
 # ---- ripple ----------------------------------------------------------------
 
-def test_ripple_runs_the_full_pattern():
+def pd_edges(seq):
+    return [n for n in sorted(seq.cycles) if seq.cycles[n].get("PD")]
+
+
+def test_ripple_runs_the_full_pattern_around_a_power_down():
+    seq, _ = gs.ripple()
+    writes = writes_by_address(seq)
+    assert sorted(writes) == list(range(16))
+    for addr, datas in writes.items():
+        assert datas == [gs.checkerboard(addr), gs.checkerboard(addr) ^ 0xFFFF]
+    k = pd_edges(seq)[0]
+    before = [(a, w) for n, a, w in seq.reads if n < k]
+    after = [(a, w) for n, a, w in seq.reads if n > pd_edges(seq)[-1]]
+    assert sorted(before[:16]) == sorted((a, gs.checkerboard(a)) for a in range(16))
+    assert before[16:] == [(gs.PD_READ_WORD, gs.checkerboard(gs.PD_READ_WORD) ^ 0xFFFF)]
+    assert sorted(after) == sorted((a, gs.checkerboard(a) ^ 0xFFFF) for a in range(16))
+    assert len(seq.reads) == 33
+
+
+def test_ripple_writes_the_last_inverse_word_on_the_pd_edge():
     seq, params = gs.ripple()
-    pattern_seq, pattern_params = gs.pattern()
-    assert_full_pattern(seq)
-    assert seq.cycles == pattern_seq.cycles
-    assert seq.reads == pattern_seq.reads
-    assert params["tstop"] == pattern_params["tstop"]
+    k = pd_edges(seq)[0]
+    c = seq.cycles[k]
+    assert c["CE"] == 1 and c["WE"] == 1
+    assert sum(c[f"A{i}"] << i for i in range(4)) == gs.PD_WRITE_WORD
+    assert max(n for n in seq.cycles if seq.cycles[n].get("WE")) == k
+    assert (k - 1, gs.PD_READ_WORD, gs.checkerboard(gs.PD_READ_WORD) ^ 0xFFFF) in seq.reads
+    assert params["t_pdedge"] == gs.edge_ns(k)
+
+
+def read_phases(seq, params, delay_ns=0.0):
+    return [round((gs.edge_ns(n) + delay_ns - params["rip_t0"]) % params["rip_period"], 6)
+            for n, _a, _w in seq.reads]
+
+
+def test_ripple_reads_keep_the_phases_of_the_patterns_timing():
+    # V5: every read of the pattern meets the same ripple phase in the ripple run, with the
+    # same address and data; only the read with PD high at the pin is added
+    seq, params = gs.ripple()
+    pattern_seq, _ = gs.pattern()
+    k = pd_edges(seq)[0]
+    kept = [r for r in seq.reads if r[0] != k - 1]
+    assert [(a, w) for _n, a, w in kept] == [(a, w) for _n, a, w in pattern_seq.reads]
+    for (n, _a, _w), (m, _b, _v) in zip(kept, pattern_seq.reads):
+        shift_ns = gs.edge_ns(n) - gs.edge_ns(m)
+        assert shift_ns % params["rip_period"] == pytest.approx(0.0, abs=1e-9)
+    moved = [gs.edge_ns(n) - gs.edge_ns(m) for (n, _a, _w), (m, _b, _v) in zip(kept, pattern_seq.reads)]
+    assert moved[:16] == [0.0] * 16 and set(moved[16:]) == {moved[16]} and moved[16] > 0
+
+
+def plateau(t_ns, params, window_ns):
+    # the ripple's level over a read's window: "+" on the +25 mV plateau throughout, "-" on
+    # the -25 mV one, "x" where an edge falls inside
+    period, t0 = params["rip_period"], params["rip_t0"]
+    high, low = (1.0, period / 2), (period / 2 + 1.0, period)
+    levels = set()
+    for k in range(int(window_ns * 100) + 1):
+        phase = (t_ns + k / 100 - t0) % period
+        levels.add("+" if high[0] <= phase <= high[1] else "-" if phase >= low[0] else "x")
+    return levels.pop() if len(levels) == 1 else "x"
+
+
+READ_WINDOW_NS = 3.3          # clock edge to the latch's decision at ss_cold
+
+
+def plateau_map(seq, params):
+    rows = {}
+    for n, addr, _w in seq.reads:
+        rows.setdefault(addr, []).append(plateau(gs.edge_ns(n), params, READ_WINDOW_NS))
+    return {addr: "".join(levels) for addr, levels in sorted(rows.items())}
+
+
+def test_ripple_plateau_map_of_rows():
+    # V5: which rows meet which plateau over their reads; printed, and held so that a
+    # stimulus change that moves a row onto one plateau is seen
+    seq, params = gs.ripple()
+    rows = plateau_map(seq, params)
+    print("row  levels over its reads (+ / - plateau, x edge inside the read)")
+    for addr, levels in rows.items():
+        print(f"{addr:>3}  {levels}")
+    only_high = [a for a, v in rows.items() if set(v) == {"+"}]
+    only_low = [a for a, v in rows.items() if set(v) == {"-"}]
+    print("only on +25 mV:", only_high, " only on -25 mV:", only_low)
+    assert only_high == [2, 8, 13]
+    assert only_low == [6]
 
 
 @pytest.mark.parametrize("sae_delay_ns", [0.4, 1.3, 2.5, 3.9, 5.7])
-def test_ripple_period_puts_the_patterns_reads_in_every_phase_step(sae_delay_ns):
+def test_ripple_period_puts_the_reads_in_every_phase_step(sae_delay_ns):
     seq, params = gs.ripple()
     covered, nbins = folded_coverage(seq.read_edges(), params["rip_period"], params["rip_t0"],
                                      sae_delay_ns, params["tstop"])
@@ -99,7 +177,7 @@ def test_ripple_phases_leave_no_step_wider_than_one_bin():
     # SAE moves a few ps with the ripple: gaps of exactly one step keep coverage whole
     seq, params = gs.ripple()
     period = params["rip_period"]
-    phases = sorted((gs.edge_ns(n) - params["rip_t0"]) % period for n in seq.read_edges())
+    phases = sorted(read_phases(seq, params))
     gaps = [b - a for a, b in zip(phases, phases[1:])] + [phases[0] + period - phases[-1]]
     assert max(gaps) <= ripple_meas.BIN_NS + 1e-9
 
@@ -114,41 +192,43 @@ def test_pattern_reads_under_a_ripple_they_do_not_sweep_fail_coverage(period_ns,
 
 # ---- wake ------------------------------------------------------------------
 
-def test_wake_reads_on_the_edge_before_and_writes_on_the_pd_edge():
-    seq, params = gs.wake()
-    pd_edges = [n for n in sorted(seq.cycles) if seq.cycles[n].get("PD")]
-    k = pd_edges[0]
+@pytest.mark.parametrize("bench", [gs.wake, gs.ripple])
+def test_reads_on_the_edge_before_and_writes_on_the_pd_edge(bench):
+    seq, params = bench()
+    edges = pd_edges(seq)
+    k = edges[0]
     assert seq.cycles[k]["CE"] == 1 and seq.cycles[k]["WE"] == 1
     assert seq.cycles[k - 1]["CE"] == 1 and seq.cycles[k - 1]["WE"] == 0
-    assert (k - 1, gs.PD_READ_WORD, gs.checkerboard(gs.PD_READ_WORD)) in seq.reads
-    assert pd_edges == list(range(k, pd_edges[-1] + 1))
-    assert (pd_edges[-1] - k + 1) * gs.PERIOD_NS >= 2000.0
+    assert [a for n, a, _w in seq.reads if n == k - 1] == [gs.PD_READ_WORD]
+    assert edges == list(range(k, edges[-1] + 1))
+    assert (edges[-1] - k + 1) * gs.PERIOD_NS >= 2000.0
     assert params["t_pdedge"] == gs.edge_ns(k)
+    assert params["t_release"] > gs.edge_ns(edges[-1])
 
 
 def test_wake_write_flips_its_stored_word_and_every_word_is_read_after():
     seq, _ = gs.wake()
-    pd_edges = [n for n in sorted(seq.cycles) if seq.cycles[n].get("PD")]
     assert writes_by_address(seq) == {gs.PD_WRITE_WORD: [gs.checkerboard(gs.PD_WRITE_WORD)]}
     for addr in range(16):
         stored = gs.checkerboard(addr) ^ (0xFFFF if addr == gs.PD_WRITE_WORD else 0)
         assert seq.stored[addr] == stored
-    after = [(a, w) for n, a, w in seq.reads if n > pd_edges[-1]]
+    after = [(a, w) for n, a, w in seq.reads if n > pd_edges(seq)[-1]]
     assert sorted(after) == sorted((a, gs.checkerboard(a)) for a in range(16))
 
 
-def test_wake_clock_stops_only_while_the_sequencer_is_off():
-    seq, _ = gs.wake()
-    pd_edges = [n for n in sorted(seq.cycles) if seq.cycles[n].get("PD")]
-    k, release = pd_edges[0], pd_edges[-1]
+@pytest.mark.parametrize("bench", [gs.wake, gs.ripple])
+def test_clock_stops_only_while_the_sequencer_is_off(bench):
+    seq, _ = bench()
+    k, release = pd_edges(seq)[0], pd_edges(seq)[-1]
     assert seq.stopped
     assert min(seq.stopped) > k + 2
     assert max(seq.stopped) <= release - 4
     assert sorted(seq.stopped) == list(range(min(seq.stopped), max(seq.stopped) + 1))
 
 
-def test_wake_clock_edges_sit_where_the_pulse_source_puts_them():
-    seq, params = gs.wake()
+@pytest.mark.parametrize("bench", [gs.wake, gs.ripple])
+def test_clock_edges_sit_where_the_pulse_source_puts_them(bench):
+    seq, params = bench()
     values = seq.clock_pwl(params["tstop"], vdd="1").split()
     points = [(float(t[:-1]), int(v)) for t, v in zip(values[0::2], values[1::2])]
     rises = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[1] == 0 and b[1] == 1]

@@ -3,6 +3,7 @@
 # gen_stimulus.py   Whole-macro bench stimulus
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 
@@ -20,14 +21,15 @@ INPUTS = ["RST_N", "PD", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" fo
 CHECKER = 0x5555              # even words; odd words hold the inverse
 
 # ---- ripple ----------------------------------------------------------------
-# The ripple runs the pattern's own stimulus. Its 32 reads, folded on 21 ns, fall
-# into every 1 ns step of the ripple period (tests/test_stimulus.py), so no extra
-# reads are needed. A period near the clock's would need over 40 reads.
+# The ripple run holds the pattern's reads at the pattern's own phases. Its 32 reads,
+# folded on 21 ns, fall into every 1 ns step of the ripple period
+# (tests/test_stimulus.py), so no extra reads are needed. A period near the clock's
+# would need over 40 reads.
 RIPPLE_PERIOD_NS  = 21.0
 RIPPLE_T0_NS      = 7.0       # sets which phase each read meets
 
 # ---- power-down ------------------------------------------------------------
-PD_NS             = 2000.0
+PD_NS             = 2000.0    # least time with PD high at the pin
 PD_WRITE_WORD     = 8         # written on the PD edge
 PD_READ_WORD      = 9         # read on the edge before
 CLOCK_RUNS_AFTER  = 4         # edges after the PD edge, OFF from the second
@@ -116,15 +118,11 @@ class Sequence:
         return " ".join(f"{t:.3f}n {level(v, vdd)}" for t, v in points)
 
 
-# ---- benches ---------------------------------------------------------------
-def pattern():
-    seq = Sequence()
-    n = FIRST_ACCESS_EDGE
-    order = flip_order()
-
+# ---- sequences -------------------------------------------------------------
+def checkerboard_pass(seq, n):
     # checkerboard, each word read two writes later
     pending = []
-    for addr in order:
+    for addr in flip_order():
         seq.access(n, addr, write=True, data=checkerboard(addr))
         n += 1
         pending.append(addr)
@@ -137,26 +135,91 @@ def pattern():
         seq.access(n, a)
         seq.expect(n, a, checkerboard(a))
         n += 1
+    return n
 
-    # inverse back to back, then 16 consecutive reads
-    for addr in order:
+
+def inverse_writes(seq, n, addrs):
+    for addr in addrs:
         seq.access(n, addr, write=True, data=checkerboard(addr, inverse=True))
         n += 1
-    power_from = n
-    for addr in order:
+    return n
+
+
+def inverse_reads(seq, n):
+    for addr in flip_order():
         seq.access(n, addr)
         seq.expect(n, addr, checkerboard(addr, inverse=True))
         n += 1
+    return n
+
+
+def power_down(seq, k, off_edges):
+    # PD high from edge k to the release, the clock stopped in the middle, then word 0
+    # asked for while READY is still low; returns the release edge and the next free edge
+    for m in range(k + 1, k + off_edges + 1):
+        seq.idle(m, pd=1)
+    release_edge = k + off_edges
+    seq.stopped |= set(range(k + CLOCK_RUNS_AFTER + 1, release_edge - CLOCK_BACK_BEFORE + 1))
+    n = release_edge + 1
+    for m in range(n, n + WAKE_ASK_EDGES):
+        seq.access(m, 0)
+    return release_edge, n + WAKE_ASK_EDGES
+
+
+def wake_params(k, release_edge, n):
+    return {"t_release": edge_ns(release_edge) + HOLD_NS + EDGE_NS / 2, "t_pdedge": edge_ns(k),
+            "tstop": edge_ns(n) + 2.0}
+
+
+# ---- benches ---------------------------------------------------------------
+def pattern():
+    seq = Sequence()
+    n = checkerboard_pass(seq, FIRST_ACCESS_EDGE)
+
+    # inverse back to back, then 16 consecutive reads
+    n = inverse_writes(seq, n, flip_order())
+    power_from = n
+    n = inverse_reads(seq, n)
     seq.idle(n)
 
     params = {"t_pwr0": edge_ns(power_from), "t_pwr1": edge_ns(n), "tstop": edge_ns(n) + 2.0}
     return seq, params
 
 
+def ripple_shift_edges():
+    # a shift of whole clock edges that is also whole ripple periods
+    period, ripple = int(PERIOD_NS), int(RIPPLE_PERIOD_NS)
+    assert period == PERIOD_NS and ripple == RIPPLE_PERIOD_NS
+    return math.lcm(period, ripple) // period
+
+
 def ripple():
-    seq, pattern_params = pattern()
-    params = {"rip_period": RIPPLE_PERIOD_NS, "rip_t0": RIPPLE_T0_NS,
-              "tstop": pattern_params["tstop"]}
+    # The pattern with the macro's power-down between the inverse writes and the inverse
+    # reads. The inverse reads move by whole ripple periods, so each meets the phase it
+    # meets in the pattern's own timing.
+    seq = Sequence()
+    order = flip_order()
+    assert order[-1] == PD_WRITE_WORD and PD_READ_WORD in order[:-1]
+    n = checkerboard_pass(seq, FIRST_ACCESS_EDGE)
+    n = inverse_writes(seq, n, order[:-1])
+
+    # read with PD high at the pin from its hold on, the last write on the PD edge (R9)
+    seq.access(n, PD_READ_WORD)
+    seq.expect(n, PD_READ_WORD, checkerboard(PD_READ_WORD, inverse=True))
+    k = n + 1
+    seq.access(k, PD_WRITE_WORD, write=True, data=checkerboard(PD_WRITE_WORD, inverse=True), pd=1)
+
+    # power-down at least PD_NS long, ended so that the reads keep their phases
+    reads_alone = pattern()[1]["t_pwr0"] / PERIOD_NS
+    off_edges = int(math.ceil(PD_NS / PERIOD_NS))
+    while (k + off_edges + 1 + WAKE_ASK_EDGES - reads_alone) % ripple_shift_edges():
+        off_edges += 1
+    release_edge, n = power_down(seq, k, off_edges)
+    n = inverse_reads(seq, n)
+    seq.idle(n)
+
+    params = {"rip_period": RIPPLE_PERIOD_NS, "rip_t0": RIPPLE_T0_NS}
+    params.update(wake_params(k, release_edge, n))
     return seq, params
 
 
@@ -174,27 +237,15 @@ def wake():
     seq.expect(k - 1, PD_READ_WORD, checkerboard(PD_READ_WORD))
     seq.access(k, PD_WRITE_WORD, write=True, data=checkerboard(PD_WRITE_WORD), pd=1)
 
-    # power-down, clock stopped in the middle
-    off_edges = int(PD_NS / PERIOD_NS)
-    for m in range(k + 1, k + off_edges + 1):
-        seq.idle(m, pd=1)
-    release_edge = k + off_edges
-    seq.stopped = set(range(k + CLOCK_RUNS_AFTER + 1, release_edge - CLOCK_BACK_BEFORE + 1))
-
-    # wake, then every word
-    n = release_edge + 1
-    for m in range(n, n + WAKE_ASK_EDGES):
-        seq.access(m, 0)
-    n += WAKE_ASK_EDGES
+    # power-down, clock stopped in the middle, then every word
+    release_edge, n = power_down(seq, k, int(PD_NS / PERIOD_NS))
     for addr in order:
         seq.access(n, addr)
         seq.expect(n, addr, checkerboard(addr))
         n += 1
     seq.idle(n)
 
-    params = {"t_release": edge_ns(release_edge) + HOLD_NS + EDGE_NS / 2,
-              "t_pdedge": edge_ns(k), "tstop": edge_ns(n) + 2.0}
-    return seq, params
+    return seq, wake_params(k, release_edge, n)
 
 
 def standby():
@@ -209,7 +260,7 @@ def standby():
 BENCHES = {"pattern": pattern, "ripple": ripple, "wake": wake, "standby": standby}
 
 ABOUT = {"pattern": "Pattern bench stimulus",
-         "ripple":  "Ripple bench stimulus, the pattern's own",
+         "ripple":  "Ripple bench stimulus, pattern and power-down",
          "wake":    "Wake bench stimulus and stored data",
          "standby": "Standby bench stimulus"}
 

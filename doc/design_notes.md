@@ -670,6 +670,40 @@ transistors, so device evaluation may be bound by memory rather than arithmetic,
 measured), and the model bench, which runs the access deck and 11 offset decks at each corner
 and twice more for its planted faults.
 
+### 9.6 Power-down and wake inside the ripple run
+
+**A slower host of the same kind ran CI past its limit.** The clean-clone run of commit
+ecb4a84 held to two cores on another host of this machine's kind took 161 minutes against 113
+here, its whole-macro runs 1.3 to 1.4 times as long, and its ripple run at fs_cold came within
+1.4 minutes of the bench's 30-minute time-out. Cause: hosts of one kind differ in speed, and
+the time-outs had been set at about 1.5 times the runs measured here. Fix: every bench's
+`minutes` is at least twice its slowest run measured on either host (a comment beside each in
+signoff/isaram.toml), and the wake bench's whole-macro run at each corner is folded into the
+ripple run.
+
+**The merged run.** Between the inverse writes and the inverse reads the ripple run now
+powers the macro down and wakes it, all under the 50 mV ripple. Word 9 is read at edge 51,
+and PD rises at the pin 1 ns after that edge, so this read's Q is held through power-down
+entry by pd_seq's order alone. The last inverse write (word 8) is taken on the PD edge 52. PD
+stays high for 59 edges, with the clock stopped from edge 57 to edge 107, and falls 1 ns after
+edge 111. Word 0 is asked for at edges 112 to 114 while READY is still low, and the 16 inverse
+reads follow from edge 115. They move by 63 edges (2,520 ns, 120 ripple periods) from the
+pattern's own timing, the least shift of whole edges that is a whole number of 21 ns periods
+and leaves at least 2 µs of power-down, so every read meets the ripple phase it met before
+with the same address and data (tests/test_stimulus.py). The run prints errors over all 33
+reads, retention_errors over the 17 reads sampled after PD rose, t_wake_ns as the wake bench
+measures it, VDD − VDDP when READY rises, VDDP while off, the read margins and the phase
+coverage.
+
+**Step.** A 1 ns largest step now holds through the whole run, so no stored cell flips while
+VDDP comes back (section 9.1). A 5 ns largest step with a source of breakpoints every 1 ns from
+the PD edge to the first read after the wake was tried as well: at tt it took 86,164 iterations
+and 27.8 minutes against 71,341 and 22.4 minutes, because ngspice restarts at a tenth of the
+gap after each breakpoint and so takes about four points a nanosecond there. Its figures at tt
+were 0 errors, t_wake 161.57 ns, and least margins of 90.44 and 262.43 mV.
+
+COMPARISON_TABLE
+
 ## 10. Crossings and the macro on the drawn column
 
 `make crossings` runs each block's shortest bench (access, offset with no mismatch, vref_step,
