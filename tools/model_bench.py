@@ -16,7 +16,7 @@ KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 KIT_VERILOG = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 # block decks side by side: two at most, fewer where the bench is given fewer cores
 NGSPICE_JOBS = max(1, min(2, len(os.sched_getaffinity(0))))
-OFFSET_SAMPLES = 10
+OFFSET_SAMPLES = 4
 
 # Latch inputs V(RBL) - V(RREF) of the decision-delay run, mV, alternating so that Q moves
 # every cycle; a negative one sets VREF above VDD.

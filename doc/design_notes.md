@@ -785,7 +785,7 @@ block run that gives it is listed below.
 | c_rbl                                      | column: 10 fC drawn from a floating RBL with 16 cells and the sense column |
 | k_rbl, k_rref                              | column: a 50 mV VDD step while RBL and RREF float |
 | t_dec0, tau_dec, t_out (rise and fall)     | latch: ten reads from ±15 to ±400 mV, SAE to QI and QI to Q |
-| offset_mean, offset_sigma                  | offset decks: bisection with no mismatch, and 10 kit mismatch seeds |
+| offset_mean, offset_sigma                  | offset decks: bisection with no mismatch, and 4 kit mismatch seeds |
 | tau_hdr_on, tau_hdr_off, i_pd              | header: soft start and turn-off, a held-off header, two cells and an isolated sense column |
 
 The model's access time is the sum of its equations: CLK to SAE, then the latch's decision
