@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from isaram_meas import pattern, ripple, wake
+from isaram_meas import pattern, ripple, standby, wake
 from isaram_meas.expect import read_expect
 from isaram_meas.waves import WaveError, Waves, read_wrdata
 
@@ -232,3 +232,101 @@ def test_read_wrdata_round_trip(tmp_path):
     back = read_wrdata(str(path))
     assert back.at("v(q0)", 1.5 * NS) == pytest.approx(VDD)
     assert back.at("v(q1)", 1.95 * NS) == pytest.approx(VDD / 2)
+
+
+# ---- standby: stored state of every cell ------------------------------------------------------
+
+STATE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
+                     "standby_expect.txt")
+
+
+def checker_bit(row, col):
+    return ((0x5555 if row % 2 == 0 else 0xAAAA) >> col) & 1
+
+
+def cell_waves(changes=(), times=(0, 100 * NS, 150 * NS, 200 * NS, 281 * NS)):
+    # every cell at the checkerboard; changes: (row, col, q, qb, from_s, to_s)
+    vec = {"v(vdd)": [VDD] * len(times)}
+    for row in range(16):
+        for col in range(16):
+            bit = checker_bit(row, col)
+            vec[f"v(xdut.xarr.xr{row}c{col}.q)"] = [VDD * bit] * len(times)
+            vec[f"v(xdut.xarr.xr{row}c{col}.qb)"] = [VDD * (1 - bit)] * len(times)
+    for row, col, q, qb, t0, t1 in changes:
+        for k, t in enumerate(times):
+            if t0 <= t <= t1:
+                vec[f"v(xdut.xarr.xr{row}c{col}.q)"][k] = q
+                vec[f"v(xdut.xarr.xr{row}c{col}.qb)"][k] = qb
+    return make_waves(times, vec)
+
+
+def test_standby_state_file_is_the_checkerboard_over_the_window():
+    window, words = standby.read_state(STATE)
+    assert window == pytest.approx((120 * NS, 280 * NS))
+    assert words == {a: (0x5555 if a % 2 == 0 else 0xAAAA) for a in range(16)}
+
+
+def test_standby_checkerboard_held_is_no_error_and_full_split():
+    window, words = standby.read_state(STATE)
+    errors, split = standby.state_errors(cell_waves(), window, words)
+    assert errors == 0
+    assert split == pytest.approx(VDD)
+
+
+def test_standby_counts_each_flipped_cell():
+    window, words = standby.read_state(STATE)
+    # r0c0 holds a 1 and r0c1 a 0: both flipped
+    flips = [(0, 0, 0.0, VDD, 0, 300 * NS), (0, 1, VDD, 0.0, 0, 300 * NS)]
+    errors, split = standby.state_errors(cell_waves(flips[:1]), window, words)
+    assert errors == 1 and split == pytest.approx(-VDD)
+    errors, _ = standby.state_errors(cell_waves(flips), window, words)
+    assert errors == 2
+
+
+def test_standby_counts_a_mid_rail_cell_and_gives_its_split():
+    window, words = standby.read_state(STATE)
+    # r3c4 holds a 0: q and qb near mid-rail inside the window, written side kept
+    mid = [(3, 4, 0.8, 1.0, 140 * NS, 160 * NS)]
+    errors, split = standby.state_errors(cell_waves(mid), window, words)
+    assert errors == 1
+    assert split == pytest.approx(0.2)
+
+
+def test_standby_ignores_a_cell_flipped_outside_the_window():
+    window, words = standby.read_state(STATE)
+    early = [(7, 7, 0.0, VDD, 0, 110 * NS)]
+    assert standby.state_errors(cell_waves(early), window, words) == (0, pytest.approx(VDD))
+
+
+def test_standby_waves_short_of_the_window_fail():
+    window, words = standby.read_state(STATE)
+    with pytest.raises(WaveError):
+        standby.state_errors(cell_waves(times=(0, 150 * NS, 250 * NS)), window, words)
+
+
+def test_standby_missing_cell_fails():
+    window, words = standby.read_state(STATE)
+    w = cell_waves()
+    del w.columns["v(xdut.xarr.xr15c15.qb)"]
+    with pytest.raises(WaveError):
+        standby.state_errors(w, window, words)
+
+
+@pytest.mark.parametrize("case", ["garbled_state.txt", "window_mismatch_state.txt", "no_such_file.txt"])
+def test_standby_bad_state_file_fails(case):
+    with pytest.raises(WaveError):
+        standby.read_state(os.path.join(CASES, case))
+
+
+def test_standby_cli_prints_figures(tmp_path, capsys):
+    path = tmp_path / "cells.txt"
+    write_waves(path, cell_waves([(0, 0, 0.0, VDD, 0, 300 * NS)]))
+    assert standby.main([STATE, str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "state_errors = 1" in out and "cells_checked = 256" in out
+    assert "state_split_mv = -1800.00" in out
+
+
+@pytest.mark.parametrize("case", ["garbled_waves.txt", "short_row_waves.txt", "no_such_file.txt"])
+def test_standby_cli_fails_on_bad_waves(case):
+    assert standby.main([STATE, os.path.join(CASES, case)]) != 0

@@ -169,3 +169,29 @@ def test_wake_stimulus_stores_every_cell_with_ic():
     assert ".ic v(xdut.xarr.xr1c0.q)=0" in lines
     word8 = gs.checkerboard(8) ^ 0xFFFF
     assert f".ic v(xdut.xarr.xr8c0.q)={'{vdd}' if word8 & 1 else '0'}" in lines
+
+
+# ---- standby ---------------------------------------------------------------
+
+def test_standby_stores_the_checkerboard_with_ic_on_q():
+    text = gs.outputs()["standby_stim.inc"]
+    lines = [ln for ln in text.splitlines() if ln.startswith(".ic ")]
+    assert len(lines) == 256
+    assert ".ic v(xdut.xarr.xr0c0.q)={vdd}" in lines
+    assert ".ic v(xdut.xarr.xr0c1.q)=0" in lines
+    assert ".ic v(xdut.xarr.xr1c0.q)=0" in lines
+    assert ".ic v(xdut.xarr.xr15c15.q)={vdd}" in lines
+
+
+def test_standby_state_file_and_saved_cells_cover_the_array():
+    files = gs.outputs()
+    seq, params = gs.standby()
+    rows = [ln.split() for ln in files["standby_expect.txt"].splitlines() if not ln.startswith("#")]
+    assert rows == [[f"{params['t_avg0']:.3f}", f"{params['t_avg1']:.3f}", str(a),
+                     f"{gs.checkerboard(a):04x}"] for a in range(16)]
+    cells = files["standby_cells.inc"].splitlines()
+    saved = [n for ln in cells if ln.startswith(".save ") for n in ln.split()[1:]]
+    written = [ln for ln in cells if ln.startswith("wrdata ")][0].split()[2:]
+    assert len(saved) == len(set(saved)) == 512
+    assert written == ["v(vdd)"] + saved
+    assert "v(xdut.xarr.xr15c15.qb)" in saved

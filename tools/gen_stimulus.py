@@ -200,6 +200,7 @@ def wake():
 def standby():
     # PD high from reset on: the sequencer never leaves OFF
     seq = Sequence()
+    seq.stored = {addr: checkerboard(addr) for addr in range(16)}
     for m in range(1, 8):
         seq.idle(m, pd=1)
     params = {"t_avg0": edge_ns(3), "t_avg1": edge_ns(7), "tstop": edge_ns(7) + 1.0}
@@ -211,7 +212,7 @@ BENCHES = {"pattern": pattern, "ripple": ripple, "wake": wake, "standby": standb
 ABOUT = {"pattern": "Pattern bench stimulus",
          "ripple":  "Ripple bench stimulus, the pattern's own",
          "wake":    "Wake bench stimulus and stored data",
-         "standby": "Standby bench stimulus"}
+         "standby": "Standby bench stimulus and stored data"}
 
 
 # ---- output files ----------------------------------------------------------
@@ -267,12 +268,32 @@ def expect_text(name, seq):
     return "\n".join(out) + "\n"
 
 
-def nodeset_text():
-    out = banner("cb_nodeset.inc", "Checkerboard in every cell, operating-point guess", "*")
+def cell_nodes():
+    return [f"v(xdut.xarr.xr{r}c{c}.{node})" for r in range(16) for c in range(16)
+            for node in ("q", "qb")]
+
+
+def state_text(name, seq, params):
+    out = banner(f"{name}_expect.txt", f"Stored words over the {name} bench's window", "#")
+    out.append("# from_ns to_ns address word: each cell of the address's row holds its bit")
+    for addr in range(16):
+        out.append(f"{params['t_avg0']:.3f} {params['t_avg1']:.3f} {addr} {seq.stored[addr]:04x}")
+    return "\n".join(out) + "\n"
+
+
+def cells_text(name):
+    # the control block runs after the deck's own, so the deck includes this file after it
+    out = banner(f"{name}_cells.inc", "Every cell's q and qb, written for the state check", "*")
     out.append("")
-    stored = {addr: checkerboard(addr) for addr in range(16)}
-    for r, c, q, qb in cell_states(stored):
-        out.append(f".nodeset v(xdut.xarr.xr{r}c{c}.q)={q} v(xdut.xarr.xr{r}c{c}.qb)={qb}")
+    nodes = cell_nodes()
+    for row in range(16):
+        out.append(".save " + " ".join(nodes[32 * row:32 * row + 32]))
+    out.append("")
+    out.append(".control")
+    out.append("set wr_singlescale")
+    out.append("set wr_vecnames")
+    out.append(f"wrdata {name}_cells.txt v(vdd) " + " ".join(nodes))
+    out.append(".endc")
     return "\n".join(out) + "\n"
 
 
@@ -283,7 +304,9 @@ def outputs():
         files[f"{name}_stim.inc"] = stim_text(name, seq, params)
         if seq.reads:
             files[f"{name}_expect.txt"] = expect_text(name, seq)
-    files["cb_nodeset.inc"] = nodeset_text()
+    seq, params = standby()
+    files["standby_expect.txt"] = state_text("standby", seq, params)
+    files["standby_cells.inc"] = cells_text("standby")
     return files
 
 
