@@ -210,8 +210,8 @@ def ripple():
     seq.access(k, PD_WRITE_WORD, write=True, data=checkerboard(PD_WRITE_WORD, inverse=True), pd=1)
 
     # power-down at least PD_NS long, ended so that the reads keep their phases
-    reads_alone = pattern()[1]["t_pwr0"] / PERIOD_NS
-    off_edges = int(math.ceil(PD_NS / PERIOD_NS))
+    reads_alone = round(pattern()[1]["t_pwr0"] / PERIOD_NS)
+    off_edges = math.ceil(PD_NS / PERIOD_NS)
     while (k + off_edges + 1 + WAKE_ASK_EDGES - reads_alone) % ripple_shift_edges():
         off_edges += 1
     release_edge, n = power_down(seq, k, off_edges)
