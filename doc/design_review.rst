@@ -7,7 +7,8 @@ Isaram design review
 
 The plan was reviewed before any circuit (findings R1 to R11), a second reading added S1 to S3,
 and a reading of the landed first cut added L1 to L5. Later work that changed the architecture
-was held to the same standard, and the cases it found are C1 to C8. Each case is given once,
+was held to the same standard, and the cases it found are C1 to C10. The review of the CI cuts
+added V4 to V6. Each case is given once,
 with the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with the figure it printed.
 
@@ -75,9 +76,9 @@ The following table holds every case.
        sits 9 mV above VREF, and the wake test assumed readiness at 95 %.
      - Precharge and RREF sampling run from VDD. PRE_B is held low from the VDD side while ISO
        is high. Wake readiness is measured.
-     - ``wake`` prints VDD − VDDP when READY rises. ``access`` prints VDD − V(RBL) at SAE for
-       a stored 1.
-     - VDD − VDDP 0.26 to 0.70 mV at all five corners. VDD − V(RBL) −11 to −21 mV (RBL above
+     - ``ripple`` prints VDD − VDDP when READY rises after its power-down. ``access`` prints
+       VDD − V(RBL) at SAE for a stored 1.
+     - VDD − VDDP 0.23 to 0.68 mV at all five corners, under ripple (CI of commit 5946579). VDD − V(RBL) −11 to −21 mV (RBL above
        VDD by the precharge device's feed-through).
    * - R5
      - serious
@@ -96,7 +97,7 @@ The following table holds every case.
      - ``standby`` averages I(VDD) over whole clock periods with CLK running. ``seq_bench``
        checks at every CLK edge while off that no gated clock edge occurs, and that release is
        taken at the first edge.
-     - 1.282 µA at ff_hot. seq_bench 0 failed checks of 268.
+     - 1.287 µA at ff_hot (CI of commit 5946579). seq_bench 0 failed checks of 268.
    * - R7
      - serious
      - A clamp on Q fights VDD drivers fed from a collapsing VDDP. At ff_hot with VDDP near 1 V
@@ -112,19 +113,20 @@ The following table holds every case.
        settles, and no corner woke from a collapsed VDDP.
      - A short ``standby`` bench from a settled power-down state. The header discharges VDDP
        while off, so every wake starts from a collapsed VDDP.
-     - ``standby`` prints v(VDDP) beside i_pd_ua. ``make standby-header-x4`` outside CI.
-       ``wake`` at every corner.
-     - 1.282 µA with VDDP at 0.46 mV (ff_hot). Header four times wider: 1.631 µA (section 3).
-       Wake 160.9 to 163.2 ns, 0 bits lost.
+     - ``standby`` prints v(VDDP) beside i_pd_ua, on the stored checkerboard (V6). ``make
+       standby-header-x4`` outside CI. The power-down of ``ripple`` at every corner.
+     - 1.287 µA with VDDP at 0.46 mV (ff_hot, CI of commit 5946579). Header four times wider:
+       1.577 µA (commit 00d97f3). Wake 160.9 to 163.2 ns under ripple, 0 bits lost.
    * - R9
      - serious
      - A write at edge k with ISO and HDR_B rising 0.5 ns later leaves a cell half-flipped.
      - Entry order in pd_seq: READY falls after k, ISO at k+1, HDR_B at k+2, Q forced to 0
        only by ISO.
-     - ``wake`` writes one word and reads another on the PD edge and reads every word after
-       the wake. ``seq_bench`` checks the order with a read and with a write on the PD edge,
-       inside the model. fault_logic (ISO on the READY edge) must fail it.
-     - 0 errors and 0 bits lost at all five corners. seq_bench 0 failures, 11 with the fault
+     - ``ripple`` reads one word on the edge before the PD edge and writes another on it, and
+       reads every word after the wake. ``seq_bench`` checks the order with a read and with a
+       write on the PD edge, inside the model. fault_logic (ISO on the READY edge) must fail
+       it, and ``make ripple-iso-pd`` (C10) on the transistors.
+     - 0 errors and 0 bits lost at all five corners (CI of commit 5946579). seq_bench 0 failures, 11 with the fault
        (patched copy).
    * - R10
      - serious
@@ -140,14 +142,15 @@ The following table holds every case.
      - Fifteen long runs and a 1 ns ripple phase sweep do not fit in about 30 minutes.
      - Ripple in one run a corner, with a ripple period that the pattern's own reads sweep,
        and the main function at every corner held on it, so pattern runs at tt alone. Long
-       runs shortened (wake data set by .ic, clock stopped while off, 5 ns largest step in
-       pattern and ripple, fewer idle edges, noopiter, design notes section 9.5). signoff run
-       -j sized from the cores and free memory.
+       runs shortened (clock stopped while off, 5 ns largest step in pattern, fewer idle
+       edges, noopiter, design notes section 9.5). The wake folded into the ripple run (C9),
+       four offset samples in the model bench. signoff run -j sized from the cores and free
+       memory.
      - Row ripple_phase_gaps, with known-answer tests in pytest. Minutes of each run from the
        clean-clone CI, in the README.
-     - 0 gaps (21 of 21 steps). CI 113 minutes held to two cores (commit 35a94b6), against
-       147 before the cuts, so the aim of 90 on two cores and 30 on eight is not met
-       (signoff/pending: ci_time).
+     - 0 gaps (21 of 21 steps). Clean-clone CI of commit 5946579: 34 minutes on eight cores,
+       98.5 held to two, against 113 and 147 for the two earlier attempts on two cores, so the
+       aim of 90 on two cores and 30 on eight is not met (signoff/pending: ci_time).
    * - S1
      - serious
      - At 1.62 V, VDD falls 50 mV in 1 ns ending as PRE_B rises. RBL follows, VREF moves
@@ -284,6 +287,74 @@ The following table holds every case.
        schematic, at tt and ss_cold.
      - Drawn column at ss_cold, wrong reads of 16: 0 at the default, 6 with reltol 2e-3, 13
        with trtol 20, 0 with chgtol 1e-16.
+   * - V4
+     - minor
+     - The offset bisection spans ±40 mV in 12 steps and had no edge check. A trip point
+       beyond the window was reported as the window's edge: with a 60 mV offset put into a
+       copy of the bench, offset_mv read −20.23 and trip_mv 39.99, and offset_nominal was met.
+     - A search that ends with a bound still at its edge of the window prints the bounds and
+       ends ngspice with exit status 1, so the run gives no figure and fails (design notes,
+       section 9.9). The model bench's offset decks share the file.
+     - ``make offset-window-edge`` outside CI: the 60 mV patch on a copy of the tree, at tt.
+       ``offset`` at five corners and 30 samples at tt before and after the change.
+     - The patched run failed with the bench's message. Every offset_mv and trip_mv equal to
+       the last digit before and after.
+   * - V5
+     - minor
+     - Away from tt the main function is read under ripple only, and each row's reads meet
+       one plateau or the other: a defect confined to one row and one supply level could pass
+       ``function`` at a 1.62 V corner.
+     - Accepted as the lock writes it. The row-to-plateau map is printed and held by a test,
+       and the datasheet gives it (section 7).
+     - ``test_ripple_plateau_map_of_rows`` and ``test_ripple_reads_keep_the_phases_of_the_
+       patterns_timing`` (pytest, over the stimulus, no simulation).
+     - Over each read from its clock edge to 3.3 ns after it, rows 2, 8 and 13 meet only the
+       +25 mV plateau and row 6 only the −25 mV one. Every read of the merged run meets the
+       phase it met in the pattern's own timing.
+   * - V6
+     - serious
+     - noopiter on standby was compared at ff_hot only, and the one state check, cell_split_mv
+       on r0c0, was held by no row. The .nodeset checkerboard was not held: at ff_hot every
+       cell stored a 1, at the crossings and with the x4 header whole rows sat at 0, 1 or
+       mid-rail, and every standby figure came from an array with 128 cells wrong.
+     - The checkerboard is set by .ic on each q. ``isaram_meas.standby`` counts the cells off
+       the written value or between 20 % and 80 % of VDD over the averaging window, and the
+       own row standby_state_errors holds it at 0. noopiter is kept, since transient starts
+       with and without it agree at every node (design notes, section 9.7).
+     - ``standby`` at ff_hot (rows pd_current, standby_state_errors). Transient starts with
+       and without noopiter at ff_hot, the x4 header and the four crossings.
+     - 0 cells wrong, 1.287 µA with VDDP at 0.46 mV (ff_hot, CI of commit 5946579). Crossings 0.160 to 1.287 µA and the x4 header 1.577 µA, each with 0 cells
+       wrong (``signoff sim``, commit 00d97f3). 0 of 15,784 nodes differ with noopiter at all
+       six.
+   * - C9
+     - serious
+     - CI on two cores took 161 minutes on a slower host of this machine's kind, and its
+       ripple run at fs_cold came within 1.4 minutes of the bench's 30-minute time-out. The
+       wake bench ran a whole-macro run of its own at every corner.
+     - Every bench's time-out at least twice its slowest run on either host. The ripple run
+       holds the macro's whole cycle: the pattern, a read with PD high at the pin, the last
+       write on the PD edge, 2.36 µs of power-down, the wake and every word read back, each
+       read at its earlier ripple phase, at a 1 ns largest step. wake_time and
+       retention_errors come from it, and the wake bench is a record on a flat supply (design
+       notes, section 9.6).
+     - ``ripple`` at every corner (rows function, ripple_errors, wake_time, retention_errors
+       and the ripple margins). Comparison with the ripple and wake benches of commit ecb4a84
+       at every corner. ``make wake-flat`` outside CI.
+     - 0 errors and 0 retention errors at every corner, wake 160.90 to 163.23 ns, least read-1
+       margin 78.74 mV (ss_cold), 21 of 21 phase steps (CI of commit 5946579). Against the
+       ripple and wake runs of ecb4a84: errors and coverage equal, t_wake within 0.08 %, read-1
+       margins within 0.49 mV, read-0 within 0.5 mV except 1.15 mV at ss_cold (design notes,
+       section 9.6). Time-outs 40 (pattern) and 80 minutes (ripple). Two-core CI 98.5 minutes.
+   * - C10
+     - serious
+     - Every sense column's ISO tied to the PD pin forces Q low on the edge before the PD edge,
+       before that edge's read has been read out. Only the merged ripple run reads Q there.
+     - A planted case, run as a record since a [[fault]] would repeat the whole cycle at five
+       corners.
+     - ``make ripple-iso-pd``: the deliberate-test-bug patch on a copy of the tree, ripple at
+       tt.
+     - retention_errors 16 (word 9 read 0000 on the edge before the PD edge, word 8 written on
+       the PD edge read back ffff). Without the patch 0.
 
 3. Records outside CI
 =====================

@@ -62,10 +62,14 @@ macro's own VREF decoupling (design notes, section 8.2).
 
 ## 3. Results
 
-The figures below are from the clean-clone CI run of commit 35a94b6 (`.ci/run`, 2026-12-26),
-held to two cores. Benches whose stimulus or step changed in that commit (pattern, ripple, wake,
-standby, vref_step) moved by the amounts in the design notes, section 9.5. Every other
-transistor figure equals that of the CI run of commit 529b1f7 to the last digit.
+The figures below are from the clean-clone CI run of commit 5946579 (`.ci/run`, 2026-12-26)
+on eight cores. The ripple run now holds the macro's whole cycle under 50 mV of square ripple
+on VDD: the full pattern, a power-down of 2.36 µs between the inverse writes and the inverse
+reads, the wake and every word read back. wake_time and retention_errors are therefore measured
+under the ripple (design notes, section 9.6). The standby run now holds the written
+checkerboard (section 9.7), and the model bench takes four offset samples a corner (section
+9.8). Every other transistor figure equals that of the CI run of commit 35a94b6 to the last
+digit.
 Every bench that holds the sense column simulates Magic's extraction of its drawn layout, and
 every other block its schematic. header_ramp and write_margin hold no sense column and run on
 the schematic alone. Routes outside the sense column are still estimated in the benches: the
@@ -83,13 +87,14 @@ covers all five. The model and logic rows below the table come from later runs, 
 | offset_sigma_stretch                        | ≤ 4 mV    | 5.72                   | tt      |                    | extracted    | missed (stretch) |
 | rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                    | ss_cold |                    | extracted    | met    |
 | ripple_errors, full pattern under ripple    | 0 bits    | 0                      | all     |                    | extracted    | met    |
-| wake_time, release to first correct read    | ≤ 200 ns  | 163.1                  | ss_cold | 160.9 to 163.1     | extracted    | met    |
-| retention_errors, 2 µs off                  | 0 bits    | 0                      | all     |                    | extracted    | met    |
+| wake_time, release to first correct read    | ≤ 200 ns  | 163.2 (under ripple)   | ss_cold | 160.9 to 163.2     | extracted    | met    |
+| retention_errors, from PD rising on         | 0 bits    | 0 (under ripple)       | all     |                    | extracted    | met    |
 | pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)    | ff_hot  |                    | extracted    | met    |
 | read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt    |                    | extracted    | met    |
 | *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)           | all     |                    | extracted    | met    |
 | *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                   | ss_cold | 78.7 to 100.1      | extracted    | met    |
 | *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                   | ss_cold | 78.7 to 100.1      | extracted    | met    |
+| *own* standby_state_errors                  | 0 bits    | 0 of 256 cells         | ff_hot  |                    | extracted    | met    |
 | *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.25                   | fs_cold | 3.35 to 4.25       | extracted    | met    |
 | *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.92                   | ss_cold | 0.34 to 0.92       | extracted    | met    |
 | *own* access_read1_margin                   | ≥ 24 mV   | 92.3                   | ss_cold | 92.3 to 113.4      | extracted    | met    |
@@ -109,7 +114,7 @@ covers all five. The model and logic rows below the table come from later runs, 
 | *own* header_inrush                         | ≤ 5 mA    | 2.84                   | ff_hot  | 1.35 to 2.84       | none         | met    |
 
 The last line of `signoff run signoff/isaram.toml` in that run was `SIGNOFF OPEN`: not signed
-off, with all 39 rows met, four of the five planted faults caught, and the fifth, a slip that
+off, with all 40 rows met, four of the five planted faults caught, and the fifth, a slip that
 is not caught, standing in `signoff/pending` as a listed miss. signoff names each transistor
 row "on the schematic" in its table because the blocks other than the sense column are not
 drawn.
@@ -119,15 +124,15 @@ sections 7, 10 and 11) gives them in full.
 
 | row (locked unless marked *own*)            | limit     | figure, worst       | corner  | run |
 |---------------------------------------------|-----------|---------------------|---------|-----|
-| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %               | tt      | model, CI 35a94b6 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.3 % (1.2 to 4.3)  | ss_cold | model, CI 35a94b6 |
-| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, CI 35a94b6 |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, CI 35a94b6 |
-| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, CI 35a94b6 |
-| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, CI 35a94b6 |
-| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, CI 35a94b6 |
-| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, CI 35a94b6 |
-| seq_route_violations                        | 0         | 0                   |         | seq_flow, CI 35a94b6 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.5 %               | tt      | model, CI 5946579 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.4 % (1.3 to 4.4)  | ss_cold | model, CI 5946579 |
+| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, CI 5946579 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, CI 5946579 |
+| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, CI 5946579 |
+| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, CI 5946579 |
+| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, CI 5946579 |
+| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, CI 5946579 |
+| seq_route_violations                        | 0         | 0                   |         | seq_flow, CI 5946579 |
 
 The model's figures compare its own equations with the transistors' critical read, which the
 model bench runs itself on the extracted sense column. Its planted fault (the bitcell's
@@ -160,18 +165,21 @@ Its last line was `SIGNOFF PASS`.
 ## 5. Records outside CI
 
 The make targets in `records/records.mk` run once outside CI. Their figures, with the run that
-made each, are in the design notes (sections 10 and 11) and the datasheet. In short:
+made each, are in the design notes (sections 9, 10 and 11) and the datasheet. In short:
 
 | target                   | what                                                       | figure |
 |--------------------------|------------------------------------------------------------|--------|
 | `make crossings`         | shortest benches at four crossings of the ranges           | every row met |
 | `make offset300`         | offset, 300 fixed-seed samples at tt                       | σ 5.89 mV, mean −0.16 mV, worst −18.1 and +15.1 mV |
-| `make standby-header-x4` | standby at ff_hot with the header four times wider         | 1.282 µA to 1.631 µA |
+| `make standby-header-x4` | standby at ff_hot with the header four times wider         | 1.287 µA to 1.577 µA |
 | `make ripple-mismatch`   | ripple at ss_cold, fs_cold, sf_hot, three seeds each       | 0 errors in 9 runs, least read-1 margin 74.9 mV |
 | `make setup-hold`        | input setup and hold of D and CE by bisection, five corners | setup 0.016 ns, hold 0.297 ns at worst (CE at sf_hot, D at ss_cold) |
 | `make sa-noise`          | the latch's noise, an estimate from .noise at tt           | 0.63 mV rms against 5.72 mV of offset sigma |
 | `make model-offset-sweep`| the model's checkerboard with drawn offsets, four clock periods, with and without ripple | 0 errors in 8 cases of 512,000 bits (model) |
 | `make latch-tolerance`   | two sense columns reading 70 mV under loosened and tightened solver tolerances, tt and ss_cold | at ss_cold, reltol 2e-3 reads 6 of 16 wrong, trtol 20 reads 13, the default and chgtol 1e-16 none |
+| `make wake-flat`         | the wake bench on a flat supply, five corners: 2 µs of power-down, every word read back | 160.9 to 163.1 ns, 0 bits lost |
+| `make ripple-iso-pd`     | ripple at tt on a copy whose sense columns take ISO from the PD pin (a planted case) | 16 retention errors, caught |
+| `make offset-window-edge`| offset at tt on a copy whose trip point lies 60 mV out, past the bisection's window | the run fails, as it must |
 
 ## 6. Build and test
 
@@ -186,7 +194,8 @@ The two commands below do all the set-up on a fresh machine.
 `signoff run -j` from the cores and the memory available, at about 3.6 GB a whole-macro run.
 The pattern without ripple runs at typical only, for function_tt and read_power. The main
 function at the other corners is held on the ripple run, which writes and reads the same full
-pattern with 50 mV of square ripple on VDD.
+pattern with 50 mV of square ripple on VDD, and powers the macro down and wakes it between the
+inverse writes and the inverse reads.
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys
 with read_slang, Icarus Verilog 13, OpenROAD with the stock flow in `FLOW_HOME`, Python 3 with
@@ -199,33 +208,39 @@ off, with every failing item standing in `signoff/pending`.
 ## 7. Run times
 
 CI's limit is 120 minutes, and the project aims at 90 on a machine with two cores and about 30
-on eight. The clean-clone CI run of commit 35a94b6 was held to two cores (`taskset -c 0,1`, so
-`nproc` gave 2 and `make test` ran `signoff run -j 2`), with an empty HOME and nothing else
-running on the machine. It took 113 minutes (`make test` 112, the spec group 6276 s, the fault
-check 459 s and the sense column's configuration under a minute). The same run of commit
-a4496b7, before the cuts of the design notes (section 9.5), took 147 minutes. The following
-table gives the minutes of each run of commit 35a94b6 from its run folder's file times, beside
-the runs of commit a4496b7 held to two cores.
+on eight. Hosts of this machine's kind differ by up to 1.4 times in speed, so every bench's
+time-out is at least twice its slowest run measured on either host (signoff/isaram.toml). Two
+clean-clone CI runs of commit 5946579 were made, each with an empty HOME. On all eight cores
+(`signoff run -j 6`, sized by the memory) with nothing else on the machine, `.ci/run` took 34
+minutes (`make test` 34, the spec group 1892 s, the fault check 144 s). Held to two cores
+(`taskset -c 0,1`, so `nproc` gave 2 and `make test` ran `signoff run -j 2`) it took 98.5
+minutes (`make test` 98, the spec group 5492 s, the fault check 386 s). For the last 30 minutes
+of the two-core run, records ran on the other six cores, two whole-macro runs at a time. The
+following table gives the minutes of each run of the two-core run from its run folder's file
+times, beside the two-core runs of commit 35a94b6 and of another host of the same kind
+(commit ecb4a84, the same benches as 35a94b6).
 
-| runs                                   | a4496b7, minutes a run | 35a94b6, minutes a run | 35a94b6, sum (min) |
-|----------------------------------------|------------------------|------------------------|-------------------:|
-| pattern                                | 14 to 18, five corners | 13.8, tt only          | 13.8               |
-| ripple, five corners                   | 15 to 19               | 16.2 to 20.5           | 90.4               |
-| wake, five corners                     | 10 to 11               | 8.8 to 10.9            | 49.3               |
-| model bench, five corners (two threads)| not given              | 5.2 to 6.3             | 28.5               |
-| access, five corners                   | not given              | 1.5 to 1.8             | 8.6                |
-| offset, 30 samples and five nominal    | not given              | 0.2 to 0.3             | 6.7                |
-| write_end, five corners                | not given              | 0.9 to 1.7             | 6.4                |
-| vref_step, five corners                | not given              | 0.4 to 0.5             | 2.0                |
-| seq_flow, standby, write_margin, header_ramp, sa_iso, seq_bench | not given | under 1.5 | 2.5    |
+| runs                                   | 35a94b6, minutes a run | ecb4a84 on the slower host | 5946579, minutes a run | 5946579, sum (min) |
+|----------------------------------------|------------------------|----------------------------|------------------------|-------------------:|
+| pattern, tt                            | 13.8                   | 19.5                       | 13.7                   | 13.7               |
+| ripple, five corners                   | 16.2 to 20.5           | 21.6 to 28.6               | 22.3 to 25.2, with the power-down and wake | 117.7 |
+| wake, five corners                     | 8.8 to 10.9            | 14 to 17                   | a record, out of CI    |                    |
+| model bench, five corners (two threads)| 5.2 to 6.3             | not given                  | 3.7 to 5.2             | 22.3               |
+| access, five corners                   | 1.5 to 1.8             | not given                  | 1.5 to 1.7             | 7.7                |
+| offset, 30 samples and five nominal    | 0.2 to 0.3             | not given                  | 0.1 to 0.2             | 7.0                |
+| write_end, five corners                | 0.9 to 1.7             | not given                  | 0.9 to 1.7             | 6.2                |
+| vref_step, five corners                | 0.4 to 0.5             | not given                  | 0.7 to 0.8             | 3.6                |
+| seq_flow, standby, write_margin, header_ramp, sa_iso, seq_bench | under 1.5 | not given          | standby 2.4, seq_flow 1.5, the rest under 0.3 | 6.7 |
 
-The runs add up to 208 minutes, against about 263 for commit a4496b7, so two cores need about
-104 minutes for the spec group alone, as measured. The run is over the 90 minutes aimed at, and
-ci_time stays in `signoff/pending`. The ripple runs are 43 % of the sum, and their cost is
-set by Newton iterations at about 16 ms each on some 4,200 transistors (design notes, section
-9.5), which no stimulus cut that keeps the full pattern reduces much. The last 8-core
-clean-clone run measured is that of commit a4496b7, 46 minutes; this commit was not timed on
-eight cores.
+The runs add up to 185 minutes, against 208 for commit 35a94b6. The merged ripple runs take
+118 of them, 22 fewer than the ripple and wake runs took apart, and the model bench 6 fewer
+with four offset samples. The run is 8.5 minutes over the 90 aimed at on two cores, and 4 over
+the 30 on eight, where a single ripple run of 24 to 27 minutes beside five others sets the
+length. ci_time stays in `signoff/pending` with both figures. This is the third recorded
+attempt (147 minutes for commit a4496b7, 113 for 35a94b6, 98.5 here). The cost of the long
+runs is set by Newton iterations at about 16 ms each on some 4,200 transistors (design notes,
+sections 9.5 and 9.6). Scaled by 1.4, a slower host would take about 138 minutes on two
+cores, over CI's limit. No run of this commit was made on a slower host.
 
 ## 8. Files
 
@@ -241,7 +256,7 @@ The source tree is laid out as follows.
 | `flow/`                       | pd_seq through the stock OpenROAD flow: config.mk, SDC, the corner-slack hook, the script the seq_flow bench runs, the render script of `doc/pd_seq_routed.png` |
 | `benches/`                    | plain ngspice decks, one a bench; whole-macro stimulus generated by `tools/gen_stimulus.py`; pd_seq's SystemVerilog bench and reset test with their script |
 | `tools/`                      | generators (array, row decoder, stimulus), yosys2spice, the model bench's script, the datasheet's plot script |
-| `isaram_meas/`                | measurements a deck can't print by itself (errors from sampled Q, ripple phases, wake time) |
+| `isaram_meas/`                | measurements a deck can't print by itself (errors from sampled Q, retention, ripple phases, wake time, the standby array's stored state) |
 | `signoff/`                    | the locked limits (copied unchanged), the two configurations, and `pending` |
 | `records/`                    | targets and corners of the records outside CI |
 | `tests/`                      | pytest for the measurement code, generators and scripts; `tests/cases/` holds the project's test inputs and planted faults |

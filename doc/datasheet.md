@@ -131,13 +131,17 @@ VDD current over whole clock periods in a settled power-down with CLK running.
 
 | parameter                               | figure      | corner | limit    | run |
 |-----------------------------------------|-------------|--------|----------|-----|
-| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 35a94b6 |
+| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 5946579 |
 | VREF tap current                        | 74.1 µA     | tt     |          | same |
-| power-down current                      | 1.285 µA    | ff_hot | 5 µA     | same |
+| power-down current                      | 1.287 µA    | ff_hot | 5 µA     | same |
 | VDDP in power-down                      | 0.46 mV     | ff_hot |          | same |
 
+The power-down current is taken with the written checkerboard held in every cell (0 of 256
+cells off it, row standby_state_errors).
+
 The power-down current at each corner is plotted below (`signoff sim signoff/isaram.toml
-standby` at each corner, commit ffc1da7, extracted sense column).
+standby` at each corner, commit 5946579, extracted sense column, every cell on the stored
+checkerboard).
 
 ![power-down current over the corners](pd_current.png)
 
@@ -150,15 +154,24 @@ at k+1 or k+2 walks back before the header switches off. On release, the first e
 the header on, ISO falls one edge later, and READY rises at the edge after that. The header
 discharges VDDP while off, so every wake starts from a collapsed VDDP.
 
+Wake and retention are measured under 50 mV pp square ripple on VDD, in the ripple run, which
+powers the macro down for 2.36 µs between the full pattern's inverse writes and its inverse
+reads. A read is taken on the edge before the PD edge, while PD is already high at the pin, and
+the last inverse write on the PD edge itself. The clock stops in the middle of the power-down.
+After the release, word 0 is asked for while READY is still low, and all 16 words are read
+back. The following table gives the figures.
+
 | parameter                                       | figure              | limit   |
 |-------------------------------------------------|---------------------|---------|
-| release to first correct read                   | 160.9 to 163.1 ns   | 200 ns  |
-| bits lost over 2 µs of power-down               | 0 at every corner   | 0       |
-| VDD − VDDP when READY rises                     | 0.26 to 0.70 mV     |         |
+| release to first correct read, under ripple     | 160.9 to 163.2 ns   | 200 ns  |
+| bits read wrong from PD rising on (17 reads)    | 0 at every corner   | 0       |
+| VDD − VDDP when READY rises                     | 0.23 to 0.68 mV     |         |
 | header, HDR_B falling to VDDP at 99 %           | 14.2 to 29.9 ns     | 36 ns   |
 | header inrush, peak VDD current                 | 1.35 to 2.84 mA     | 5 mA    |
 
-Figures are from the clean-clone CI run of commit 35a94b6, over the five corners.
+Figures are from the clean-clone CI run of commit 5946579, over the five corners. On a flat
+supply (`make wake-flat`, the checkerboard set by .ic, 2 µs of power-down) the wake took
+160.91 to 163.14 ns with no bit lost (commit 5946579, design notes, section 9.6).
 
 ## 7. Results
 
@@ -171,56 +184,62 @@ the project's own.
 
 | row (locked unless marked *own*)            | limit     | figure, worst            | corner  | from         | run |
 |---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
-| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 35a94b6 |
-| function, full pattern on the ripple run    | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
-| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 35a94b6 |
-| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 35a94b6 |
-| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 35a94b6 |
-| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 35a94b6 |
-| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 35a94b6 |
-| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
-| wake_time, release to first correct read    | ≤ 200 ns  | 163.1                    | ss_cold | extracted    | CI 35a94b6 |
-| retention_errors, 2 µs off                  | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
-| pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 35a94b6 |
-| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 35a94b6 |
-| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 35a94b6 |
-| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 35a94b6 |
-| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 35a94b6 |
-| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.25                     | fs_cold | extracted    | CI 35a94b6 |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.92                     | ss_cold | extracted    | CI 35a94b6 |
-| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 35a94b6 |
-| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 35a94b6 |
-| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 35a94b6 |
-| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 35a94b6 |
-| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 35a94b6 |
-| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 35a94b6 |
-| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 35a94b6 |
-| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 35a94b6 |
-| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 35a94b6 |
-| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 35a94b6 |
-| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 35a94b6 |
-| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 35a94b6 |
-| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 35a94b6 |
-| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 35a94b6 |
-| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 35a94b6 |
-| model_agreement, model against transistors  | ≤ 15 %    | 2.4 %                    | tt      | model        | CI 35a94b6 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.3 %                    | ss_cold | model        | CI 35a94b6 |
-| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | CI 35a94b6 |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | CI 35a94b6 |
-| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | CI 35a94b6 |
-| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | CI 35a94b6 |
-| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | CI 35a94b6 |
-| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | CI 35a94b6 |
-| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | CI 35a94b6 |
+| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 5946579 |
+| function, full pattern on the ripple run    | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
+| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 5946579 |
+| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 5946579 |
+| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 5946579 |
+| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 5946579 |
+| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 5946579 |
+| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
+| wake_time, under ripple                     | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | CI 5946579 |
+| retention_errors, from PD rising on         | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
+| pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 5946579 |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 5946579 |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 5946579 |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 5946579 |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 5946579 |
+| *own* standby_state_errors                  | 0 bits    | 0 of 256 cells           | ff_hot  | extracted    | CI 5946579 |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.25                     | fs_cold | extracted    | CI 5946579 |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.92                     | ss_cold | extracted    | CI 5946579 |
+| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 5946579 |
+| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 5946579 |
+| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 5946579 |
+| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 5946579 |
+| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 5946579 |
+| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 5946579 |
+| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 5946579 |
+| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 5946579 |
+| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 5946579 |
+| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 5946579 |
+| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 5946579 |
+| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
+| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 5946579 |
+| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 5946579 |
+| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 5946579 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.5 %                    | tt      | model        | CI 5946579 |
+| *own* model_agreement_corners               | ≤ 15 %    | 4.4 %                    | ss_cold | model        | CI 5946579 |
+| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | CI 5946579 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | CI 5946579 |
+| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | CI 5946579 |
+| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | CI 5946579 |
+| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | CI 5946579 |
+| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | CI 5946579 |
+| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | CI 5946579 |
 
-Runs named "CI 35a94b6" are the clean-clone CI run of that commit (`.ci/run`, 2026-12-26), held
-to two cores. Its last line of `signoff run signoff/isaram.toml` was `SIGNOFF OPEN`: all 39 rows
+Runs named "CI 5946579" are the clean-clone CI run of that commit (`.ci/run`, 2026-12-26) on
+eight cores. Its last line of `signoff run signoff/isaram.toml` was `SIGNOFF OPEN`: all 40 rows
 met, four of the five planted faults caught, and the fifth (fault_read_stack_half, not caught)
 standing in `signoff/pending` as a listed miss. The pattern without ripple runs at tt alone,
 for function_tt and read_power. The main function at the other corners is held on the ripple
-run, which writes and reads the same full pattern with 50 mV of square ripple on VDD. Figures
-of the benches unchanged in commit 35a94b6 equal those of the CI run of commit 529b1f7 to the
-last digit. The sense column's own configuration signs off with `SIGNOFF PASS` (section 8).
+run, which writes and reads the same full pattern with 50 mV of square ripple on VDD and
+powers the macro down and wakes it in between. Figures of the benches unchanged since commit
+35a94b6 equal those of its CI run to the last digit.
+
+Under the ripple each row is read on one supply level or on both. Taken over each read from
+its clock edge to 3.3 ns after it (the latch's decision at ss_cold), rows 2, 8 and 13 are read
+only on the +25 mV plateau and row 6 only on the −25 mV one, and every other row on both or
+across an edge. A test over the stimulus holds this map (`tests/test_stimulus.py`). The sense column's own configuration signs off with `SIGNOFF PASS` (section 8).
 
 ## 8. Sense column
 
@@ -294,16 +313,19 @@ and what the model leaves out.
 
 The following table gives the model's access time against the transistors' critical
 row-and-column read, which the model bench runs itself (the `model` bench in the clean-clone
-CI of commit 529b1f7, which gave the same figures as the `signoff sim` runs made while it was
-built).
+CI of commit 5946579, with four offset samples a corner for the model's offset sigma).
 
-| corner  | model (ns) | transistors (ns) | error | model read errors | limit |
-|---------|-----------:|-----------------:|------:|------------------:|------:|
-| tt      | 2.541      | 2.482            | 2.4 % | 0                 | 15 %  |
-| ss_cold | 4.148      | 3.979            | 4.3 % | 0                 | 15 % (own) |
-| ff_hot  | 1.966      | 1.942            | 1.2 % | 0                 | 15 % (own) |
-| fs_cold | 3.075      | 3.026            | 1.6 % | 0                 | 15 % (own) |
-| sf_hot  | 3.164      | 3.054            | 3.6 % | 0                 | 15 % (own) |
+| corner  | model (ns) | transistors (ns) | error | model read errors | offset sigma (mV) | limit |
+|---------|-----------:|-----------------:|------:|------------------:|------------------:|------:|
+| tt      | 2.543      | 2.482            | 2.5 % | 0                 | 8.23              | 15 %  |
+| ss_cold | 4.152      | 3.979            | 4.4 % | 0                 | 7.82              | 15 % (own) |
+| ff_hot  | 1.967      | 1.942            | 1.3 % | 0                 | 8.78              | 15 % (own) |
+| fs_cold | 3.078      | 3.026            | 1.7 % | 0                 | 7.56              | 15 % (own) |
+| sf_hot  | 3.167      | 3.054            | 3.7 % | 0                 | 8.26              | 15 % (own) |
+
+The four samples set each column's offset in the model only. Their sigma lies 24 to 27 % above
+that of ten samples at every corner, and it moves the model's access time by 0.1 % at most
+(design notes, section 9.8).
 
 The model overstates the read-0 swing (542.7 mV against 423.4 mV at tt), because it holds the
 read current constant as RBL falls. Its read power (165.5 µW at tt) leaves out the write

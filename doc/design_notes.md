@@ -412,7 +412,8 @@ grows with the number of .ic nodes times the size of the macro. Fix: .ic on q al
 cell's own inverter setting qb. The run then took 10 minutes at tt with the same figures
 (t_wake_ns 161.20 against 161.16, no error). The standby deck's 512 .nodeset lines cost its
 operating point 101 s in the same way (73 s with q alone, ngspice op runs of its deck at tt).
-They are left as they are, since standby runs at one corner only.
+They are left as they are, since standby runs at one corner only. The .nodeset lines did not hold the checkerboard either, and
+the standby deck now sets it by .ic (section 9.7).
 
 ### 9.2 CI time
 
@@ -606,7 +607,8 @@ The wake, before noopiter, gave the following figures (17 reads checked at each 
 At tt the new wake took 24,472 iterations against 28,553 (by hand, with `rusage`). With
 noopiter the operating point printed the same value at every one of its 1,507 nodes at all five
 corners, in 82 to 113 iterations instead of 183 to 214. The standby's took 229 iterations and
-9 s instead of 330 and 132 s at ff_hot, again at the same value on every node.
+9 s instead of 330 and 132 s at ff_hot, again at the same value on every node. That operating
+point held a 1 in every cell, not the checkerboard (section 9.7).
 
 The ripple and the pattern gave the following figures.
 
@@ -685,8 +687,8 @@ ripple run.
 powers the macro down and wakes it, all under the 50 mV ripple. Word 9 is read at edge 51,
 and PD rises at the pin 1 ns after that edge, so this read's Q is held through power-down
 entry by pd_seq's order alone. The last inverse write (word 8) is taken on the PD edge 52. PD
-stays high for 59 edges, with the clock stopped from edge 57 to edge 107, and falls 1 ns after
-edge 111. Word 0 is asked for at edges 112 to 114 while READY is still low, and the 16 inverse
+is sampled high from edge 52 to edge 111 (2.36 µs), the clock stops from edge 57 to edge 107,
+and PD falls 1 ns after edge 111. Word 0 is asked for at edges 112 to 114 while READY is still low, and the 16 inverse
 reads follow from edge 115. They move by 63 edges (2,520 ns, 120 ripple periods) from the
 pattern's own timing, the least shift of whole edges that is a whole number of 21 ns periods
 and leaves at least 2 µs of power-down, so every read meets the ripple phase it met before
@@ -702,7 +704,206 @@ and 27.8 minutes against 71,341 and 22.4 minutes, because ngspice restarts at a 
 gap after each breakpoint and so takes about four points a nanosecond there. Its figures at tt
 were 0 errors, t_wake 161.57 ns, and least margins of 90.44 and 262.43 mV.
 
-COMPARISON_TABLE
+**Comparison.** The merged run was compared at every corner with the ripple and wake benches of
+commit ecb4a84 (`signoff sim`, separate folders, extracted sense column, `rusage all` added to
+each deck). The table below gives the ripple run of ecb4a84, the wake run of ecb4a84 and the
+merged run. Margins are the least read-1 and read-0 margins at SAE, in mV, and t_wake is in ns.
+Iterations and points are ngspice's transient figures, and minutes are each run's elapsed time
+beside three to five other whole-macro runs on the machine.
+
+| corner  | run           | errors | retention | t_wake | read-1 | read-0 | phases | iterations | points | minutes |
+|---------|---------------|--------|-----------|--------|--------|--------|--------|-----------:|-------:|--------:|
+| tt      | ripple ecb4a84| 0      |           |        | 89.96  | 262.95 | 21     | 52,339     | 9,452  | 17.1    |
+| tt      | wake ecb4a84  | 0      | 0         | 161.51 |        |        |        | 24,472     | 5,279  | 9.6     |
+| tt      | merged        | 0      | 0         | 161.60 | 90.45  | 262.52 | 21     | 71,341     | 15,027 | 22.4    |
+| ss_cold | ripple ecb4a84| 0      |           |        | 78.68  | 252.96 | 21     | 61,911     | 9,420  | 19.4    |
+| ss_cold | wake ecb4a84  | 0      | 0         | 163.14 |        |        |        | 27,655     | 5,210  | 10.9    |
+| ss_cold | merged        | 0      | 0         | 163.23 | 78.74  | 254.11 | 21     | 80,241     | 14,892 | 25.8    |
+| ff_hot  | ripple ecb4a84| 0      |           |        | 100.12 | 253.35 | 21     | 50,414     | 9,389  | 16.4    |
+| ff_hot  | wake ecb4a84  | 0      | 0         | 160.91 |        |        |        | 24,146     | 5,414  | 8.5     |
+| ff_hot  | merged        | 0      | 0         | 160.90 | 100.12 | 253.34 | 21     | 70,126     | 15,118 | 23.2    |
+| fs_cold | ripple ecb4a84| 0      |           |        | 80.78  | 195.80 | 21     | 60,296     | 9,448  | 18.6    |
+| fs_cold | wake ecb4a84  | 0      | 0         | 162.10 |        |        |        | 28,139     | 5,289  | 10.6    |
+| fs_cold | merged        | 0      | 0         | 162.23 | 80.80  | 195.78 | 21     | 79,235     | 14,954 | 25.7    |
+| sf_hot  | ripple ecb4a84| 0      |           |        | 82.93  | 292.75 | 21     | 51,511     | 9,166  | 16.0    |
+| sf_hot  | wake ecb4a84  | 0      | 0         | 162.15 |        |        |        | 24,355     | 5,183  | 9.5     |
+| sf_hot  | merged        | 0      | 0         | 162.25 | 82.93  | 292.81 | 21     | 70,558     | 14,708 | 23.5    |
+
+The wake rows at ff_hot, fs_cold and sf_hot give t_wake from the two-core CI of commit 35a94b6
+and iterations, points and minutes from `make wake-flat` on commit 5946579, whose wake deck
+differs from that of ecb4a84 by its `rusage` line only. That record repeated the ecb4a84 runs
+at tt and ss_cold to the last iteration, and gave the same t_wake at all five corners (161.51,
+163.14, 160.91, 162.10 and 162.15 ns, 0 errors, VDD − VDDP 0.26 to 0.70 mV), two runs side by
+side beside the two-core CI. Errors, retention and phase coverage are equal at every corner, t_wake moves by 0.08 %
+at most, and the read-1 margins by 0.49 mV at most (tt). The read-0 margins agree within
+0.5 mV at four corners and differ by 1.15 mV at ss_cold.
+
+**The read-0 margin at ss_cold.** The least read-0 margin is the same read in both runs (word 6
+read as aaaa, the 15th inverse read), and its SAE crossing came 2 ps later in the merged run.
+At ss_cold a read-0 RBL falls 0.46 mV a picosecond at SAE, and the solver crosses SAE's edge
+in steps of 150 to 200 ps (section 9.4), so the SAE time of a read is an interpolation between
+points that far apart. The ripple deck of ecb4a84 run at a 1 ns largest step (tt and ss_cold)
+separates the two changes: its least margins were 89.97 and 262.80 mV at tt and 78.68 and
+253.19 mV at ss_cold, 54,953 and 63,953 iterations. Against it the merged run's least read-0
+margin at ss_cold differs by 0.92 mV, and the reads before the PD edge, whose circuit and
+stimulus are the same up to 2,040 ns but whose clock is a PWL source in the merged run, moved
+their own read-0 margins by up to 95 mV with SAE crossings up to 79 ps apart, while their
+read-1 margins moved by 0.50 mV at most. The read-0 margin is therefore not resolved to 0.5 mV
+at ss_cold by either run, and it has no row: its least is 254 mV against a read-1 side of
+79 mV. The merged run was adopted with this one figure outside the bound. The read-1 margins,
+on lines that barely move at SAE, agree within 0.06 mV at ss_cold.
+
+**Reads after the wake.** Most reads after the wake gain about 0.5 mV of read-1 margin at tt
+(the least margin is one of them), and word 9's read of 5555 at edge 128 gains 8.5 mV at tt
+and 5.9 mV at ss_cold, the same in the 1 ns and the 5 ns runs. Its PRE_B rises on the ripple's
+falling edge (phase 10.5 of 21 ns), where the level RBL is precharged to depends on a few
+picoseconds of timing. The cause of the 0.5 mV was not isolated further.
+
+**Cost.** The merged runs took 371,501 iterations and 120.6 minutes over the five corners,
+against 276,471 and 87.5 for the ripple runs of ecb4a84. The wake runs of the last two-core CI
+took 49.3 minutes, so the merge saves about 16 CPU-minutes in all (12 %), near the 25 that
+were estimated for it. Of the merged run's extra iterations over the ripple run, about 2,600
+come from the 1 ns step over the pattern (the ripple deck of ecb4a84 at a 1 ns step took 54,953
+against 52,339 at tt), and the rest from the 2.4 µs of power-down and the wake.
+
+**The planted case.** `make ripple-iso-pd` applies a deliberate-test-bug patch to a copy of the
+tree that ties every sense column's ISO to the PD pin, and runs the ripple bench at tt. It read
+16 bits wrong, all of them after PD rose: word 9, read on the edge before the PD edge, read
+0000 because its Q was forced low 1 ns after that edge, and word 8, written on the PD edge, read
+back ffff instead of aaaa. retention_errors was 16 (commit a85b508 with its tree, run
+2026-12-26). Every 0 bit of word 8 read 1, as if its wordline had not risen or
+its write had not taken. Only the output gates take ISO inside the sense column, and why word 8
+read wrong in the patched copy was not looked into.
+
+
+### 9.7 Standby's stored state
+
+**The standby array did not hold the checkerboard.** The standby deck's op runs at ff_hot,
+with and without noopiter, matched at every one of their 15,784 nodes. They also agreed that
+every cell held a 1, so 128 of the 256 cells were off the checkerboard. The
+check on the only printed cell, r0c0, could not see this because r0c0 holds a 1. With noopiter
+the op runs at the crossings and with the x4 header stored whole rows at 0, at 1 or at mid-rail.
+At x_ss_cold and x_ss_pass_low 128 cells were off. At x_ff_hot_low seven rows stood at 0.77 V,
+and the macro drew 2.3 mA at the operating point. At x_ff_pass_high and at ff_hot with the x4
+header all 256 cells stood at 0.886 V and drew 11.8 mA. In every one of those transients the
+array had settled by the averaging window, 128 cells wrong, with each flipped cell at its full
+other level. Cause: a .nodeset holds its nodes only in the operating point's first
+iterations (ngspice's junction and fix phases). Gmin stepping, which the standby deck reached
+with or without noopiter, then finds any state that solves the array's equations. The
+operating point was the same with and without noopiter, so noopiter did not cause this. Fix:
+standby_stim.inc sets each q by .ic, as the wake does (section 9.1), and cb_nodeset.inc is gone.
+ngspice holds an .ic node through every iteration of the transient's operating point (a plain
+`op` ignores .ic, so the comparison below uses transient starts). The
+run also prints state_errors: of the 256 cells, the number whose q or qb leaves the written
+side (20 % and 80 % of VDD) at any time point of the averaging window. It comes from
+`isaram_meas.standby` on all 512 cell nodes, and the own row standby_state_errors holds it at 0
+at ff_hot.
+
+The deck with .ic was compared with and without noopiter at each corner that the bench and its
+records run. Each run was a copy of the deck, stopped at `tran 1p 1p`, with every vector
+written at t = 0 (`signoff sim` of a scratch configuration, so the corner's models are
+signoff's). The table gives the nodes differing by over 1 µV, and the operating point's
+iterations and seconds (ngspice's `rusage`, total less transient). The 30 source currents
+agreed as well.
+
+| corner          | nodes compared | nodes differing | cells off the checkerboard | with noopiter      | without noopiter   |
+|-----------------|----------------|-----------------|----------------------------|--------------------|--------------------|
+| ff_hot          | 15,784         | 0               | 0, 0                       | 92 it, 95.4 s      | 193 it, 147.2 s    |
+| ff_hot, x4 header | 15,784       | 0               | 0, 0                       | 108 it, 91.4 s     | 209 it, 212.3 s    |
+| x_ss_cold       | 15,784         | 0               | 0, 0                       | 102 it, 49.3 s     | 203 it, 143.9 s    |
+| x_ff_hot_low    | 15,784         | 0               | 0, 0                       | 101 it, 116.8 s    | 202 it, 223.2 s    |
+| x_ss_pass_low   | 15,784         | 0               | 0, 0                       | 107 it, 72.3 s     | 208 it, 204.2 s    |
+| x_ff_pass_high  | 15,784         | 0               | 0, 0                       | 104 it, 119.6 s    | 205 it, 213.3 s    |
+
+Every difference was exactly zero. The seconds were measured while other whole-macro runs
+were going (load average 6 to 7 on 8 cores), so they spread widely, and the iterations are
+the firmer figure. The earlier deck's op, for comparison: 229 iterations and 16.8 s with
+noopiter, 330 and 225.0 s without (ff_hot), and 93 to 107 iterations, 8.5 to 16.4 s with
+noopiter elsewhere. An .ic node costs every iteration a search of its matrix row, where a
+.nodeset node costs only the first, so the new operating point takes 50 to 120 s, not 9 to 17.
+The whole standby run at ff_hot took 151 s against 64 s before.
+
+The new standby gave the following figures (`signoff sim`, commit 00d97f3 of the standby's own branch, merged as 5946579 with the
+same deck, extracted sense column). The earlier deck's figures come from the same measurement run on the earlier stimulus
+and .nodeset at this commit. At ff_hot they equal the earlier deck's own run to the last digit
+(1.2852950 µA, 0.4612322 mV).
+
+| corner          | i_pd_ua             | vddp_mv             | state_errors | state_split_mv | run (s)   |
+|-----------------|---------------------|---------------------|--------------|----------------|-----------|
+| ff_hot          | 1.286973 (1.285295) | 0.4620 (0.4612)     | 0 (128)      | 1979.91        | 151 (64)  |
+| x_ss_cold       | 0.159700 (0.159701) | 0.00051 (0.00051)   | 0 (128)      | 1619.95        | 159 (51)  |
+| x_ff_hot_low    | 0.943890 (0.959871) | 0.3858 (0.4006)     | 0 (128)      | 1619.93        | 136 (67)  |
+| x_ss_pass_low   | 0.159608 (0.159608) | 0.00034 (0.00034)   | 0 (128)      | 1619.95        | 159 (64)  |
+| x_ff_pass_high  | 1.287238 (1.307777) | 0.4626 (0.5601)     | 0 (128)      | 1979.92        | 152 (57)  |
+| ff_hot, x4 header | 1.577252 (1.595296) | 1.7822 (1.8670)   | 0 (128)      | 1979.91        | 129 (46)  |
+
+The earlier deck's figure is in parentheses. cell_split_mv read 1619.96 to 1979.94 mV in every
+run of both decks. The stored state moved the fast corners' current by up to 1.7 %, and the
+header's share at ff_hot is 0.290 µA (1.577 against 1.287 µA, VDDP 1.78 against 0.46 mV), not
+the 0.35 µA recorded at commit ea58616. At the other locked corners the new standby gave
+0.196 µA at tt, 0.160 µA at ss_cold, 0.172 µA at fs_cold and 0.183 µA at sf_hot, each with
+state_errors 0 (VDDP 1.77, 0.72, 0.45 and 27.5 µV).
+
+### 9.8 Four offset samples in the model bench
+
+**The model bench spent a third of its time on a parameter the access comparison barely uses.**
+Its offset decks (a nominal bisection and ten mismatch seeds a corner) took 33 to 42 % of its
+ngspice time. In the model, offset_sigma_mv only sets each column's offset, offset_mean_mv +
+offset_sigma_mv × z, with z drawn once from seed 1 (−2.37 to +1.59 over the 16 columns). The
+read-0 swing, the read-1 margin (taken before the offset) and the read power do not depend on
+it, and the model's first errors came at a sigma of 55 to 70 mV (model alone, on the ten-sample
+parameter files). The access time moves with it, through the latch's decision delay, by 0.8 ps
+(ff_hot) to 2.0 ps (ss_cold) a millivolt of sigma. Fix: four mismatch seeds a corner instead of
+ten, every corner still sampled at its own corner.
+
+The model bench was run at every corner with ten samples and then with four (`signoff sim
+signoff/isaram.toml model`, commit ecb4a84, extracted sense column, the four-sample runs with
+OFFSET_SAMPLES set to 4). Each cell gives the ten-sample figure and then the four-sample one.
+The transistor access time (2.4820, 3.9787, 1.9423, 3.0261 and 3.0538 ns), the model's errors
+(0), read-0 swing, read-1 margin and read power, and the transistor swing were equal in both
+runs at every corner.
+
+| corner  | sigma (mV)   | model access (ns) | access error (%) | minutes    | CPU minutes |
+|---------|--------------|-------------------|------------------|------------|-------------|
+| tt      | 6.573, 8.232 | 2.541, 2.543      | 2.375, 2.456     | 3.34, 2.13 | 6.43, 4.08  |
+| ss_cold | 6.297, 7.818 | 4.148, 4.152      | 4.255, 4.356     | 2.76, 2.34 | 5.38, 4.55  |
+| ff_hot  | 6.981, 8.778 | 1.966, 1.967      | 1.222, 1.273     | 2.61, 2.44 | 5.03, 4.72  |
+| fs_cold | 5.934, 7.561 | 3.075, 3.078      | 1.615, 1.714     | 3.01, 2.24 | 5.91, 4.42  |
+| sf_hot  | 6.642, 8.256 | 3.164, 3.167      | 3.610, 3.708     | 3.06, 2.32 | 6.02, 4.58  |
+
+The model access time moved by 0.05 to 0.10 %, within the 1 % that the merged ripple run was
+held to for its times, and the access error by 0.05 to 0.10 points against the 15 % of its rows.
+Held to 1 % of its own value, the access error would not allow any count under ten: it is the
+difference of two close times, and the model's 1 ps time step moves it by 0.04 points at tt.
+Seeds 4 and 5 draw the two largest trip points at every corner (+8.5 to +12.1 mV), and seed 4
+is among the four, so the four-sample sigmas lie 24 to 27 % above the ten-sample ones. That draws every
+column's offset larger in model_function, the safe side, while three samples would have drawn
+them 11 to 21 % smaller. The five four-sample runs took 22.4 CPU-minutes against 28.8, about
+7.7 CPU-minutes less over CI's seven model runs (five corners and the two planted faults at
+ss_cold). On the four-sample bench the planted read-stack faults gave the same figures as
+before at ss_cold: a model read-0 swing of 186.06 mV with circuit_read_stack_long (caught under
+250 mV) and 371.27 mV with circuit_read_stack_half (not caught).
+
+The committed typical parameter file was rewritten from the four-sample run at tt. The file it
+replaced was already out of date in one parameter: i_pd_ua read 6.79 nA, where the bench writes
+6.08 nA since its header deck runs 900 ns past HDR_B. seq_bench (268 checks, 0 failures) and
+`make model-offset-sweep` (0 errors in all eight cases) gave the same results with the old and
+new files.
+
+### 9.9 Offset bisection at the window's edge
+
+**A trip point outside the window was reported as the window's edge.** The offset bench
+bisects over ±40 mV in 12 steps. A copy of the bench with its reference source written 60 mV
+above VDD − dvx, which puts the trip point near +60 mV, printed offset_mv = −20.23 and trip_mv =
+39.99 at tt, and offset_nominal was met (commit ecb4a84 with that patch). Cause: a bound that
+never moved was taken as a result. Fix: when the search ends with a bound still at its edge of
+the window, the deck prints the bounds and ends ngspice with exit status 1, so the run gives no
+figure and its row fails. The model bench takes its offset decks from the same file, and stops
+with a failure when ngspice exits non-zero. The same offset_mv and trip_mv came out to the last
+printed digit before and after the change, in the nominal runs at all five corners and in the
+30 samples at tt. `make offset-window-edge` applies the 60 mV patch to a copy of the tree and
+passes only if that run fails with the bench's own message. It did (commit a85b508, run
+2026-12-26), and the planted layout fault still gave +16.53 mV at tt, inside the window.
 
 ## 10. Crossings and the macro on the drawn column
 
@@ -780,7 +981,9 @@ column, `make offset300` and `make standby-header-x4`). Their figures are given 
 
 The 300-sample σ lies 3 % above the 30-sample figure, inside the spread that 30 samples allow,
 and under the 8 mV limit but over the plan's 5 mV. The wider header leaks 0.35 µA more while
-off, so the standby bench does see the header's share of the current.
+off, so the standby bench does see the header's share of the current. These standby figures,
+the pd_current row of the crossings table and the header record were taken on an array that did
+not hold the checkerboard. The figures on the stored array are in section 9.7.
 
 Ripple with mismatch (`make ripple-mismatch`, commit c709576, extracted sense column) ran the
 ripple bench at the three 1.62 V corners with three fixed mismatch seeds each. Every run read
@@ -881,7 +1084,9 @@ held constant as RBL falls. The model's read power is well below the 278.5 µW t
 pattern bench gives on the whole macro (README), because its timing run holds two rows of
 cells and no write drivers switching. Neither is yet held by a row at another corner. The
 bench took about 13 minutes on a machine with a load average near 20, over its 5-minute aim,
-and the first attempt timed out at 10 minutes.
+and the first attempt timed out at 10 minutes. With four offset samples a corner (section 9.8) the model's access
+time at tt is 2.543 ns and its error 2.456 % (clean-clone CI of commit 5946579), every other
+figure of this table unchanged.
 
 ### 11.5 Record: model-offset-sweep
 
@@ -917,7 +1122,8 @@ following.
 | sf_hot  | 3.164             | 3.054            | 3.61      | 0            | 575.5                   |
 
 The model holds the locked 15 % at every corner, so the own row model_agreement_corners holds
-it at the four corners other than tt, and model_function runs at all five.
+it at the four corners other than tt, and model_function runs at all five. With four offset samples the
+errors are 4.36, 1.27, 1.71 and 3.71 % (clean-clone CI of commit 5946579, section 9.8).
 
 **A read-stack device at L 0.5 um is not caught.** The first planted circuit fault drew the
 bitcell's read-stack device MRD at L 0.5 um instead of 0.15 um. On a patched copy the model
