@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 import sys
 
+from .pattern import VDD_NAME
 from .waves import WaveError, logic_level, read_wrdata
 
 CELL_NAME = "v(xdut.xarr.xr{row}c{col}.{node})"
-VDD_NAME  = "v(vdd)"
 
 
 def read_state(path):
