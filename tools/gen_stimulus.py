@@ -201,6 +201,7 @@ def ripple():
     order = flip_order()
     assert order[-1] == PD_WRITE_WORD and PD_READ_WORD in order[:-1]
     n = checkerboard_pass(seq, FIRST_ACCESS_EDGE)
+    reads_alone = n + len(order)          # the pattern's first inverse read, no power-down
     n = inverse_writes(seq, n, order[:-1])
 
     # read with PD high at the pin from its hold on, the last write on the PD edge (R9)
@@ -210,7 +211,6 @@ def ripple():
     seq.access(k, PD_WRITE_WORD, write=True, data=checkerboard(PD_WRITE_WORD, inverse=True), pd=1)
 
     # power-down at least PD_NS long, ended so that the reads keep their phases
-    reads_alone = round(pattern()[1]["t_pwr0"] / PERIOD_NS)
     off_edges = math.ceil(PD_NS / PERIOD_NS)
     while (k + off_edges + 1 + WAKE_ASK_EDGES - reads_alone) % ripple_shift_edges():
         off_edges += 1
@@ -278,7 +278,7 @@ def cell_states(stored):
     for r in range(16):
         for c in range(16):
             bit = (stored[r] >> c) & 1
-            out.append((r, c, "{vdd}" if bit else "0", "0" if bit else "{vdd}"))
+            out.append((r, c, "{vdd}" if bit else "0"))
     return out
 
 
@@ -306,7 +306,7 @@ def stim_text(name, seq, params):
     if seq.stored is not None:
         out.append("")
         out.append("* ---- stored data " + "-" * 58)
-        for r, c, q, _qb in cell_states(seq.stored):
+        for r, c, q in cell_states(seq.stored):
             out.append(f".ic v(xdut.xarr.xr{r}c{c}.q)={q}")
     return "\n".join(out) + "\n"
 
