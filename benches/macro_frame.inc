@@ -17,29 +17,27 @@ Vimac VDDS VDD 0
 * ---- reference tap --------------------------------------------------------------------------
 * VREF: a tap of 18 identical kit high-resistance poly units on the macro supply, one above
 * and 17 below, so VREF = 17/18 of VDD at every res corner (100 mV under 1.8 V, 90 mV under
-* 1.62 V, 110 mV under 1.98 V). Units of 0.69 x 1.75 um, 1.35 kohm each at tt and 1.48 kohm
-* at ss_cold (op runs of one unit), so the tap's own resistance is 1.27 to 1.40 kohm and it
-* draws 74 uA at tt. The tap must stay under about 1.6 kohm, or VREF has not settled to within
-* 1 mV of its level by the end of a precharge after a read (vref_step, consecutive reads).
+* 1.62 V, 110 mV under 1.98 V). Units of 0.35 x 1.75 um give a Thevenin resistance of 2.3 to
+* 2.8 kohm over the corners and 37 uA from VDD at tt.
 Vitap VDDS tap0 0
-Xrt tap0 VREF VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrt tap0 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
 Vvss VSS 0 0
 
 * Clock through 50 ohm of driver and trace; the other inputs through 200 ohm, each with 0.2 ns

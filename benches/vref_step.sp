@@ -13,24 +13,24 @@ Vss VSS 0 0
 
 * ---- reference tap ---------------------------------------------------------------------------
 * the tap of the whole-macro benches: 18 identical kit poly units, 17/18 of VDD
-Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
 Cw_vref VREF VSS 12f
 
 * ---- precharge and sense enable --------------------------------------------------------------

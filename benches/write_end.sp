@@ -250,24 +250,24 @@ Cw_rwl15 RWL15 VSS {cw_wl}
 Cw_wwl15 WWL15 VSS {cw_wl}
 
 * ---- sense columns on the tap of the whole-macro benches -------------------------------------
-Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
-Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1.75
+Xrt VDD VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb1 VREF t1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb16 t15 t16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
+Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
 Cw_vref VREF VSS 12f
 xpiso PRE_B_P ISO VSS VSS VDD VDD pre_b_i sky130_fd_sc_hd__lpflow_inputiso0p_1
 xbpre pre_b_i VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_8

@@ -83,7 +83,7 @@ def preamble(title, header, netlist, extra=""):
 def tap(vdd_node="VDD"):
     """The whole-macro benches' reference tap: 18 kit poly units, 17/18 of VDD."""
     nodes = [vdd_node, "VREF"] + [f"t{k}" for k in range(1, 17)] + ["VSS"]
-    return "".join(f"Xr{k} {nodes[k]} {nodes[k + 1]} VSS sky130_fd_pr__res_high_po w=0.69 l=1.75\n"
+    return "".join(f"Xr{k} {nodes[k]} {nodes[k + 1]} VSS sky130_fd_pr__res_high_po w=0.35 l=1.75\n"
                    for k in range(18))
 
 
