@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from tools.plot_datasheet import PlotError, per_corner, read_offset, read_samples, read_values
+from isaram_meas.waves import read_wrdata
+from tools.plot_datasheet import (CRITICAL, PlotError, critical_read, per_corner, read_offset,
+                                  read_samples, read_values)
 
 # ---- values table -------------------------------------------------------------------------------
 def test_values_by_row_and_corner(tmp_path):
@@ -54,3 +56,33 @@ def test_offset_missing_or_repeated_fails(tmp_path):
         read_offset(log)
     with pytest.raises(PlotError):
         read_samples(tmp_path)
+
+
+# ---- critical read ------------------------------------------------------------------------------
+def write_waves(path, names, stop_ns=120, step_ns=1):
+    rows = ["time " + " ".join(names)]
+    for k in range(int(stop_ns / step_ns) + 1):
+        t = k * step_ns * 1e-9
+        rows.append(f"{t:.6e} " + " ".join(f"{(j + 1) * 0.1 + k * 1e-3:.6e}" for j in range(len(names))))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_critical_read_window(tmp_path):
+    path = tmp_path / "access_waves.txt"
+    names = [name for name, _, _, _ in CRITICAL]
+    write_waves(path, names)
+    time, curves = critical_read(read_wrdata(path), 80, 100)
+    assert time[0] == pytest.approx(80) and time[-1] == pytest.approx(100)
+    assert curves["v(sae)"][0] == pytest.approx(0.3 + 0.08)
+    assert curves["v(q15)"][-1] == pytest.approx(0.8 + 0.1)
+
+
+def test_critical_read_missing_vector_or_window_fails(tmp_path):
+    path = tmp_path / "access_waves.txt"
+    names = [name for name, _, _, _ in CRITICAL if name != "v(rref14)"]
+    write_waves(path, names)
+    with pytest.raises(PlotError):
+        critical_read(read_wrdata(path), 80, 100)
+    write_waves(path, [name for name, _, _, _ in CRITICAL])
+    with pytest.raises(PlotError):
+        critical_read(read_wrdata(path), 200, 300)

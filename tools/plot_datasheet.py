@@ -10,6 +10,8 @@ import re
 import statistics
 import sys
 
+from isaram_meas.waves import WaveError, read_wrdata
+
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 
 
@@ -144,6 +146,53 @@ def plot_standby(table, source, out):
     fig.savefig(out)
 
 
+# The access deck's read at its second clock edge: column 15 reads 0 and column 14 reads 1.
+CRITICAL = [("v(clk)", "CLK", "#7f7f7f", "-"), ("v(rwl15)", "RWL15", "#8e44ad", "-"),
+            ("v(sae)", "SAE", "#27ae60", "-"), ("v(rbl15)", "RBL15 (read 0)", "#b03a2e", "-"),
+            ("v(rref15)", "RREF15", "#b03a2e", ":"), ("v(rbl14)", "RBL14 (read 1)", "#4a7ab0", "-"),
+            ("v(rref14)", "RREF14", "#4a7ab0", ":"), ("v(q15)", "Q15", "#000000", "-")]
+
+
+def critical_read(waves, start_ns, stop_ns):
+    """Time in ns and each plotted vector over the window."""
+    time = waves.time
+    keep = [i for i, t in enumerate(time) if start_ns <= t * 1e9 <= stop_ns]
+    if len(keep) < 10:
+        raise PlotError(f"the waveform holds {len(keep)} points from {start_ns} to {stop_ns} ns")
+    curves = {}
+    for name, _, _, _ in CRITICAL:
+        try:
+            vector = waves.vector(name)
+        except WaveError as error:
+            raise PlotError(str(error))
+        curves[name] = [vector[i] for i in keep]
+    return [time[i] * 1e9 for i in keep], curves
+
+
+def plot_critical(waves, window, source, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time, curves = critical_read(waves, *window)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7.5, 4.6), dpi=100, sharex=True,
+                                      gridspec_kw={"height_ratios": [1, 1.3]})
+    for name, label, colour, style in CRITICAL:
+        axis = bottom if name.startswith("v(rbl") or name.startswith("v(rref") else top
+        axis.plot(time, curves[name], color=colour, ls=style, lw=1, label=label)
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="center right", ncol=2)
+    lines = [v for name in curves if name.startswith("v(rbl") or name.startswith("v(rref")
+             for v in curves[name]]
+    bottom.set_ylim(max(min(lines), max(lines) - 0.6) - 0.02, max(lines) + 0.02)
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7, loc="lower right", ncol=2)
+    fig.suptitle(source, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 # ---- command -------------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves from run folders")
@@ -153,6 +202,9 @@ def main(argv=None):
     parser.add_argument("--offset-source", default="")
     parser.add_argument("--standby", help="spec/values.csv of standby at all five corners")
     parser.add_argument("--standby-source", default="")
+    parser.add_argument("--access-waves", help="access_waves.txt of an access run at ss_cold")
+    parser.add_argument("--access-source", default="")
+    parser.add_argument("--window", default="78,110", help="start,stop of the plotted read in ns")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -166,6 +218,19 @@ def main(argv=None):
         if args.standby:
             plot_standby(read_values(args.standby), args.standby_source,
                          os.path.join(args.out, "pd_current.png"))
+        if args.access_waves:
+            try:
+                window = [float(v) for v in args.window.split(",")]
+            except ValueError:
+                raise PlotError(f"--window {args.window!r} is not start,stop in ns")
+            if len(window) != 2 or window[1] <= window[0]:
+                raise PlotError(f"--window {args.window!r} is not start,stop in ns")
+            try:
+                waves = read_wrdata(args.access_waves)
+            except WaveError as error:
+                raise PlotError(str(error))
+            plot_critical(waves, window, args.access_source,
+                          os.path.join(args.out, "critical_read.png"))
     except (OSError, PlotError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
