@@ -61,11 +61,11 @@ Cw_sae SAE VSS 12f
 Cw_vref VREF VSS 12f
 xdec AQ0 AQ1 AQ2 AQ3 RDEN WREN ISO RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDDP VDD VSS row_decoder
 
-* ---- array: rows 14 and 15 whole, column 15 whole --------------------------------------------
-* Wordlines of rows 0-13 carry column 15's cell and the estimated gate load of the 15 cells
-* left out: 0.74 fF a read-port gate (W 0.42, L 0.15, with overlaps) and twice that a write
-* row's two pass gates; their wire is Cw_rwl/Cw_wwl as in spice/array.sp.
-.param cw_rwl_rest=11f cw_wwl_rest=22f
+* ---- array: rows 14 and 15 whole, columns 14 and 15 whole ---------------------------------
+* Wordlines of rows 0-13 carry the cells of columns 14 and 15 and the estimated gate load of
+* the 14 cells left out: 0.74 fF a read-port gate (W 0.42, L 0.15, with overlaps) and twice
+* that a write row's two pass gates; their wire is Cw_rwl/Cw_wwl as in spice/array.sp.
+.param cw_rwl_rest=10.4f cw_wwl_rest=20.7f
 * Array wire (spice/array.sp): 8.83 fF a wordline, 4.8 fF a read bitline, 6.3 fF a write bitline;
 * a column's 14 left-out read ports: 0.28 fF each (ac run of one column, 16 against 2 cells).
 .param cw_wl=8.83f cw_rbl=4.8f cw_wbl=6.3f cw_rbl_rest=3.9f
@@ -115,7 +115,9 @@ xwd12 WEN VSS WBL12 WBLB12 VDDP VSS write_driver
 xwd13 WEN VSS WBL13 WBLB13 VDDP VSS write_driver
 xwd14 WEN VSS WBL14 WBLB14 VDDP VSS write_driver
 * Column 15 is the wordline's far end. Its rows 0-13 hold 0 with their read stacks on, the
-* worst leakage against the read 1 of row 14.
+* worst leakage against the read 1 of row 14; column 14's do the same against its read 1 of
+* row 15. Column 14 is an even bit, so its RBL also carries the RBLN track of column 15's
+* sense column.
 xr14c0 WWL14 RWL14 WBL0 WBLB0 RBL0 VDD VSS bitcell8t
 xr15c0 WWL15 RWL15 WBL0 WBLB0 RBL0 VDD VSS bitcell8t
 xr14c1 WWL14 RWL14 WBL1 WBLB1 RBL1 VDD VSS bitcell8t
@@ -148,6 +150,20 @@ xr14c14 WWL14 RWL14 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
 xr15c14 WWL15 RWL15 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
 xr14c15 WWL14 RWL14 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr15c15 WWL15 RWL15 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
+xr0c14 WWL0 RWL0 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr1c14 WWL1 RWL1 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr2c14 WWL2 RWL2 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr3c14 WWL3 RWL3 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr4c14 WWL4 RWL4 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr5c14 WWL5 RWL5 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr6c14 WWL6 RWL6 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr7c14 WWL7 RWL7 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr8c14 WWL8 RWL8 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr9c14 WWL9 RWL9 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr10c14 WWL10 RWL10 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr11c14 WWL11 RWL11 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr12c14 WWL12 RWL12 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
+xr13c14 WWL13 RWL13 WBL14 WBLB14 RBL14 VDD VSS bitcell8t
 xr0c15 WWL0 RWL0 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr1c15 WWL1 RWL1 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr2c15 WWL2 RWL2 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
@@ -162,7 +178,7 @@ xr10c15 WWL10 RWL10 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr11c15 WWL11 RWL11 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr12c15 WWL12 RWL12 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
 xr13c15 WWL13 RWL13 WBL15 WBLB15 RBL15 VDD VSS bitcell8t
-* wire, and the left-out cells of columns 0-14 as load
+* wire, and the left-out cells of columns 0-13 as load
 Cw_rbl0 RBL0 VSS {cw_rbl}
 Cw_wbl0 WBL0 VSS {cw_wbl}
 Cw_wblb0 WBLB0 VSS {cw_wbl}
@@ -225,7 +241,6 @@ Cw_rbl_rest10 RBL10 VSS {cw_rbl_rest}
 Cw_rbl_rest11 RBL11 VSS {cw_rbl_rest}
 Cw_rbl_rest12 RBL12 VSS {cw_rbl_rest}
 Cw_rbl_rest13 RBL13 VSS {cw_rbl_rest}
-Cw_rbl_rest14 RBL14 VSS {cw_rbl_rest}
 Cw_rwl14 RWL14 VSS {cw_wl}
 Cw_wwl14 WWL14 VSS {cw_wl}
 Cw_rwl15 RWL15 VSS {cw_wl}
@@ -262,8 +277,8 @@ Cw_wwl13 WWL13 VSS {cw_wl}
 * ---- sense columns and output loads ----------------------------------------------------------
 * Two staggered rows, as in isaram: an even bit's RBL runs through its odd neighbour's drawn
 * cell as the shielded RBLN feed-through, and a second-row cell ties its RBLN track to its
-* RREF. At the read of row 14, column 14 reads 0 inside column 15's cell while column 15
-* reads 1.
+* RREF. At the reads of row 14, column 14 reads 0 inside column 15's cell while column 15
+* reads 1; at the read of row 15 the two swap.
 xsc0 PRE_B VREF RBL0 RREF0 RREF0 SAE ISO Q0 VDDP VDD VSS sense_col
 xsc1 PRE_B VREF RBL1 RBL0 RREF1 SAE ISO Q1 VDDP VDD VSS sense_col
 xsc2 PRE_B VREF RBL2 RREF2 RREF2 SAE ISO Q2 VDDP VDD VSS sense_col
@@ -315,7 +330,22 @@ xl15 Q15 VSS VSS VDD VDD ql15 sky130_fd_sc_hd__inv_1
 Cw_q15 Q15 VSS 5f
 
 * ---- stored data -----------------------------------------------------------------------------
-* column 15: 1 in row 14, 0 elsewhere; columns 0-14: a checkerboard in rows 14 and 15
+* column 15: 1 in row 14, 0 elsewhere; column 14: 1 in row 15, 0 elsewhere; columns 0-13: a
+* checkerboard in rows 14 and 15
+.ic v(xr0c14.q)=0 v(xr0c14.qb)={vdd}
+.ic v(xr1c14.q)=0 v(xr1c14.qb)={vdd}
+.ic v(xr2c14.q)=0 v(xr2c14.qb)={vdd}
+.ic v(xr3c14.q)=0 v(xr3c14.qb)={vdd}
+.ic v(xr4c14.q)=0 v(xr4c14.qb)={vdd}
+.ic v(xr5c14.q)=0 v(xr5c14.qb)={vdd}
+.ic v(xr6c14.q)=0 v(xr6c14.qb)={vdd}
+.ic v(xr7c14.q)=0 v(xr7c14.qb)={vdd}
+.ic v(xr8c14.q)=0 v(xr8c14.qb)={vdd}
+.ic v(xr9c14.q)=0 v(xr9c14.qb)={vdd}
+.ic v(xr10c14.q)=0 v(xr10c14.qb)={vdd}
+.ic v(xr11c14.q)=0 v(xr11c14.qb)={vdd}
+.ic v(xr12c14.q)=0 v(xr12c14.qb)={vdd}
+.ic v(xr13c14.q)=0 v(xr13c14.qb)={vdd}
 .ic v(xr0c15.q)=0 v(xr0c15.qb)={vdd}
 .ic v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
 .ic v(xr2c15.q)=0 v(xr2c15.qb)={vdd}
@@ -364,36 +394,68 @@ Cw_q15 Q15 VSS 5f
 .ic v(xr15c15.q)=0 v(xr15c15.qb)={vdd}
 
 * ---- measurement -----------------------------------------------------------------------------
+* Column 15 (odd, first row) reads 1, 0, 1 and column 14 (even, second row) reads 0, 1, 0 at
+* edges 1 to 3. Each column's own figures carry its number; the unnumbered ones are the worse
+* of the two.
 .csparam vhalf={vdd/2}
-.save v(CLK) v(Q15) v(SAE) v(RDEN) v(PRE_B) v(VDD) v(RBL15) v(rref15) v(xdec.sel14) v(xdec.sel15) v(RWL15)
+.save v(CLK) v(Q15) v(Q14) v(SAE) v(RDEN) v(PRE_B) v(VDD) v(RBL15) v(rref15) v(RBL14) v(rref14)
++ v(xdec.sel14) v(xdec.sel15) v(RWL15)
 .control
 set num_threads=1
-tran 0.05n 125n 0 0.125n
+tran 0.05n 128n 0 0.125n
 
-* access: the slower transition of Q15, CLK pin 50 % to Q15 50 %
+* access: the slower transition of each Q, CLK pin 50 % to Q 50 %
 meas tran t_e2 when v(CLK)=$&vhalf rise=2
 meas tran t_e3 when v(CLK)=$&vhalf rise=3
 meas tran t_q0 when v(Q15)=$&vhalf fall=1 from=t_e2
 meas tran t_q1 when v(Q15)=$&vhalf rise=1 from=t_e3
-let t_fall_ns = (t_q0 - t_e2)*1e9
-let t_rise_ns = (t_q1 - t_e3)*1e9
-let t_access_ns = (t_fall_ns + t_rise_ns + abs(t_fall_ns - t_rise_ns))/2
+let t_fall15_ns = (t_q0 - t_e2)*1e9
+let t_rise15_ns = (t_q1 - t_e3)*1e9
+let t_access15_ns = (t_fall15_ns + t_rise15_ns + abs(t_fall15_ns - t_rise15_ns))/2
+meas tran t14_q1 when v(Q14)=$&vhalf rise=1 from=t_e2
+meas tran t14_q0 when v(Q14)=$&vhalf fall=1 from=t_e3
+let t_rise14_ns = (t14_q1 - t_e2)*1e9
+let t_fall14_ns = (t14_q0 - t_e3)*1e9
+let t_access14_ns = (t_fall14_ns + t_rise14_ns + abs(t_fall14_ns - t_rise14_ns))/2
+let t_access_ns = (t_access14_ns + t_access15_ns + abs(t_access14_ns - t_access15_ns))/2
+let t_fall_ns = (t_fall14_ns + t_fall15_ns + abs(t_fall14_ns - t_fall15_ns))/2
+let t_rise_ns = (t_rise14_ns + t_rise15_ns + abs(t_rise14_ns - t_rise15_ns))/2
 
 * margins: V(RBL) - V(RREF) at SAE's 50 % rise; the swing of the read 0 from PRE_B rising
 meas tran t_pre2 when v(PRE_B)=$&vhalf rise=2
+meas tran t_pre3 when v(PRE_B)=$&vhalf rise=3
 meas tran t_sae2 when v(SAE)=$&vhalf rise=2
 meas tran t_sae3 when v(SAE)=$&vhalf rise=3
+meas tran vdd_2 find v(VDD) at=t_sae2
+meas tran vdd_3 find v(VDD) at=t_sae3
+
+* column 15: read 0 at edge 2, read 1 at edge 3
 meas tran rbl_pre find v(RBL15) at=t_pre2
 meas tran rbl_0 find v(RBL15) at=t_sae2
 meas tran rref_0 find v(rref15) at=t_sae2
 meas tran rbl_1 find v(RBL15) at=t_sae3
 meas tran rref_1 find v(rref15) at=t_sae3
-meas tran vdd_1 find v(VDD) at=t_sae3
-let rbl_swing_mv = (rbl_pre - rbl_0)*1e3
-let read0_margin_mv = (rref_0 - rbl_0)*1e3
-let read1_margin_mv = (rbl_1 - rref_1)*1e3
-* VDD - V(RBL15) at SAE for the stored 1
-let vdd_minus_rbl_mv = (vdd_1 - rbl_1)*1e3
+let rbl_swing15_mv = (rbl_pre - rbl_0)*1e3
+let read0_margin15_mv = (rref_0 - rbl_0)*1e3
+let read1_margin15_mv = (rbl_1 - rref_1)*1e3
+let vdd_minus_rbl15_mv = (vdd_3 - rbl_1)*1e3
+
+* column 14: read 1 at edge 2, read 0 at edge 3
+meas tran rbl14_1 find v(RBL14) at=t_sae2
+meas tran rref14_1 find v(rref14) at=t_sae2
+meas tran rbl14_pre find v(RBL14) at=t_pre3
+meas tran rbl14_0 find v(RBL14) at=t_sae3
+meas tran rref14_0 find v(rref14) at=t_sae3
+let rbl_swing14_mv = (rbl14_pre - rbl14_0)*1e3
+let read0_margin14_mv = (rref14_0 - rbl14_0)*1e3
+let read1_margin14_mv = (rbl14_1 - rref14_1)*1e3
+let vdd_minus_rbl14_mv = (vdd_2 - rbl14_1)*1e3
+
+* the lesser swing and margins, the larger VDD - V(RBL) for a stored 1
+let rbl_swing_mv = (rbl_swing14_mv + rbl_swing15_mv - abs(rbl_swing14_mv - rbl_swing15_mv))/2
+let read0_margin_mv = (read0_margin14_mv + read0_margin15_mv - abs(read0_margin14_mv - read0_margin15_mv))/2
+let read1_margin_mv = (read1_margin14_mv + read1_margin15_mv - abs(read1_margin14_mv - read1_margin15_mv))/2
+let vdd_minus_rbl_mv = (vdd_minus_rbl14_mv + vdd_minus_rbl15_mv + abs(vdd_minus_rbl14_mv - vdd_minus_rbl15_mv))/2
 
 * decode-to-enable at edge 2: RDEN's rise after the later of sel15 rising and sel14 falling
 meas tran t_sel_up when v(xdec.sel15)=$&vhalf rise=1 from=t_e2
@@ -407,7 +469,7 @@ meas tran t_saef when v(SAE)=$&vhalf fall=2
 meas tran t_pref when v(PRE_B)=$&vhalf fall=2
 let sae_to_pre_ns = (t_pref - t_saef)*1e9
 
-* split of the read 0 at edge 2: row select, enable, wordline, bitline to SAE, latch to Q
+* split of column 15's read 0 at edge 2: row select, enable, wordline, bitline to SAE, latch to Q
 meas tran t_rwl when v(RWL15)=$&vhalf rise=1 from=t_e2
 let split_sel_ns = (t_sel - t_e2)*1e9
 let split_enable_ns = (t_en - t_sel)*1e9
@@ -415,6 +477,8 @@ let split_wordline_ns = (t_rwl - t_en)*1e9
 let split_bitline_ns = (t_sae2 - t_rwl)*1e9
 let split_latch_q_ns = (t_q0 - t_sae2)*1e9
 print t_access_ns t_fall_ns t_rise_ns rbl_swing_mv read0_margin_mv read1_margin_mv vdd_minus_rbl_mv dec_en_margin_ps sae_to_pre_ns
+print t_access15_ns t_fall15_ns t_rise15_ns rbl_swing15_mv read0_margin15_mv read1_margin15_mv vdd_minus_rbl15_mv
+print t_access14_ns t_fall14_ns t_rise14_ns rbl_swing14_mv read0_margin14_mv read1_margin14_mv vdd_minus_rbl14_mv
 print split_sel_ns split_enable_ns split_wordline_ns split_bitline_ns split_latch_q_ns
 .endc
 .end

@@ -121,15 +121,17 @@ ripple-iso-pd:
 	  echo "ripple-iso-pd: retention_errors = $$n, the planted case is caught"
 
 # ---- offset bisection with its trip point outside the window (V4) ----------------------------
-# The copy's offset bench carries a 60 mV reference offset, so its run at tt must fail. The
-# record passes only if signoff reports ngspice's exit status 1 and the run's log holds the
-# bench's window-edge message, so that a failure of another kind is not taken for this one.
+# The copy's offset bench carries a 60 mV reference offset on both cells, so its run at tt must
+# fail. The record passes only if signoff reports ngspice's exit status 1 and the run's log
+# holds the bench's window-edge message for each cell, so that a failure of another kind is not
+# taken for this one.
 EDGE_OUT := $(abspath $(RECORD_OUT))/offset_window_edge
 offset-window-edge:
 	$(call patched_copy,$(EDGE_OUT),tests/cases/faults/bench_offset_window_edge.patch)
 	cd $(EDGE_OUT)/tree && signoff sim signoff/isaram.toml offset --corner tt --samples 0 \
 	  --out $(EDGE_OUT)/run > $(EDGE_OUT)/sim.log 2>&1; rc=$$?; cat $(EDGE_OUT)/sim.log; \
 	  if [ $$rc -eq 1 ] && grep -q 'ngspice: exit code 1' $(EDGE_OUT)/sim.log \
-	    && grep -q "offset bisection ended at the window's edge" $(EDGE_OUT)/run/spec/offset/tt/run.log; \
-	  then echo "offset-window-edge: the patched run failed at the window's edge, as it must"; \
+	    && [ $$(grep -c "offset bisection ended at the window's edge" $(EDGE_OUT)/run/spec/offset/tt/run.log) -eq 2 ] \
+	    && grep -q "second-row offset bisection ended at the window's edge" $(EDGE_OUT)/run/spec/offset/tt/run.log; \
+	  then echo "offset-window-edge: the patched run failed at the window's edge for both cells, as it must"; \
 	  else echo "offset-window-edge: the patched run did not fail at the window's edge (exit $$rc)"; exit 1; fi
