@@ -7,10 +7,10 @@ Isaram design review
 
 The plan was reviewed before any circuit (findings R1 to R11), a second reading added S1 to S3,
 and a reading of the landed first cut added L1 to L5. Later work that changed the architecture
-was held to the same standard, and the cases it found are C1 to C10. The review of the CI cuts
-added V4 to V6. Each case is given once,
-with the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it with the figure it printed.
+was held to the same standard, and the cases it found are C1 to C10. The review of the drawn
+column added V1 to V3 (V3 stands open in the pending list), and the review of the CI cuts added
+V4 to V6. Each case is given once, with the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it with the figure it printed.
 
 Unless a cell names another run, figures are from the clean-clone CI run of commit 529b1f7
 (``.ci/run``, ``signoff run signoff/isaram.toml``, 2026-12-26), whose transistor figures equal
@@ -287,6 +287,37 @@ The following table holds every case.
        schematic, at tt and ss_cold.
      - Drawn column at ss_cold, wrong reads of 16: 0 at the default, 6 with reltol 2e-3, 13
        with trtol 20, 0 with chgtol 1e-16.
+   * - V1
+     - serious
+     - No CI row held the trip point of the second-row sense amps (the even bits), which take
+       RBL through the first row's RBLN track and tie their own RBLN track to RREF. The offset
+       bench held only the first-row wiring, and access read column 15 (first row), so a
+       systematic second-row shift of about −118 to +78 mV passed CI.
+     - The offset bench holds both wirings, each cell on its own column load and bench-held
+       reference: the second cell's RBL on the first cell's RBLN track, its RBLN tied to its
+       RREF. It prints offset_mv and offset2_mv, and the window-edge exit holds for both
+       (design notes, section 13). access reads column 14 as well.
+     - Own rows offset_nominal_second_row (every corner), offset_mean_second_row,
+       offset_sigma_second_row and its stretch row (30 samples at tt), and
+       trip_point_second_row in signoff/sense_col.toml. ``signoff sim`` of ``offset`` and
+       ``access`` on commit 1d8792a, extracted column.
+     - Second-row trip point −1.26 to +1.06 mV over the five corners (1.06 at ss_cold). Over
+       30 samples at tt σ 5.62 mV, mean 1.20 mV (stretch missed). Column 14's read-1 margin
+       86.9 mV at fs_cold. The planted layout fault: 16.57 and 17.07 mV at tt.
+   * - V2
+     - minor
+     - The swing and read-0 margin were quoted for the lighter bitline. An even bit's RBL also
+       carries the 50 µm RBLN track through its neighbour's cell, and access measured RBL15, an
+       odd bit.
+     - access holds column 14 whole (rows 0 to 13 holding 0 with their read stacks on) and
+       measures both columns. It prints each column's figures, and the later access time and
+       the lesser swing and margins under the rows' names.
+     - Rows access_time, rbl_swing, access_read1_margin and access_read0_margin on the worse of
+       columns 14 and 15. ``signoff sim`` of ``access`` at five corners on commit 1d8792a,
+       extracted column.
+     - Column 14 is the weaker at every corner: swing 367.8 mV at ss_cold (column 15 425.8),
+       read-0 margin 197.6 mV at fs_cold (241.9). Column 15 stays the slower, 3.994 ns at
+       ss_cold against 3.974.
    * - V4
      - minor
      - The offset bisection spans ±40 mV in 12 steps and had no edge check. A trip point

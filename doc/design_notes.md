@@ -1148,3 +1148,80 @@ edges, because every next-state function of the wake path forces its flop with P
 that only looked after the wake would therefore pass without any reset. The reset test samples
 from the assertion of RST_N onwards, through four edges with PD high before the wake, so the
 run without reset counts all four outputs (reset_unknowns = 4) and the run with reset counts 0.
+
+## 13. Second-row sense amps and the heavier bitline
+
+The even bits' sense amps sit in the second row. Each takes its RBL through its odd neighbour's
+RBLN feed-through and ties its own RBLN track to its RREF (section 7). Figures in this section
+are `signoff sim` runs of the extracted sense column on commit 1d8792a, against the same runs on
+commit c21f53f before it.
+
+**No row held the second-row trip point.** The offset bench held one cell whose RBLN sat on a
+precharged source (5 kohm and 50 fF), the first row's wiring only, and access read column 15, an
+odd bit. A systematic shift of the second row's trip point would have passed CI. Fix: the offset
+bench holds two cells, each on its own column load of 16 read ports, its own bench-held
+reference and its own PRE_B and SAE drivers. The first cell's RBLN track is the second cell's
+RBL, so the line beside it is precharged and loaded as in the macro, and the second cell's RBLN
+is tied to its RREF. Both bisections run in the same 12 transients, and a bound left at the
+window's edge in either one ends the run with status 1. The bench prints offset_mv for the first
+cell, as before, and offset2_mv for the second. The own rows offset_nominal_second_row (every
+corner), offset_mean_second_row, offset_sigma_second_row and its stretch row (30 samples at tt),
+and trip_point_second_row in the sense column's configuration hold offset2_mv.
+
+The nominal trip points (mV, no mismatch) from signoff/isaram.toml are given in the following
+table.
+
+| Corner  | offset_mv, one cell (c21f53f) | offset_mv, two cells | offset2_mv |
+|---------|------------------------------:|---------------------:|-----------:|
+| tt      | 0.456                         | 0.454                | 0.739      |
+| ss_cold | 0.961                         | 0.960                | 1.064      |
+| ff_hot  | 0.126                         | 0.163                | 0.739      |
+| fs_cold | −1.373                        | −1.375               | −1.262     |
+| sf_hot  | −0.385                        | −0.386               | 0.014      |
+
+The first-row figure moved by 0.002 mV or less except at ff_hot, where it moved 0.036 mV. That
+is under two steps of the bisection (0.0195 mV a step), so the line on the first cell's RBLN,
+now the second cell's input with its own kick at SAE, leaves the first cell's trip point where
+it was. The sense column's configuration (signoff/sense_col.toml) gave offset_mv 0.450, 1.039
+and 0.145 mV at tt, ss_cold and ff_hot with one cell, 0.488, 1.077 and 0.182 with two, and
+offset2_mv 0.773, 1.182 and 0.721. There the first-row figure moved by 0.037 mV, two steps, at
+each of the three corners. Over 30 samples at tt the first-row offset has a sigma of 5.69 mV and
+a mean of −1.09 mV, and the second-row offset a sigma of 5.62 mV and a mean of 1.20 mV. The
+one-cell bench gave 5.72 mV and −0.35 mV over its 30 samples. The samples are other draws than
+before (the first-row offsets of the two runs correlate at −0.02, sample by sample), because the
+bench now holds twice the devices that the fixed seeds draw for. Both sigmas miss the 4 mV
+stretch rows.
+
+`make offset-window-edge` moves both references 60 mV and now passes only when the run fails
+with both cells' messages. It did. The planted layout fault (XN's riser 0.42 um wide), run on a
+patched copy at tt, gave offset_mv = 16.57 mV (16.53 before), so offset_nominal still fails, and
+offset2_mv = 17.07 mV.
+
+**Swing and read-0 margin were quoted for the lighter bitline.** An even bit's RBL also carries
+the 50 um RBLN track through its neighbour's cell, and access measured RBL15 alone. Fix: access
+holds column 14 whole as well. Its rows 0 to 13 hold 0 with their read stacks on, as column 15's
+do, so that each column's read 1 meets the worst leakage, and the estimated gate load of the
+rows left out falls from 15 to 14 cells. Column 15 reads 1, 0, 1 and column 14 reads 0, 1, 0 at
+edges 1 to 3, so both columns read both values at the measured edges with the stimulus
+unchanged. Each column's figures are printed with its number (t_access14_ns, rbl_swing14_mv,
+read0_margin14_mv, read1_margin14_mv and the same with 15), and the later access time and the
+lesser swing and margins are printed under the rows' names. The transient runs to 128 ns so that
+column 14's read 0 at edge 3 ends inside it, with trtol and the step unchanged. The following
+table gives the figures of the two columns (column 14 against column 15).
+
+| Corner  | t_access (ns) | rbl_swing (mV) | read-1 margin (mV) | read-0 margin (mV) |
+|---------|---------------|----------------|--------------------|--------------------|
+| tt      | 2.478 / 2.486 | 362.8 / 424.1  | 95.9 / 102.3       | 254.7 / 311.4      |
+| ss_cold | 3.974 / 3.994 | 367.8 / 425.8  | 87.0 / 91.7        | 269.5 / 323.4      |
+| ff_hot  | 1.941 / 1.943 | 434.9 / 513.2  | 105.5 / 112.7      | 315.0 / 387.3      |
+| fs_cold | 3.030 / 3.039 | 294.1 / 342.0  | 86.9 / 92.1        | 197.6 / 241.9      |
+| sf_hot  | 3.043 / 3.052 | 390.8 / 453.2  | 87.1 / 91.7        | 290.7 / 347.7      |
+
+Column 14 is the weaker column at every corner, by 48 to 78 mV of swing, 44 to 72 mV of read-0
+margin and 4.6 to 7.2 mV of read-1 margin, and column 15 stays the slower by 0.002 to 0.020 ns.
+rbl_swing is 367.8 mV at ss_cold against at least 250 mV, and the least read-0 margin is 197.6
+mV at fs_cold. Column 15's own figures moved with the bench's changes: its access time by −0.005
+to +0.015 ns (3.979 to 3.994 ns at ss_cold), its swing by −1.1 to +0.9 mV and its margins by 1.1
+mV or less. The decode-to-enable margin moved by up to 15 ps (453.1 to 468.5 ps at ss_cold),
+which was not traced further. The model bench reads t_access_ns and rbl_swing_mv from this deck,
+so its transistor figures are now the worse column's. It was not run on this commit.
