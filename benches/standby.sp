@@ -11,6 +11,10 @@ Isaram standby: power-down current from a settled state, clock running, macro VD
 .include macro_frame.inc
 .include standby_stim.inc
 
+* The reference tap stays on: pd_current is the VDD pin's alone, the tap draws through its
+* own source, and a VREF source may stay on while the macro is powered down.
+Vtap_off tap_off 0 0
+
 * The operating point's first Newton attempt fails on the stored array after 100 iterations,
 * each slowed by every .ic node, before gmin stepping finds the state. noopiter starts at
 * gmin stepping: the same operating point at every node, in 92 iterations against 193 at

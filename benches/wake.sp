@@ -9,6 +9,9 @@ Isaram wake: data through 2 us of power-down, then wake-up to the first correct 
 .include macro_frame.inc
 .include wake_stim.inc
 
+* reference tap on throughout
+Vtap_off tap_off 0 0
+
 * The operating point's first Newton attempt fails on the stored array after 100 iterations,
 * each slowed by every .ic node, before gmin stepping finds the state. noopiter starts at gmin
 * stepping: the same operating point at every printed node and corner, in about half the time
