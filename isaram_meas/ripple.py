@@ -5,7 +5,7 @@ import sys
 
 from .expect import read_expect
 from .pattern import VDD_NAME, count_errors
-from .wake import PD_NAME, wake_time
+from .wake import CLK_NAME, PD_NAME, READY_NAME, first_after, wake_time
 from .waves import WaveError, read_wrdata
 
 BIN_NS              = 1.0
@@ -14,6 +14,10 @@ SAE_NAME            = "v(xdut.sae)"
 RBL_NAME            = "v(xdut.rbl{bit})"
 RREF_NAME           = "v(xdut.rref{bit})"
 SAMPLE_AFTER_EDGE_S = 30e-9
+VREF_NAME           = "v(vref)"
+VREF_RATIO          = 17 / 18
+VREF_BAND_V         = 1e-3
+VREF_STEP_S         = 0.1e-9
 
 
 def sae_rise(waves, t_sample):
@@ -78,6 +82,38 @@ def retention_rows(waves, rows):
     return kept
 
 
+def vref_wake(waves, period):
+    # VREF's deviation from 17/18 of VDD, so that VDD's own dip at the header's inrush is not
+    # counted, is compared with itself one ripple period later, which a settled VREF repeats.
+    # The figure is the time from PD's last fall to the last point at which the two differ by
+    # more than the band, up to the first CLK edge after READY rose (the first read).
+    vdd = max(waves.vector(VDD_NAME))
+    releases = waves.crossings(PD_NAME, vdd / 2, rising=False)
+    if not releases:
+        raise WaveError("PD never falls: no release")
+    t_rel = releases[-1]
+    t_ready = first_after(waves.crossings(READY_NAME, vdd / 2, rising=True), t_rel, "READY rise")
+    t_edge = first_after(waves.crossings(CLK_NAME, vdd / 2, rising=True), t_ready, "CLK edge")
+    t_stop = t_edge - period
+    if t_stop <= t_rel:
+        raise WaveError("the first read after the release comes within one ripple period of it")
+
+    def deviation(t):
+        return waves.at(VREF_NAME, t) - VREF_RATIO * waves.at(VDD_NAME, t)
+
+    last_out = None
+    for i in range(int((t_stop - t_rel) / VREF_STEP_S) + 1):
+        t = t_rel + i * VREF_STEP_S
+        if abs(deviation(t) - deviation(t + period)) > VREF_BAND_V:
+            last_out = t
+    if last_out is None:
+        return 0.0
+    if last_out > t_stop - 2 * VREF_STEP_S:
+        raise WaveError(f"VREF is not within {VREF_BAND_V * 1e3:g} mV of its settled level "
+                        f"by the first read after the release")
+    return last_out - t_rel
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -95,6 +131,7 @@ def main(argv=None):
         mid = (max(rip) + min(rip)) / 2
         edges = waves.crossings(RIPPLE_NAME, mid, rising=True)
         covered, nbins = phase_coverage([sae_rise(waves, t) for t, _a, _w in rows], edges)
+        t_vref = vref_wake(waves, (edges[-1] - edges[0]) / (len(edges) - 1))
     except WaveError as err:
         print(f"ripple: {err}", file=sys.stderr)
         return 1
@@ -104,6 +141,7 @@ def main(argv=None):
     print(f"retention_reads = {len(kept)}")
     print(f"t_wake_ns = {t_wake * 1e9:.2f}")
     print(f"vdd_minus_vddp_mv = {gap * 1e3:.2f}")
+    print(f"vref_wake_ns = {t_vref * 1e9:.2f}")
     print(f"read1_margin_mv = {m1:.2f}")
     print(f"read0_margin_mv = {m0:.2f}")
     print(f"phases_covered = {covered}")

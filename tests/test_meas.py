@@ -272,6 +272,89 @@ def test_retention_with_no_read_after_pd_fails():
         ripple.retention_rows(_pd_waves(80.0), [(30 * NS, 0, 0x5555), (70 * NS, 1, 0x5555)])
 
 
+# ---- ripple: VREF after the release ---------------------------------------------------------
+
+RIPPLE_NS = 21.0
+
+
+def _square(t_ns):
+    # +-1 square of the ripple period with 1 ns edges
+    phase = t_ns % RIPPLE_NS
+    half = RIPPLE_NS / 2
+    if phase < 1:
+        return -1 + 2 * phase
+    if phase < half:
+        return 1.0
+    if phase < half + 1:
+        return 1 - 2 * (phase - half)
+    return -1.0
+
+
+def _vref_waves(tau_ns, blips=(), dip_mv=0.0):
+    # PD high from 20 to 60 ns with VREF off, READY rising at 160 ns, CLK every 40 ns from 20 ns.
+    # VREF is 17/18 of VDD with a periodic lag, plus its rise from 0 after the release; blips
+    # are (start_ns, mV) pulses 1 ns long on VREF alone; dip_mv lowers VDD from 100 to 130 ns.
+    step = 0.05
+    tt, vec = [], {n: [] for n in ("v(vdd)", "v(vref)", "v(pd)", "v(ready)", "v(clk)")}
+    for i in range(int(300 / step) + 1):
+        t = i * step
+        vdd = VDD + 0.025 * _square(t) - (dip_mv * 1e-3 if 100 <= t < 130 else 0.0)
+        level = 17 / 18 * vdd + 0.01 * _square(t - 3.0)
+        if 20 <= t < 60:
+            vref = 0.0
+        elif t >= 60:
+            vref = level - level * 2.718281828 ** (-(t - 60) / tau_ns)
+        else:
+            vref = level
+        for start, mv in blips:
+            if start <= t < start + 1:
+                vref += mv * 1e-3
+        tt.append(t * NS)
+        vec["v(vdd)"].append(vdd)
+        vec["v(vref)"].append(vref)
+        vec["v(pd)"].append(VDD if 20 <= t < 60 else 0.0)
+        vec["v(ready)"].append(VDD if t >= 160 else 0.0)
+        vec["v(clk)"].append(VDD if (t % 40) >= 20 else 0.0)
+    return make_waves(tt, vec)
+
+
+@pytest.mark.parametrize("tau_ns", [3.0, 6.0])
+def test_vref_wake_known_answer(tau_ns):
+    # the rise from about 1.6 V is within 1 mV after tau ln(1.6 V / 1 mV)
+    import math
+    want = tau_ns * math.log(17 / 18 * VDD / 1e-3)
+    got = ripple.vref_wake(_vref_waves(tau_ns), RIPPLE_NS * NS) / NS
+    assert abs(got - want) < 1.0
+
+
+def test_vref_wake_ignores_a_vdd_dip_that_vref_follows():
+    assert ripple.vref_wake(_vref_waves(3.0, dip_mv=3.0), RIPPLE_NS * NS) / NS < 25
+
+
+def test_vref_wake_counts_a_vdd_dip_that_vref_does_not_follow():
+    w = _vref_waves(3.0, dip_mv=3.0)
+    w.columns["v(vref)"] = _vref_waves(3.0).columns["v(vref)"]
+    assert abs(ripple.vref_wake(w, RIPPLE_NS * NS) / NS - (130.0 - 60.0)) < 0.2
+
+
+@pytest.mark.parametrize("blips", [((100.0, 2.0), (120.0, 3.0)), ((100.0, 3.0), (120.0, 2.0))])
+def test_vref_wake_is_the_last_excursion_in_either_order(blips):
+    got = ripple.vref_wake(_vref_waves(3.0, blips), RIPPLE_NS * NS) / NS
+    assert abs(got - (121.0 - 60.0)) < 0.2
+
+
+def test_vref_wake_not_settled_by_the_read_fails():
+    with pytest.raises(WaveError):
+        ripple.vref_wake(_vref_waves(20.0), RIPPLE_NS * NS)
+
+
+def test_vref_wake_without_vref_fails():
+    w = _vref_waves(3.0)
+    del w.columns["v(vref)"]
+    with pytest.raises(WaveError):
+        ripple.vref_wake(w, RIPPLE_NS * NS)
+
+
 # ---- standby: stored state of every cell ------------------------------------------------------
 
 STATE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
