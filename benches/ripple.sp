@@ -31,14 +31,15 @@ rusage all
 meas tran vddp_off min v(xdut.vddp) from=$&t_pdedge to=$&t_release
 print vddp_off
 
-* the tap while off: 80 whole ripple periods from 500 ns after the PD edge, VREF settled
+* the tap while off, over 80 whole ripple periods from 500 ns after the PD edge, and VREF at
+* the release
 let t_off0 = t_pdedge + 500e-9
 let t_off1 = t_off0 + 80*rip_period
 meas tran i_tap_off avg i(vitap) from=$&t_off0 to=$&t_off1
-meas tran vref_off max v(vref) from=$&t_off0 to=$&t_off1
+meas tran vref_pd find v(vref) at=$&t_release
 let tap_off_na = i_tap_off*1e9
-let vref_off_mv = vref_off*1e3
-print tap_off_na vref_off_mv
+let vref_pd_mv = vref_pd*1e3
+print tap_off_na vref_pd_mv
 
 * waves for isaram_meas.ripple
 set wr_singlescale
