@@ -7,8 +7,9 @@ Isaram design review
 
 The plan was reviewed before any circuit (findings R1 to R11), a second reading added S1 to S3,
 and a reading of the landed first cut added L1 to L5. Later work that changed the architecture
-was held to the same standard, and the cases it found are C1 to C10. The review of the CI cuts
-added V4 to V6. Each case is given once,
+was held to the same standard, and the cases it found are C1 to C10. The review of the drawn
+column, the model and the logic added V3, and the review of the CI cuts added V4 to V6. Each
+case is given once,
 with the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with the figure it printed.
 
@@ -287,6 +288,28 @@ The following table holds every case.
        schematic, at tt and ss_cold.
      - Drawn column at ss_cold, wrong reads of 16: 0 at the default, 6 with reltol 2e-3, 13
        with trtol 20, 0 with chgtol 1e-16.
+   * - V3
+     - serious
+     - The L1 mend halved the benches' tap resistance (74.1 µA at tt) instead of mending the
+       cause, the latch's kick returning while PRE_B already joins RREF to VREF. Counted with
+       the tap, read power was 278.5 + 133.4 = 411.9 µW, over 400 µW. In power-down that tap
+       would draw 12 to 15 times the 5 µA limit unless switched off, and nothing said whether
+       it may be.
+     - The tap is back to 18 units of 0.35 x 1.75 µm (37 µA at tt) in every bench. The pattern
+       bench prints read power with the tap, held at 400 µW at tt by the own row
+       read_power_tap. The datasheet (section 3.1) lets the VREF source be off from edge k+1 to
+       PD falling, and the ripple run switches its tap exactly so through a kit pfet. The cause
+       of the settling loss is left to a mend of the sense amp, so vref_settle is not met on
+       this tap yet.
+     - ``pattern`` at tt (rows read_power, read_power_tap). ``ripple`` at the five corners with
+       the tap off in power-down (rows function, wake_time, retention_errors and the ripple
+       margins, with vref_wake_ns and tap_off_na printed). ``vref_step`` at the five corners
+       (row vref_settle). ``signoff sim``, commits d9c9cf1 and 89a23ea.
+     - Read power 278.4 µW, 345.0 µW with the tap, tap 37.0 µA (tt). Ripple: 0 errors and 0
+       retention errors at all five corners, t_wake 160.90 to 163.22 ns, VREF within 1 mV 87.9
+       to 102.2 ns after PD falls, the tap 3.9 to 10.2 nA while off. vref_settle left open, not
+       met yet: 1.71 mV (sf_hot), 1.68 mV (ss_cold) and 1.04 mV (fs_cold) over the 1 mV row,
+       0.96 mV (tt) and 0.66 mV (ff_hot) within it.
    * - V4
      - minor
      - The offset bisection spans ±40 mV in 12 steps and had no edge check. A trip point

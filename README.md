@@ -58,7 +58,10 @@ The macro's pins are given below in their SPICE order.
 
 VREF is loaded by the 16 columns' precharge at every read. To keep the RBL-RREF gap within
 1 mV over consecutive reads at 25 MHz, its source must stay under about 1.6 kΩ with the
-macro's own VREF decoupling (design notes, section 8.2).
+macro's own VREF decoupling (design notes, section 8.2). The benches' tap (37 µA at tt,
+2.3 to 2.8 kΩ) lies above that, and vref_settle is missed on it at ss_cold, fs_cold and
+sf_hot (design notes, section 8.4). The VREF source may be off from the edge after the one
+that samples PD high until PD falls (datasheet, section 3.1).
 
 ## 3. Results
 

@@ -72,13 +72,48 @@ The macro is specified and simulated over the conditions below.
 | VREF source resistance at 25 MHz  |       |       | 1.6   | kΩ   |
 | Q load (kit inv_1 and wire)       |       |       | 5     | fF of wire |
 
-The VREF source is loaded by the 16 columns' precharge at every read. Above about 1.6 kΩ the
-RBL-RREF gap settles by more than 1 mV between consecutive reads at 25 MHz (design notes,
-section 8.2). The benches feed VREF from 18 kit poly resistors in series between VDD and VSS
-(1.14 to 1.40 kΩ Thevenin over the corners, 74 µA at tt).
-
 The five corners of the tables below are tt (1.8 V, 25 °C), ss_cold (ss, 1.62 V, −40 °C),
 ff_hot (ff, 1.98 V, 85 °C), fs_cold (fs, 1.62 V, −40 °C) and sf_hot (sf, 1.62 V, 85 °C).
+
+### 3.1 VREF source
+
+The VREF source is loaded by the 16 columns' precharge at every read. With the present sense
+amp, the RBL-RREF gap settles by more than 1 mV between consecutive reads at 25 MHz above about
+1.6 kΩ (design notes, sections 8.2 and 8.4), which sets the limit in the table above.
+
+The benches feed VREF from a tap of 18 identical kit poly units (res_high_po, 0.35 x 1.75 µm)
+between VDD and VSS, one above VREF and 17 below, so VREF is 17/18 of VDD at every corner. Its
+Thevenin resistance is 2.3 to 2.8 kΩ over the corners, above the 1.6 kΩ limit, and it draws
+37.0 µA at tt. The tap's top is a kit pfet switch of about 1 % of that resistance. The
+following table gives the tap's figures (`signoff sim` at each corner on the commits named,
+extracted sense column). The ripple figures are those of the run of section 6, with the tap
+switched off in power-down as described below.
+
+| figure                                            | tt     | ss_cold | ff_hot | fs_cold | sf_hot | run |
+|---------------------------------------------------|-------:|--------:|-------:|--------:|-------:|-----|
+| tap current (µA)                                  | 37.0   |         |        |         |        | pattern, 89a23ea |
+| read power with the tap (µW)                      | 345.0  |         |        |         |        | pattern, 89a23ea |
+| gap lost over five reads, vref_settle ≤ 1 mV (mV) | 0.96   | 1.68    | 0.66   | 1.04    | 1.71   | vref_step, d9c9cf1 |
+| tap current while powered down (nA)               | 6.7    | 10.2    | 3.9    | 4.9     | 7.8    | ripple, 89a23ea and d9c9cf1 |
+| VREF after PD falls, within 1 mV (ns)             | 96.3   | 102.2   | 87.9   | 97.1    | 98.5   | ripple, 89a23ea and d9c9cf1 |
+
+On this tap vref_settle is missed at ss_cold, fs_cold and sf_hot. Read power with the tap is
+held at 400 µW at tt by the project's own row read_power_tap.
+
+The VREF source may be switched off while the macro is powered down, from the rising CLK edge
+k+1 after the edge k that samples PD high (section 6). The access of edge k, which may be a
+read, has sampled VREF by then, and from k+1 on ISO holds PRE_B low and no read starts. The
+source must be on again from PD falling at the release, and VREF must be within 1 mV of its
+level before the first read, which can start at edge E0+3 at the earliest, 120 ns after E0 at
+25 MHz.
+
+The ripple run switches its tap exactly so. While off, VREF falls to about 26 mV and the tap
+draws 3.9 to 10.2 nA. In that run PD falls 39 ns before E0, and VREF is within 1 mV of its level
+87.9 to 102.2 ns after PD falls, that is 48.9 to 63.2 ns after E0. Most of that time follows
+E0, because the header's turn-on lifts VREF by about 30 mV through the columns. A release
+closer to E0 leaves the tap less time to rise before the header turns on, and it was not
+simulated. A source left on in power-down draws its own current (37.0 µA for the benches' tap
+at tt), which is not part of the power-down current of section 5.
 
 ## 4. Timing
 
@@ -126,14 +161,16 @@ access time is given in section 9.
 ## 5. Power
 
 Read power is the average power into the VDD pin over continuous 25 MHz reads of the full
-pattern at tt, with the VREF tap's current reported apart. Power-down current is the average
-VDD current over whole clock periods in a settled power-down with CLK running.
+pattern at tt, given alone and with the benches' VREF tap counted in over the same window.
+Power-down current is the average VDD current over whole clock periods in a settled
+power-down with CLK running, and it leaves out the VREF source.
 
 | parameter                               | figure      | corner | limit    | run |
 |-----------------------------------------|-------------|--------|----------|-----|
-| read power, 25 MHz continuous reads     | 278.5 µW    | tt     | 400 µW   | clean-clone CI, commit 5946579 |
-| VREF tap current                        | 74.1 µA     | tt     |          | same |
-| power-down current                      | 1.287 µA    | ff_hot | 5 µA     | same |
+| read power, 25 MHz continuous reads     | 278.4 µW    | tt     | 400 µW   | `signoff sim` pattern, commit 89a23ea |
+| read power with the VREF tap            | 345.0 µW    | tt     | 400 µW   | same |
+| VREF tap current                        | 37.0 µA     | tt     |          | same |
+| power-down current                      | 1.287 µA    | ff_hot | 5 µA     | clean-clone CI, commit 5946579 |
 | VDDP in power-down                      | 0.46 mV     | ff_hot |          | same |
 
 The power-down current is taken with the written checkerboard held in every cell (0 of 256
@@ -166,10 +203,15 @@ back. The following table gives the figures.
 | release to first correct read, under ripple     | 160.9 to 163.2 ns   | 200 ns  |
 | bits read wrong from PD rising on (17 reads)    | 0 at every corner   | 0       |
 | VDD − VDDP when READY rises                     | 0.23 to 0.68 mV     |         |
+| PD falling to VREF within 1 mV, tap switched    | 87.9 to 102.2 ns    |         |
 | header, HDR_B falling to VDDP at 99 %           | 14.2 to 29.9 ns     | 36 ns   |
 | header inrush, peak VDD current                 | 1.35 to 2.84 mA     | 5 mA    |
 
-Figures are from the clean-clone CI run of commit 5946579, over the five corners. On a flat
+The first four rows are from the ripple runs with the VREF tap switched off from edge k+1 to
+PD falling (section 3.1), `signoff sim` at each corner on commits d9c9cf1 (ss_cold, fs_cold,
+sf_hot) and 89a23ea (tt, ff_hot). Their wake times equal within 0.01 ns those of the
+clean-clone CI run of commit 5946579, whose tap of 74 µA stayed on. The header rows are from
+that CI run, over the five corners. On a flat
 supply (`make wake-flat`, the checkerboard set by .ic, 2 µs of power-down) the wake took
 160.91 to 163.14 ns with no bit lost (commit 5946579, design notes, section 9.6).
 
@@ -184,24 +226,25 @@ the project's own.
 
 | row (locked unless marked *own*)            | limit     | figure, worst            | corner  | from         | run |
 |---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
-| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 5946579 |
-| function, full pattern on the ripple run    | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
+| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | sim 89a23ea |
+| function, full pattern on the ripple run    | 0 bits    | 0                        | all     | extracted    | sim d9c9cf1, 89a23ea |
 | access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 5946579 |
 | access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 5946579 |
 | offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 5946579 |
 | offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 5946579 |
 | rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 5946579 |
-| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
-| wake_time, under ripple                     | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | CI 5946579 |
-| retention_errors, from PD rising on         | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
+| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | sim d9c9cf1, 89a23ea |
+| wake_time, under ripple                     | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | sim d9c9cf1, 89a23ea |
+| retention_errors, from PD rising on         | 0 bits    | 0                        | all     | extracted    | sim d9c9cf1, 89a23ea |
 | pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 5946579 |
-| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt      | extracted    | CI 5946579 |
-| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | CI 5946579 |
-| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                     | ss_cold | extracted    | CI 5946579 |
-| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                     | ss_cold | extracted    | CI 5946579 |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.4 (tap apart, 37 µA) | tt      | extracted    | sim 89a23ea |
+| *own* read_power_tap, with the VREF tap     | ≤ 400 µW  | 345.0                    | tt      | extracted    | sim 89a23ea |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | sim d9c9cf1, 89a23ea |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.9                     | ss_cold | extracted    | sim d9c9cf1, 89a23ea |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.9                     | ss_cold | extracted    | sim d9c9cf1, 89a23ea |
 | *own* standby_state_errors                  | 0 bits    | 0 of 256 cells           | ff_hot  | extracted    | CI 5946579 |
-| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.25                     | fs_cold | extracted    | CI 5946579 |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.92                     | ss_cold | extracted    | CI 5946579 |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.31                     | fs_cold | extracted    | sim d9c9cf1 |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 1.71 (missed)            | sf_hot  | extracted    | sim d9c9cf1 |
 | *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 5946579 |
 | *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 5946579 |
 | *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 5946579 |
@@ -235,6 +278,12 @@ for function_tt and read_power. The main function at the other corners is held o
 run, which writes and reads the same full pattern with 50 mV of square ripple on VDD and
 powers the macro down and wakes it in between. Figures of the benches unchanged since commit
 35a94b6 equal those of its CI run to the last digit.
+
+Runs named "sim" are `signoff sim` runs of one bench at each corner on the commit named, one
+folder a corner, on the tap of 37 µA restored in commit c21f53f, and the ripple runs among them
+switch that tap off in power-down. The CI run of commit 5946579 was made on the former tap of
+74 µA. The access, write_end and model benches hold the tap too, and they were not run again
+on the restored tap.
 
 Under the ripple each row is read on one supply level or on both. Taken over each read from
 its clock edge to 3.3 ns after it (the latch's decision at ss_cold), rows 2, 8 and 13 are read

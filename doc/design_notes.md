@@ -385,6 +385,85 @@ at ss_cold. The following table gives the bench at every corner after the fix.
 The write_end bench had the same fault: at trtol 7 its WEN lag came out 37 to 104 ps longer, so
 it runs at trtol 1 too. The whole-macro benches still run at the default.
 
+### 8.4 Reference tap restored, its cost and power-down
+
+**Settling on the restored tap.** Commit c21f53f put the tap back to 18 units of 0.35 x 1.75 um
+(2.3 to 2.8 kohm Thevenin, 37 uA at tt) in every bench that holds it, so the tap is no longer
+halved to hide the latch's kick. vref_step on the drawn sense column (`signoff sim` at the five
+corners, commit d9c9cf1, folder build/runs/vref_step5) gave the figures below. reads_loss_mv is
+over the 1 mV of vref_settle at ss_cold, fs_cold and sf_hot. The cause is the one of section
+8.2: at SAE the input pair kicks RREF down, and what the reset has not given back when PRE_B
+falls comes back through the precharge device onto VREF. Its mend lies in the sense amp, so
+vref_settle stays missed on this tap until then, and these figures are the ones to compare the
+mend with. On the tap of 0.69 um units the CI run of commit 5946579 gave 0.92 mV at most
+(ss_cold).
+
+| corner  | reads_loss_mv | gap_loss_mv |
+|---------|--------------:|------------:|
+| tt      | 0.956         | 4.12        |
+| ss_cold | 1.679         | 3.36        |
+| ff_hot  | 0.655         | 4.82        |
+| fs_cold | 1.043         | 4.31        |
+| sf_hot  | 1.706         | 3.58        |
+
+**Read power with the tap.** The pattern bench prints read_power_tap_uw, the VDD pin and the tap
+together over the read power's own window, and the own row read_power_tap holds it at 400 uW at
+tt. The pattern at tt (`signoff sim`, commit 89a23ea, build/runs/pattern_tt) read all 32
+words without error, with read_power_uw 278.41 (278.5 in CI 5946579 on the tap of 74 uA), a
+tap current of 37.005 uA and read_power_tap_uw 345.02, 55 uW under the row.
+
+**The tap in power-down.** The datasheet lets the VREF source be switched off from edge k+1 to
+PD falling (section 3.1). Every whole-macro bench now switches the tap's top through a kit pfet
+(`pfet_01v8`, 80 units of 5 x 0.35 um), whose gate node tap_off each deck drives. Its
+on-resistance in operating points of one device is 16 ohm at tt, 25 ohm at ss_cold and sf_hot
+and 13 ohm at ff_hot, about 1 % of the tap's Thevenin resistance, so VREF sits at most about
+0.7 mV under 17/18 of VDD. At L 0.15 um, 40 units of 5 um gave 14 to 22 ohm but leaked 5.3 uA
+when off at ff_hot, against 0.34 nA for the units taken. pattern, standby and wake hold tap_off
+at 0. The ripple run drives it from the PD stimulus through two kit flops on the bench's clock
+and a kit and2: off from edge k+1 (2,120 ns, edge 53), on again as PD falls 1 ns after edge
+111. A switch that followed PD itself would open 1 ns after the edge of the last read (word 9
+at edge 51), while that read may still sample VREF, and so would show more than the datasheet
+allows.
+
+Once the tap is off, VREF falls over some hundreds of ns (from 1.507 V at edge 53 to 0.54 to
+0.65 V 180 ns later and 66 to 119 mV 460 ns later at the three 1.62 V corners) and sits at
+about 26 mV at the release. On release it rises with a time constant of about 10 ns and is
+within 34 to 66 mV of its level by E0 (edge 112) at those corners. The header's turn-on at E0 then lifts it through the columns,
+by 32 mV at sf_hot, and from there it settles through the tap. vref_wake_ns (isaram_meas.ripple)
+is the time from PD falling to the last point at which VREF, less 17/18 of VDD, differs by more
+than 1 mV from its value one ripple period later, up to the first read's edge (edge 115, 159 ns
+after PD falls). The table below gives the ripple run at each corner (`signoff sim`, one
+folder a corner, build/runs/ripple_CORNER), ss_cold, fs_cold and sf_hot on commit d9c9cf1 and
+tt and ff_hot on commit 89a23ea, whose deck differs only in printing VREF at the release.
+For the first three that figure was read from the run's waves at the same time (4,441.1 ns).
+Margins are the least read-1 and read-0 margins at SAE in mV, and t_wake is in ns. tap_off_na
+is the tap's mean current over 80 whole ripple periods from 500 ns after the PD edge. It lies
+above the switch's own leakage in an operating point (0.07 nA at ss_cold, 0.34 nA at ff_hot),
+and the rest of it, capacitive current or the solver's, was not separated.
+
+| corner  | errors | retention | t_wake | read-1 | read-0 | phases | tap_off_na | VREF at release (mV) | vref_wake_ns |
+|---------|--------|-----------|-------:|-------:|-------:|-------:|-----------:|---------------------:|-------------:|
+| tt      | 0      | 0         | 161.60 | 90.74  | 262.73 | 21     | 6.73       | 26.36                | 96.3         |
+| ss_cold | 0      | 0         | 163.22 | 78.85  | 251.77 | 21     | 10.18      | 26.32                | 102.2        |
+| ff_hot  | 0      | 0         | 160.90 | 101.15 | 253.21 | 21     | 3.88       | 26.27                | 87.9         |
+| fs_cold | 0      | 0         | 162.23 | 80.81  | 194.84 | 21     | 4.88       | 26.09                | 97.1         |
+| sf_hot  | 0      | 0         | 162.25 | 83.58  | 291.85 | 21     | 7.79       | 26.44                | 98.5         |
+
+Errors, retention and the phase coverage equal those of the merged run of section 9.6 (on the
+tap of 74 uA) at every corner, and t_wake is within 0.01 ns of it. The read-1 margins moved by
++0.01 to +1.03 mV and the read-0 margins by -2.34 (ss_cold, where section 9.6 found that
+margin unresolved to 0.5 mV) to +0.21 mV. The tap's units and its switch changed together,
+and their shares of these moves were not separated.
+wake_time and retention_errors therefore hold with the tap switched off. PD falls 39 ns before
+E0 in this run, so VREF is settled 48.9 to 63.2 ns after E0, against the 120 ns from E0 to the
+first read at E0+3.
+
+**Standby and wake.** standby keeps the tap on. Its figure pd_current is the VDD pin's alone, the
+tap draws through its own source (Vitap), and the datasheet lets a VREF source stay on in
+power-down, so the bench keeps the state in which VREF stands at its full level against the
+powered-down columns. The wake bench, a record on a flat supply, keeps the tap on as well and
+was not run after this change.
+
 ## 9. Long runs and CI time
 
 Schematic runs of one bench at one corner with `signoff sim`, unless a note names another run.
