@@ -20,9 +20,9 @@ Vimac VDDS VDD 0
 * 1.62 V, 110 mV under 1.98 V). Units of 0.35 x 1.75 um give a Thevenin resistance of 2.3 to
 * 2.8 kohm over the corners and 37 uA from VDD at tt.
 * A kit pfet switches the tap's top, its gate at node tap_off, which every deck drives (0 holds
-* the tap on). 80 units of 5 x 0.35 um give 16 ohm at tt and 25 ohm at ss_cold and sf_hot, about
-* 1 % of the tap's Thevenin resistance, so VREF sits at most 0.7 mV under 17/18 of VDD. At
-* L 0.15 um, 40 units leaked 5.3 uA when off at ff_hot; at 0.35 um 80 leak 0.34 nA.
+* the tap on). 80 units of 5 x 0.35 um give 16 ohm at tt and 25 ohm at ss_cold and sf_hot,
+* about 1 % of the tap's Thevenin resistance, which puts VREF at most about 0.7 mV under 17/18
+* of VDD. At L 0.15 um, 40 units leaked 5.3 uA when off at ff_hot; at 0.35 um 80 leak 0.34 nA.
 Vitap VDDS tap_s 0
 Xsw tap0 tap_off tap_s tap_s sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 m=80
 + ad=1.45 as=1.45 pd=10.58 ps=10.58

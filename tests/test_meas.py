@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_meas.py   Known-answer tests of the measurements
 # ----------------------------------------------------------------------------
+import math
 import os
 
 import pytest
@@ -303,7 +304,7 @@ def _vref_waves(tau_ns, blips=(), dip_mv=0.0):
         if 20 <= t < 60:
             vref = 0.0
         elif t >= 60:
-            vref = level - level * 2.718281828 ** (-(t - 60) / tau_ns)
+            vref = level - level * math.exp(-(t - 60) / tau_ns)
         else:
             vref = level
         for start, mv in blips:
@@ -321,7 +322,6 @@ def _vref_waves(tau_ns, blips=(), dip_mv=0.0):
 @pytest.mark.parametrize("tau_ns", [3.0, 6.0])
 def test_vref_wake_known_answer(tau_ns):
     # the rise from about 1.6 V is within 1 mV after tau ln(1.6 V / 1 mV)
-    import math
     want = tau_ns * math.log(17 / 18 * VDD / 1e-3)
     got = ripple.vref_wake(_vref_waves(tau_ns), RIPPLE_NS * NS) / NS
     assert abs(got - want) < 1.0
