@@ -404,6 +404,11 @@ Cw_q15 Q15 VSS 5f
 set num_threads=1
 tran 0.05n 128n 0 0.125n
 
+* waves of the critical read for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata access_waves.txt v(CLK) v(RWL15) v(SAE) v(RBL15) v(rref15) v(RBL14) v(rref14) v(Q15)
+
 * access: the slower transition of each Q, CLK pin 50 % to Q 50 %
 meas tran t_e2 when v(CLK)=$&vhalf rise=2
 meas tran t_e3 when v(CLK)=$&vhalf rise=3
