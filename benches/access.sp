@@ -366,6 +366,7 @@ Cw_q15 Q15 VSS 5f
 * ---- measurement -----------------------------------------------------------------------------
 .csparam vhalf={vdd/2}
 .save v(CLK) v(Q15) v(SAE) v(RDEN) v(PRE_B) v(VDD) v(RBL15) v(rref15) v(xdec.sel14) v(xdec.sel15) v(RWL15)
+.save v(AQ0) v(RWL14) v(xsc15.xsa.xn) v(xsc15.xsa.xp) v(xsc15.xsa.qib)
 .control
 set num_threads=1
 tran 0.05n 125n 0 0.125n
@@ -415,6 +416,39 @@ let split_wordline_ns = (t_rwl - t_en)*1e9
 let split_bitline_ns = (t_sae2 - t_rwl)*1e9
 let split_latch_q_ns = (t_q0 - t_sae2)*1e9
 print t_access_ns t_fall_ns t_rise_ns rbl_swing_mv read0_margin_mv read1_margin_mv vdd_minus_rbl_mv dec_en_margin_ps sae_to_pre_ns
+
+* split of both reads in eight stages: CLK to AQ0, to the row select, enable, wordline, SAE, the
+* latch's decision (XN and XP half the supply apart), QIB of the SR latch, and Q
+meas tran t_aq0 when v(AQ0)=$&vhalf rise=1 from=t_e2
+meas tran t_aq1 when v(AQ0)=$&vhalf fall=1 from=t_e3
+meas tran t_sel1_up when v(xdec.sel14)=$&vhalf rise=1 from=t_e3
+meas tran t_sel1_dn when v(xdec.sel15)=$&vhalf fall=1 from=t_e3
+let t_sel1 = (t_sel1_up + t_sel1_dn + abs(t_sel1_up - t_sel1_dn))/2
+meas tran t_en1 when v(RDEN)=$&vhalf rise=3
+meas tran t_rwl1 when v(RWL14)=$&vhalf rise=1 from=t_e3
+let xdiff = abs(v(xsc15.xsa.xn) - v(xsc15.xsa.xp))
+meas tran t_dec0 when xdiff=$&vhalf rise=1 from=t_sae2
+meas tran t_dec1 when xdiff=$&vhalf rise=1 from=t_sae3
+meas tran t_qib0 when v(xsc15.xsa.qib)=$&vhalf rise=1 from=t_sae2
+meas tran t_qib1 when v(xsc15.xsa.qib)=$&vhalf fall=1 from=t_sae3
+let read0_aq_ns = (t_aq0 - t_e2)*1e9
+let read0_sel_ns = (t_sel - t_aq0)*1e9
+let read0_enable_ns = (t_en - t_sel)*1e9
+let read0_wordline_ns = (t_rwl - t_en)*1e9
+let read0_bitline_ns = (t_sae2 - t_rwl)*1e9
+let read0_latch_ns = (t_dec0 - t_sae2)*1e9
+let read0_sr_ns = (t_qib0 - t_dec0)*1e9
+let read0_out_ns = (t_q0 - t_qib0)*1e9
+let read1_aq_ns = (t_aq1 - t_e3)*1e9
+let read1_sel_ns = (t_sel1 - t_aq1)*1e9
+let read1_enable_ns = (t_en1 - t_sel1)*1e9
+let read1_wordline_ns = (t_rwl1 - t_en1)*1e9
+let read1_bitline_ns = (t_sae3 - t_rwl1)*1e9
+let read1_latch_ns = (t_dec1 - t_sae3)*1e9
+let read1_sr_ns = (t_qib1 - t_dec1)*1e9
+let read1_out_ns = (t_q1 - t_qib1)*1e9
 print split_sel_ns split_enable_ns split_wordline_ns split_bitline_ns split_latch_q_ns
+print read0_aq_ns read0_sel_ns read0_enable_ns read0_wordline_ns read0_bitline_ns read0_latch_ns read0_sr_ns read0_out_ns
+print read1_aq_ns read1_sel_ns read1_enable_ns read1_wordline_ns read1_bitline_ns read1_latch_ns read1_sr_ns read1_out_ns
 .endc
 .end

@@ -12,7 +12,7 @@ CROSSINGS     := x_ss_cold,x_ff_hot_low,x_ss_pass_low,x_ff_pass_high
 SHORT_BENCHES := access offset vref_step sa_iso header_ramp write_margin write_end standby
 
 .PHONY: crossings offset300 ripple-mismatch standby-header-x4 setup-hold sa-noise model-offset-sweep \
-        latch-tolerance wake-flat ripple-iso-pd offset-window-edge
+        latch-tolerance wake-flat ripple-iso-pd offset-window-edge sense-record
 
 # ---- crossings: each block's shortest bench, offset with no mismatch -------------------------
 crossings: netlists
@@ -25,6 +25,20 @@ offset300: netlists
 	signoff sim signoff/isaram.toml offset --corner tt --samples 300 \
 	  -j $(RECORD_JOBS) --out $(RECORD_OUT)/offset300; rc=$$?; \
 	  cat $(RECORD_OUT)/offset300/spec/table.md; exit $$rc
+
+# ---- offset by device group and the access split, drawn column --------------------------------
+# offset_share at tt without mismatch, then the access bench at ss_cold and fs_cold; each run's
+# figures are printed from signoff's own output, and the devices' shifts from the bench's table.
+SENSE_OUT := $(RECORD_OUT)/sense_record
+sense-record: netlists
+	@mkdir -p $(SENSE_OUT)
+	signoff sim $(RECORDS) offset_share --corner tt --samples 0 \
+	  -j $(RECORD_JOBS) --out $(SENSE_OUT)/offset_share > $(SENSE_OUT)/offset_share.log 2>&1; rc=$$?; \
+	  echo "offset_share at tt, no mismatch (exit $$rc):"; cat $(SENSE_OUT)/offset_share.log; \
+	  cat $(SENSE_OUT)/offset_share/spec/offset_share/tt/offset_share.txt || rc=1; \
+	  signoff sim signoff/isaram.toml access --corner ss_cold,fs_cold \
+	  -j $(RECORD_JOBS) --out $(SENSE_OUT)/access > $(SENSE_OUT)/access.log 2>&1 || rc=1; \
+	  echo "access at ss_cold and fs_cold:"; cat $(SENSE_OUT)/access.log; exit $$rc
 
 # ---- ripple with three mismatch seeds at the 1.62 V corners (R3) ------------------------------
 ripple-mismatch: netlists

@@ -1148,3 +1148,73 @@ edges, because every next-state function of the wake path forces its flop with P
 that only looked after the wake would therefore pass without any reset. The reset test samples
 from the assertion of RST_N onwards, through four edges with PD high before the wake, so the
 run without reset counts all four outputs (reset_unknowns = 4) and the run with reset counts 0.
+
+## 13. Sense column: where the offset and the access time go
+
+Both records below are from the drawn column (Magic's extraction of `layout/sense_col.tcl`,
+commit c21f53f) and are made by `make sense-record`.
+
+### 13.1 Offset sigma by device group
+
+The kit draws mismatch as a threshold shift alone (delvto), with a sigma of the matching
+constant over the root of the gate area (3.356 mV um for the nfet, 5.856 for the pfet, 5.5 for
+the high-Vt pfet; the nfet's is scaled by the kit's size factors) and no beta term. The MIM
+capacitors vary in their area term only (0.47 % um). The record therefore measures each
+element's sensitivity instead of drawing samples: `tools/offset_share.py` (bench offset_share
+in `records/isaram_records.toml`) puts a voltage source in series with the gate of every one
+of the column's transistors and a width factor on each line capacitor, sets each in turn to
+plus and minus its own kit sigma, and finds the trip point each time with the offset bench's
+bisection (V(RBL) - V(RREF) at SAE, 0.016 mV resolution). Half the difference is the element's
+share for one sigma, and each group's share is the root sum of squares over its elements.
+Devices with all terminals on supplies (the pair's dummies) carry no signal and are left out.
+
+The run `signoff sim records/isaram_records.toml offset_share --corner tt --samples 0` gave
+the following shares at tt, 64 elements, nominal trip point +0.46 mV.
+
+| group                                     | elements                          | kit sigma, one element | shift for one sigma (mV) | share (mV) |
+|-------------------------------------------|-----------------------------------|-----------------------:|-------------------------:|-----------:|
+| input pair M1/M2 (two fingers each)       | 4 fingers, W 2 L 1                | 2.80 mV                | 1.39 to 1.42             | 2.81       |
+| latch nfets M3/M4                         | 2, W 2 L 0.5                      | 4.31 mV                | 3.28, 3.29               | 4.65       |
+| latch pfets M5/M6                         | 2, W 2 L 0.5                      | 5.86 mV                | 0.10, 0.11               | 0.15       |
+| reset devices S1-S4                       | 4, W 1 L 1                        | 5.86 mV                | 0.58, 0.60 (XN, XP); 0.22 (P1, P2) | 0.89 |
+| tail M7 (two fingers)                     | 2, W 1 L 0.15                     | 20.4 mV                | 0.02                     | 0.02       |
+| reference sampling MREF, MPRE, CRA, CRB   | 4                                 | 16.5 mV; 0.12 %        | 0.01; 0.13 (each capacitor) | 0.19    |
+| the rest (buffers, SR latch, output, SAE buffer, RREF dummies) | 45               |                        | 0.17 at most (XN and XP buffers) | 0.28 |
+| all                                       | 64                                |                        |                          | 5.51       |
+
+The root sum of squares, 5.51 mV, is 4 % under the 30-sample CI figure of 5.72 mV and 6 %
+under the 300-sample record of 5.89 mV (section 10), so the linear shares account for the
+sampled sigma. The latch nfets carry 71 % of the variance and the pair 26 %. A threshold step
+on M3 or M4 reaches the input at 0.76 of its size. The lines sit near VDD and the tail is a
+switch, so the pair runs at a large overdrive, and P1 and P2 have spread apart by less than the
+input difference when M3 and M4 start to conduct. The latch pfets
+come in only after the X nodes have spread, which is why their larger sigma barely shows.
+
+### 13.2 Access time split
+
+The access bench prints each stage of both reads (CLK pin to AQ0, to the row select settled,
+to RDEN, to the wordline, to SAE, to the latch's decision with XN and XP half the supply apart,
+to QIB of the SR latch, and to Q). The run `signoff sim signoff/isaram.toml access --corner
+ss_cold,fs_cold` gave the following, in ns. Read 0 (Q15 falling, edge 2) is the slower read at
+both corners and sets t_access_ns.
+
+| stage                          | ss_cold read 0 | ss_cold read 1 | fs_cold read 0 | fs_cold read 1 |
+|--------------------------------|---------------:|---------------:|---------------:|---------------:|
+| CLK to AQ0                     | 0.795          | 0.705          | 0.573          | 0.547          |
+| AQ0 to row select              | 0.373          | 0.313          | 0.301          | 0.245          |
+| row select to RDEN             | 0.453          | 0.606          | 0.310          | 0.397          |
+| RDEN to RWL                    | 0.259          | 0.258          | 0.203          | 0.202          |
+| RWL to SAE (bitline)           | 0.557          | 0.559          | 0.408          | 0.408          |
+| SAE to latch decision          | 0.722          | 0.833          | 0.627          | 0.726          |
+| decision to QIB (SR latch)     | 0.478          | 0.203          | 0.351          | 0.143          |
+| QIB to Q (isolation and output)| 0.343          | 0.453          | 0.255          | 0.311          |
+| CLK to Q                       | 3.979          | 3.930          | 3.029          | 2.979          |
+
+CLK to RWL is 1.88 ns at ss_cold, of which 0.80 ns is the address flops' clock-to-Q behind
+two clock buffers and 0.45 ns is the wait for CLKw (decode_enable_margin, 453 ps here and 213
+ps at ff_hot in CI). SAE to Q is 1.54 ns. A read 0 passes five gates after the latch (XP's
+buffer, both NORs of the SR latch, the isolation NOR and two output inverters) and a read 1
+four. The schematic column with the extracted column's wire lumped on each net to ground
+(RBL and RREF 13.3 fF, P1 and P2 7.2, XN and XP 6.85, SAEI 13.2, 1 to 3 fF on the output
+nodes) gave 3.93 ns at ss_cold and each stage within 0.06 ns of the extracted run, so it
+serves as the estimate for a change of the schematic before it is drawn.
