@@ -9,16 +9,19 @@
 * dlygate4sd3_1 is avoided because its L 0.5 hvt pfet fails the model's parameter check at ss_cold.
 
 * CLKw: three cells, longer than the flop branch plus clock-to-Q, so no enable taking CLKw
-* pulses at the edge after an access while rd_q or wr_q still falls.
-.subckt timing_ctrl_wen_dly A X VDDP VSS
+* pulses at the edge after an access while rd_q or wr_q still falls. CLKr, the second cell's
+* output, times RDEN alone: rd_q's flop takes clk_g, so CLKr still rises 105 ps (ff_hot) to
+* 206 ps (ss_cold) after a falling rd_q (replica flop in a copy of the access bench).
+.subckt timing_ctrl_wen_dly A X R VDDP VSS
 x0 A VSS VSS VDDP VDDP d1 sky130_fd_sc_hd__clkdlybuf4s25_1
-x1 d1 VSS VSS VDDP VDDP d2 sky130_fd_sc_hd__clkdlybuf4s25_1
-x2 d2 VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
+x1 d1 VSS VSS VDDP VDDP R sky130_fd_sc_hd__clkdlybuf4s25_1
+x2 R VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
 .ends timing_ctrl_wen_dly
 
-* SAE delay: one cell from RDEN. With two, the access bench (schematic, run 2026-12-25) saw
-* 1267 mV of read-0 swing at SAE at ss_cold against the 250 mV needed, and the extra swing of
-* a neighbouring line reading 0 only costs read-1 margin by coupling.
+* SAE delay: one cell from RDEN. The even bits' heavier line (RBLN track) reads 0 with 272 mV
+* of swing at SAE at fs_cold, where slow read ports meet fast pfets in the delay cell; a
+* clkdlybuf4s15 left 213 mV there (access bench copy, schematic column with the extracted wire
+* lumped).
 .subckt timing_ctrl_sae_dly A X VDDP VSS
 x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
 .ends timing_ctrl_sae_dly
@@ -30,10 +33,11 @@ x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
 + RDEN WREN WEN SAE PRE_B VDDP VSS
 
 * ---- clock -----------------------------------------------------------------------------------
-* root: buf_4 takes the pin load off the bench; drives the delays, five gates and the branch
+* root: buf_4 takes the pin load off the bench; drives the delays, five gates, the six access
+* flops and the branch
 xbck0 CLK VSS VSS VDDP VDDP clk_g sky130_fd_sc_hd__buf_4
 Cw_clkg clk_g VSS 4f
-* flop branch: 22 CLK pins (~1.8 fF each) and ~100 um of wire; buf_8 keeps the edge sharp
+* data flop branch: 16 CLK pins (~1.8 fF each) and ~100 um of wire; buf_8 keeps the edge sharp
 xbck1 clk_g VSS VSS VDDP VDDP clk_f sky130_fd_sc_hd__buf_8
 Cw_clkf clk_f VSS 15f
 
@@ -47,13 +51,16 @@ xgwr CE RDY_I WE VSS VSS VDDP VDDP wr sky130_fd_sc_hd__and3_1
 * in a random state, and a wr_q that woke at 1 with CLK high wrote a random row before ISO fell
 * (wake bench). The access at edge k completes before ISO rises at k+1.
 xiiso ISO VSS VSS VDDP VDDP iso_b sky130_fd_sc_hd__inv_1
-xfrd clk_f rd iso_b VSS VSS VDDP VDDP rd_q sky130_fd_sc_hd__dfrtp_1
-xfwr clk_f wr iso_b VSS VSS VDDP VDDP wr_q sky130_fd_sc_hd__dfrtp_1
-* AQ: flop Q drives the decoder's input inverter and predecode NAND2s directly (~20 fF)
-xfa0 clk_f A0 VSS VSS VDDP VDDP AQ0 sky130_fd_sc_hd__dfxtp_1
-xfa1 clk_f A1 VSS VSS VDDP VDDP AQ1 sky130_fd_sc_hd__dfxtp_1
-xfa2 clk_f A2 VSS VSS VDDP VDDP AQ2 sky130_fd_sc_hd__dfxtp_1
-xfa3 clk_f A3 VSS VSS VDDP VDDP AQ3 sky130_fd_sc_hd__dfxtp_1
+* The access flops (rd, wr, A) take clk_g, one buffer ahead of the data flops, for 0.16 ns
+* less of CLK to AQ at ss_cold; their setup time at the pins grows by that buffer's delay.
+xfrd clk_g rd iso_b VSS VSS VDDP VDDP rd_q sky130_fd_sc_hd__dfrtp_1
+xfwr clk_g wr iso_b VSS VSS VDDP VDDP wr_q sky130_fd_sc_hd__dfrtp_1
+* AQ: flop Q drives the decoder's input inverter and predecode NAND2s directly (~20 fF);
+* dfxtp_4 for the edge into that load
+xfa0 clk_g A0 VSS VSS VDDP VDDP AQ0 sky130_fd_sc_hd__dfxtp_4
+xfa1 clk_g A1 VSS VSS VDDP VDDP AQ1 sky130_fd_sc_hd__dfxtp_4
+xfa2 clk_g A2 VSS VSS VDDP VDDP AQ2 sky130_fd_sc_hd__dfxtp_4
+xfa3 clk_g A3 VSS VSS VDDP VDDP AQ3 sky130_fd_sc_hd__dfxtp_4
 * DQ: each flop drives one write driver's data gates (a few fF)
 xfd0 clk_f D0 VSS VSS VDDP VDDP DQ0 sky130_fd_sc_hd__dfxtp_1
 xfd1 clk_f D1 VSS VSS VDDP VDDP DQ1 sky130_fd_sc_hd__dfxtp_1
@@ -73,7 +80,7 @@ xfd14 clk_f D14 VSS VSS VDDP VDDP DQ14 sky130_fd_sc_hd__dfxtp_1
 xfd15 clk_f D15 VSS VSS VDDP VDDP DQ15 sky130_fd_sc_hd__dfxtp_1
 
 * ---- delayed clocks --------------------------------------------------------------------------
-xdwen clk_g clkw VDDP VSS timing_ctrl_wen_dly
+xdwen clk_g clkw clkr VDDP VSS timing_ctrl_wen_dly
 * CLKd2: a cell after CLKw; the far-end WWL falls 0.64 ns after CLK at tt (write_end bench)
 xdpre clkw VSS VSS VDDP VDDP clkd2 sky130_fd_sc_hd__clkdlybuf4s25_1
 * CLKd6: four cells more, for PRE_B alone
@@ -83,13 +90,13 @@ xdpr5 clkd4 VSS VSS VDDP VDDP clkd5 sky130_fd_sc_hd__clkdlybuf4s25_1
 xdpr6 clkd5 VSS VSS VDDP VDDP clkd6 sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * ---- wordline enables ------------------------------------------------------------------------
-* RDEN = rd_q & CLK & CLKw, WREN = wr_q & CLK & CLKw
-* CLKw rises after CLK to AQ plus the decoder's select delay plus >= 100 ps at ss_cold and
-* ff_hot. With one more cell (access bench, schematic, run 2026-12-25) the margin was 931 ps
-* at ss_cold and 404 ps at ff_hot; the bench prints it as dec_en_margin_ps.
-* and3_1 then buf_2 for 16 NAND2 inputs of the decoder (~42 fF with wire)
-xgrden rd_q clk_g clkw VSS VSS VDDP VDDP rden_i sky130_fd_sc_hd__and3_1
-xbrden rden_i VSS VSS VDDP VDDP RDEN sky130_fd_sc_hd__buf_2
+* RDEN = rd_q & CLK & CLKr, WREN = wr_q & CLK & CLKw
+* RDEN rises after CLK to AQ plus the decoder's select delay plus >= 100 ps at ss_cold and
+* ff_hot; the bench prints it as dec_en_margin_ps. With CLKr and one and3_4 the margin is 237
+* ps at ss_cold and 115 ps at ff_hot (access bench, schematic column with the extracted wire
+* lumped); with CLKw, and3_1 and buf_2 it was 453 and 213 ps (CI, extracted column).
+* and3_4 alone for 16 NAND2 inputs of the decoder (~42 fF with wire)
+xgrden rd_q clk_g clkr VSS VSS VDDP VDDP RDEN sky130_fd_sc_hd__and3_4
 xgwren wr_q clk_g clkw VSS VSS VDDP VDDP wren_i sky130_fd_sc_hd__and3_1
 xbwren wren_i VSS VSS VDDP VDDP WREN sky130_fd_sc_hd__buf_2
 

@@ -1218,3 +1218,118 @@ four. The schematic column with the extracted column's wire lumped on each net t
 (RBL and RREF 13.3 fF, P1 and P2 7.2, XN and XP 6.85, SAEI 13.2, 1 to 3 fF on the output
 nodes) gave 3.93 ns at ss_cold and each stage within 0.06 ns of the extracted run, so it
 serves as the estimate for a change of the schematic before it is drawn.
+
+### 13.3 Redesign on the schematic, not yet drawn
+
+The record puts 71 % of the offset variance in the latch nfets and 26 % in the pair, and 1.5 ns
+of the ss_cold access after SAE, 0.8 ns of it in the five gates behind the latch. The
+redesign therefore changes four things in `xschem/sense_amp.sch` and the read path's timing in
+`spice/timing_ctrl.sp`, and leaves the precharge, the reference and the array alone. Until
+`layout/sense_col.tcl` is redrawn to the sizes at the end of this section, the drawn column
+no longer matches its schematic, so its LVS fails and every bench that takes the drawn cell
+stops there.
+
+- M3/M4 go from W 2 L 0.5 to W 8 L 0.5. Four times the area halves their threshold sigma, and
+  W/L 16 keeps the regeneration as fast as before. W 4 L 1 (same area, W/L 4) cut their share
+  as much but made the decision 0.15 to 0.38 ns slower at ss_cold.
+- The pair M1/M2 goes from W 4 to W 8 (L 1), and the tail M7 from W 2 to W 4 to carry the
+  pair's current. The kick on the lines doubles, which is common mode, and the nominal trip
+  point moved from -0.9 to -2.2 mV at tt.
+- The SR latch keeps its eight devices but drives each side directly: ML3 pulls QI up from XN
+  and ML7 pulls QIB up from XP, the pull-downs ML1/ML5 stay on RN/SN, and ML2/ML4/ML6/ML8 become
+  a weak keeper (W 0.42 L 0.3). The isolation NOR (MI1-MI4) drives Q itself, so MO1-MO4 are
+  removed. A read 0 now passes two gates after the latch and a read 1 three, against five and
+  four. The local SAE buffer is twice as wide.
+- MRT, a new pfet (W 1 L 0.15) from VDDP to the tail node T on SAEI, resets T with P1 and P2.
+  With T floating, the pair's channel charge came back to RBL and RREF only as T crept up in
+  weak inversion, after PRE_B had already joined RREF to VREF.
+- Timing: the access flops (rd, wr, A) take clk_g instead of the buffered clk_f, the address
+  flops are dfxtp_4, RDEN is timed from the second of CLKw's three cells through one and3_4
+  (CLKw, WREN, WEN and PRE_B are unchanged), and the SAE delay cell stays a clkdlybuf4s25. A
+  clkdlybuf4s15 there saved 0.11 ns but left the even bits' line 213 mV of swing at fs_cold.
+
+The figures below come from `signoff sim` on a scratch configuration that takes the schematic
+column (no layout key) with the extracted column's wire lumped to ground on each net (RBL
+11.6 fF, RREF 15.0, RBLN 10.2, VREF 14.4, P1 and P2 7.2, XN and XP 6.85, T 4.3, SAEI 13.2, 1.7
+to 3.1 on the SR latch nodes and Q). That estimate gave the first-cut column within 0.06 ns of
+its extraction at every stage of the access (section 13.2) and a nominal trip point of -0.90
+against +0.46 mV at tt. The access figures come from a copy of the access bench that also
+measures RBL14 (an even bit, on its neighbour's RBLN track) and a replica of rd_q's flop; the
+second-row offset figures from a copy of the offset bench with RBLN tied to RREF and the
+track's 10.2 fF on RBL. Neither copy is committed. The first cut's figures are from the
+extracted runs of section 13.2 and from CI (decode margin, sae_to_precharge and decision
+delay at their worst corners), except vref_settle, which is from the same estimate as the
+redesign's.
+
+| row                                   | limit      | first cut                 | redesign (schematic, wire lumped) | worst corner |
+|---------------------------------------|------------|--------------------------:|----------------------------------:|--------------|
+| access_time_stretch                   | ≤ 3 ns     | 3.98                      | 2.997 (tt 1.95, ff_hot 1.55, fs_cold 2.33, sf_hot 2.44) | ss_cold |
+| rbl_swing, odd and even bit           | ≥ 250 mV   | 342 (odd)                 | 307 odd, 272 even                 | fs_cold      |
+| access_read1_margin, odd and even     | ≥ 24 mV    | 91.7                      | 93.1 odd, 87.9 even               | ss_cold      |
+| access_read0_margin, odd and even     | ≥ 24 mV    | 241.8                     | 217.5 odd, 182.8 even             | fs_cold      |
+| decode_enable_margin                  | ≥ 100 ps   | 213                       | 115                               | ff_hot       |
+| sae_to_precharge                      | ≥ 1.0 ns   | 1.15                      | 1.15                              | ff_hot       |
+| decision_delay (sense_col_delay)      | ≤ 1.1 ns   | 1.52                      | 1.073 (tt 0.77, ff_hot 0.63)      | ss_cold      |
+| vref_settle, 37 uA tap                | ≤ 1 mV     | 1.75 at sf_hot (ss_cold 1.64, fs_cold 1.05) | 0.31 (tt 0, ff_hot 0, fs_cold 0, sf_hot 0.08) | ss_cold |
+
+The offset shares of the redesign (`offset_share` on the same scratch configuration, tt) are
+the following, against the record of section 13.1.
+
+| group                  | first cut, drawn (mV) | redesign, schematic with wire (mV) |
+|------------------------|----------------------:|-----------------------------------:|
+| input pair M1/M2       | 2.81                  | 1.78                               |
+| latch nfets M3/M4      | 4.65                  | 1.96                               |
+| latch pfets M5/M6      | 0.15                  | 0.13                               |
+| reset devices S1-S4    | 0.89                  | 0.71                               |
+| tail M7                | 0.02                  | 0.00                               |
+| reference sampling     | 0.19                  | 0.28                               |
+| the rest               | 0.28                  | 0.18                               |
+| all                    | 5.51                  | 2.77                               |
+
+The 30-sample runs at tt (`offset` and the second-row copy, `--samples 30`) gave a sigma of
+3.44 mV (mean -1.91) on the first-row wiring and 3.53 mV (mean -1.66) on the second-row
+wiring, against 5.72 for the first cut. The stretch row's 4 mV holds, but the 3.3 mV sought
+as margin for a 30-sample estimate does not. The shares add to 2.77 mV, and one sample
+(-8.7 mV in both wirings) lies 2.0 sigma from the mean, so the 30-sample figure sits about 1.8 of its
+own standard errors above the shares (the first cut's 300 samples sat 7 % above its shares). The largest share left is M3/M4's, which the W 4 tail
+raised from 1.16 mV (W 2) to 1.96: a W 2 tail or a larger M3/M4 buys the offset back with
+access time, which has no margin left at ss_cold. The nominal trip point, no mismatch, is
+-1.76 to -3.47 mV over the five corners on the first-row wiring and -1.30 to -3.21 on the
+second, so it lies on the read-0 side at every corner, with offset_nominal (at most 5 mV) met.
+
+**Not met on this estimate.** vref_step_loss, the 50 mV supply step ending at PRE_B's rise, is
+5.99 mV at ss_cold, 7.65 at fs_cold and 6.71 at sf_hot against its 5 mV. It is not the
+redesign's: the first-cut schematic on the same estimate gives 5.85, 7.47 and 6.55 mV at the
+same corners with the 37 uA tap (CI held 4.25 mV at fs_cold with the 74 uA tap), so the loss
+follows the tap's restored resistance, through which VREF answers the step, and the redesign
+adds 0.14 to 0.18 mV to it. The decode-to-enable margin at
+ff_hot (115 ps) and the access time at ss_cold (2.997 ns) hold their limits by 15 ps and 3 ps,
+so the drawn column's wiring must stay within the lumped estimate.
+
+**What the layout must draw.** The devices below change; every other device keeps its size.
+The pair stays common-centroid (ABBA with its three dummies) and keeps two fingers a device,
+each finger going from W 2 to W 4 at L 1, so the pair's row grows by 2 um in the finger's
+direction and the dummies follow the finger width. The tail's two fingers go from W 1 to W 2.
+
+| device           | drawn now               | to draw                          | note |
+|------------------|-------------------------|----------------------------------|------|
+| M1, M2           | W 4 L 1, 2 fingers of 2 | W 8 L 1, 2 fingers of 4          | ABBA, dummies W 4 |
+| M3, M4           | W 2 L 0.5               | W 8 L 0.5 (2 fingers of 4 fit)   | separate instances, mirrored |
+| M7               | W 2 L 0.15, 2 fingers   | W 4 L 0.15, 2 fingers of 2       | |
+| MRT (new)        |                         | pfet W 1 L 0.15, T to VDDP, gate SAEI | T's node is shared, no matching needed |
+| MSN1, MSP1       | W 0.42, 0.84            | W 0.84, 1.68                     | |
+| MSN2, MSP2       | W 1.0, 2.0              | W 2.0, 4.0                       | |
+| ML1, ML5         | W 0.42 L 0.15           | W 0.84 L 0.15                    | |
+| ML3, ML7         | W 0.84, gate RN/SN, in series | W 1.0, gate XN/XP, drain QI/QIB, source VDDP | QM1, QM2 are gone |
+| ML2, ML6         | W 0.42 L 0.15           | W 0.42 L 0.3                     | keeper |
+| ML4, ML8         | W 0.84 L 0.15, in series | W 0.42 L 0.3, source VDDP       | keeper |
+| MI1, MI2         | hvt W 0.84              | hvt W 2.5, drain of MI2 on Q     | |
+| MI3, MI4         | W 0.42, drain QO        | MI3 W 0.42, MI4 W 1.0, drains on Q | QO is gone |
+| MO1-MO4          | output inverters        | removed                          | QOB is gone |
+
+Counted as device width plus 0.5 um and length plus 0.6 um per finger, the active area grows
+by about 54 um2 (pair and dummies 28, M3/M4 17, tail, SAE buffer, SR latch and isolation NOR 14,
+MRT 2, less 8 for
+MO1-MO4), 13 % of the cell's 421 um2 before any routing, so the 15 % allowance holds only if
+the routing grows little. XN and XP now also carry ML3's and ML7's gates, which must load
+them equally.
