@@ -1,4 +1,4 @@
-Isaram setup and hold: D0 and CE against CLK at the pins, by bisection
+Isaram setup and hold: D0, CE and A0 against CLK at the pins, by bisection
 * ---------------------------------------------------------------------------
 * setup_hold.sp   Input setup and hold times of the access flops
 * ---------------------------------------------------------------------------
@@ -10,6 +10,7 @@ Isaram setup and hold: D0 and CE against CLK at the pins, by bisection
 .csparam vddc={vdd}
 .param d_old=0   d_new=0
 .param ce_old=1  ce_new=1
+.param a_old=0   a_new=0
 
 * ---- supply ------------------------------------------------------------------------------------
 Vsup vs2 0 {vdd}
@@ -23,6 +24,8 @@ Vd0 d0_s 0 pwl(0 {d_old*vdd} {t_change-0.1n} {d_old*vdd} {t_change+0.1n} {d_new*
 Rd0 d0_s D0 200
 Vce ce_s 0 pwl(0 {ce_old*vdd} {t_change-0.1n} {ce_old*vdd} {t_change+0.1n} {ce_new*vdd})
 Rce ce_s CE 200
+Va0 a0_s 0 pwl(0 {a_old*vdd} {t_change-0.1n} {a_old*vdd} {t_change+0.1n} {a_new*vdd})
+Ra0 a0_s A0 200
 Rwe VSS WE 200
 Rhdr VSS HDR_B 200
 Riso VSS ISO 200
@@ -30,28 +33,33 @@ Rrdy VDD RDY_I 200
 
 * ---- periphery ---------------------------------------------------------------------------------
 xhdr HDR_B VDD VDDP VSS header
-xtc CLK CE WE RDY_I ISO VSS VSS VSS VSS D0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RDEN WREN WEN SAE PRE_B VDDP VSS timing_ctrl
+xtc CLK CE WE RDY_I ISO A0 VSS VSS VSS D0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RDEN WREN WEN SAE PRE_B VDDP VSS timing_ctrl
 * each DQ into a write driver's data gates, RDEN into the decoder
 Cl_dq0 DQ0 VSS 5f
 Cl_rden RDEN VSS 20f
+* AQ0 into the decoder's input inverter and predecode NAND2s
+Cl_aq0 AQ0 VSS 20f
 
-.save v(DQ0) v(xtc.rd_q)
+.save v(DQ0) v(xtc.rd_q) v(AQ0)
 
 .control
 set num_threads=1
 option trtol=1
 let vh = vddc/2
 
-* ---- cases 0 to 7 ------------------------------------------------------------------------------
-* Bits of the case number: old level (bit 0), hold (bit 1), pin CE instead of D0 (bit 2). The
+* ---- cases 0 to 11 -----------------------------------------------------------------------------
+* Bits of the case number: old level (bit 0), hold (bit 1), and the pin above them (0 D0, 1 CE,
+* 2 A0). The
 * edge under test is the second, at 80 ns. Setup: the pin moves before it and the flop must
 * take the new level. Hold: the pin moves after it and the flop must keep the old level.
 set setup_d  = -9
 set hold_d   = -9
 set setup_ce = -9
 set hold_ce  = -9
+set setup_a  = -9
+set hold_a   = -9
 set misses   = 0
-foreach c 0 1 2 3 4 5 6 7
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11
   let cv = $c
   let o = cv - 2*floor(cv/2)
   let n = 1 - o
@@ -60,16 +68,23 @@ foreach c 0 1 2 3 4 5 6 7
   set o = "$&o"
   set hold = "$&hold"
   set pin = "$&pin"
+  alterparam d_old = 0
+  alterparam d_new = 0
+  alterparam ce_old = 1
+  alterparam ce_new = 1
+  alterparam a_old = 0
+  alterparam a_new = 0
   if $pin = 0
     alterparam d_old = $&o
     alterparam d_new = $&n
-    alterparam ce_old = 1
-    alterparam ce_new = 1
-  else
-    alterparam d_old = 0
-    alterparam d_new = 0
+  end
+  if $pin = 1
     alterparam ce_old = $&o
     alterparam ce_new = $&n
+  end
+  if $pin = 2
+    alterparam a_old = $&o
+    alterparam a_new = $&n
   end
 
   * time from the edge: must pass at hi and fail at lo, then 8 halvings
@@ -97,8 +112,12 @@ foreach c 0 1 2 3 4 5 6 7
     tran 10p 86n 0 0.1n
     if $pin = 0
       meas tran q_end find v(DQ0) at=85n
-    else
+    end
+    if $pin = 1
       meas tran q_end find v(xtc.rd_q) at=85n
+    end
+    if $pin = 2
+      meas tran q_end find v(AQ0) at=85n
     end
     let got = q_end gt vh
     if $hold = 1
@@ -152,6 +171,16 @@ foreach c 0 1 2 3 4 5 6 7
       set hold_ce = "$&r"
     end
   end
+  if cat = 4
+    if r gt $setup_a
+      set setup_a = "$&r"
+    end
+  end
+  if cat = 5
+    if r gt $hold_a
+      set hold_a = "$&r"
+    end
+  end
 end
 
 * ---- figures -----------------------------------------------------------------------------------
@@ -159,7 +188,9 @@ let setup_d_ns  = $setup_d
 let hold_d_ns   = $hold_d
 let setup_ce_ns = $setup_ce
 let hold_ce_ns  = $hold_ce
+let setup_a_ns  = $setup_a
+let hold_a_ns   = $hold_a
 let bracket_misses = $misses
-print setup_d_ns hold_d_ns setup_ce_ns hold_ce_ns bracket_misses
+print setup_d_ns hold_d_ns setup_ce_ns hold_ce_ns setup_a_ns hold_a_ns bracket_misses
 .endc
 .end
