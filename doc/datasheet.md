@@ -118,23 +118,25 @@ at tt), which is not part of the power-down current of section 5.
 ## 4. Timing
 
 The input setup and hold times below are measured at the pins by bisection (`make setup-hold`,
-commit 280df81, schematic of timing_ctrl and the header, inputs through 200 Ω with 0.2 ns
-edges).
+commit 291ea0e with the redesigned read path's timing, schematic of timing_ctrl and the header,
+inputs through 200 Ω with 0.2 ns edges).
 Setup is the least time the input must be stable before CLK's 50 % point and hold the least
 time after it, the worse of a rising and a falling input. A negative figure means the input may
 change after (setup) or before (hold) the edge.
 
 | input       | figure      | tt     | ss_cold | ff_hot | fs_cold | sf_hot | worst  |
 |-------------|-------------|-------:|--------:|-------:|--------:|-------:|-------:|
-| D0 (and A)  | setup (ns)  | −0.125 | −0.195  | −0.102 | −0.172  | −0.125 | −0.102 |
-| D0 (and A)  | hold (ns)   |  0.203 |  0.297  |  0.180 |  0.227  |  0.250 |  0.297 |
-| CE (and WE) | setup (ns)  | −0.031 | −0.031  | −0.031 | −0.078  |  0.016 |  0.016 |
-| CE (and WE) | hold (ns)   |  0.109 |  0.156  |  0.109 |  0.086  |  0.133 |  0.156 |
+| D0          | setup (ns)  | −0.148 | −0.219  | −0.125 | −0.195  | −0.148 | −0.125 |
+| D0          | hold (ns)   |  0.203 |  0.320  |  0.180 |  0.227  |  0.273 |  0.320 |
+| A0          | setup (ns)  | −0.031 | −0.055  | −0.031 | −0.078  | −0.031 | −0.031 |
+| A0          | hold (ns)   |  0.109 |  0.133  |  0.109 |  0.109  |  0.133 |  0.133 |
+| CE (and WE) | setup (ns)  |  0.063 |  0.109  |  0.039 |  0.039  |  0.109 |  0.109 |
+| CE (and WE) | hold (ns)   |  0.016 | −0.031  |  0.039 | −0.008  |  0.039 |  0.039 |
 
-The bisection resolves 23 ps. A's flops are the same kit cell as D0's, on the same clock
-branch, and WE enters the same two gates as CE, so their times are expected to be close; they
-were not measured apart. The clock reaches the flops through two buffers, so the setup times are near zero or
-negative and the hold times positive.
+The bisection resolves 8 to 23 ps. The address flops (dfxtp_4) and the read and write flops take
+the clock one buffer ahead of the data flops, so their setup times are about one buffer's delay
+longer than D0's and their hold times shorter. WE enters the same two gates as CE, so its times
+are expected to be close to CE's; it was not measured apart.
 
 Every whole-macro bench moves its inputs 1 ns after each rising edge, which meets these times
 at every corner.
