@@ -148,16 +148,18 @@ caught and the L 0.5 um case not caught, as listed.
 ## 4. Sense column
 
 The sense column is drawn by `layout/sense_col.tcl` with Magic's device generators, at a pitch
-of two bitcell columns (7.36 x 49.77 µm, 366.34 µm² as `signoff run signoff/sense_col.toml`
-prints it). The input pair is an ABBA column with dummies at both ends in its own ring, RBL and
+of two bitcell columns (7.36 x 55.86 µm, 411.13 µm², as the layout script prints it on
+`make layout` for the redrawn column of design notes section 14.4; the first cut was 7.36 x
+49.77 µm). The input pair is an ABBA column with dummies at both ends in its own ring, RBL and
 RREF enter it as mirror images, and the neighbour column's RBL passes as RBLN between two VSS
 shields. RREF carries 20 replica read ports in place of the array's 16 on RBL and its wire.
 The image below is `layout/sense_col.png`, rendered from the built GDS by `layout/render.py`.
 
 ![sense column layout](layout/sense_col.png)
 
-The sense column's own configuration gave the following, on its extraction alone (same CI run).
-Its last line was `SIGNOFF PASS`.
+The sense column's own configuration gave the following on the first cut's extraction alone
+(same CI run), whose last line was `SIGNOFF PASS`. The redrawn column's figures are in design
+notes section 14.4.
 
 | item                                   | limit      | tt    | ss_cold | ff_hot | status |
 |----------------------------------------|------------|-------|---------|--------|--------|

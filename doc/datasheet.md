@@ -292,8 +292,9 @@ across an edge. A test over the stimulus holds this map (`tests/test_stimulus.py
 
 ## 8. Sense column
 
-The sense column is drawn in Magic at a pitch of two bitcell columns, 7.36 x 49.77 µm
-(366.34 µm²). Its input pair is an ABBA column with dummies at both ends in its own ring, the
+The sense column is drawn in Magic at a pitch of two bitcell columns, 7.36 x 55.86 µm
+(411.13 µm², the redrawn column of design notes section 14.4; the figures below are the first
+cut's, 7.36 x 49.77 µm). Its input pair is an ABBA column with dummies at both ends in its own ring, the
 cross-coupled pairs are matched, RBL and RREF enter the pair as mirror images, and the
 neighbour column's RBL passes as RBLN between two VSS shields. RREF carries 20 replica read
 ports in place of the array's ports and wire on RBL. The cell's own configuration

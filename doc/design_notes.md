@@ -1489,3 +1489,109 @@ MRT 2, less 8 for
 MO1-MO4), 13 % of the cell's 421 um2 before any routing, so the 15 % allowance holds only if
 the routing grows little. XN and XP now also carry ML3's and ML7's gates, which must load
 them equally.
+
+### 14.4 Redesign drawn
+
+`layout/sense_col.tcl` now draws every size of the table above, with no size changed, and the
+schematic is unchanged. The precharge, the replica read ports, the four MIM capacitors and
+their plates, the RBL and RREF routes down to the pair's window, the RBLN track and its
+shields and the width of 7.36 um are those of the first cut. The cell is 7.36 x 55.86 um
+(411.13 um2), 12.2 % more than the first cut's 366.34 um2, against the 15 % allowed. Magic's
+full rules and the kit's KLayout deck (front and back end, off-grid) find no error in the
+GDS that `make layout` writes, and `signoff extract signoff/sense_col.toml sense_col` matches
+it to the schematic.
+
+The floorplan changed in the following places, top to bottom.
+
+- The pair's strips and dummies take fingers of W 4, so the column and its ring are 2 um
+  wider. The gate lines at the strips' ends sit 2.275 um off the axis, where a metal2 line
+  over the right-hand one would pass 0.12 um from the VSS shield. RBL and RREF therefore come
+  down 1.6 um off the axis, as before mirror images, and reach the gate lines by a metal1
+  strap above the first dummy. Over the strips they cross P1, T and P2 twice each.
+- The tail is two devices of W 2 with horizontal gates, mirrored about the axis, with VSS on
+  the row tied to the last dummy and T on the other. Their gate contacts sit outside, 0.26 um
+  from the ring's diffusion (poly contact to p+ tap, 0.235 um), so the ring is 0.14 um wider
+  on each side than the pair alone needs.
+- M3 and M4 are two fingers of W 4 each with XN or XP on the middle column, directly above
+  the XN and XP lines. The generator draws the two fingers' gate contacts as separate pieces,
+  which LVS showed as four devices where two were expected, so a strap of interconnect joins
+  them.
+- MRT lies on the axis below S3 and S4, where P1 and P2 have ended. Its upper gate contact
+  sits on the reset bar, the SAEI line from the driver ends on its lower one, T comes down
+  the axis to it, and its VDDP side reaches the well ring on interconnect. Between M5 and M6,
+  where T would have been short, the P1 and P2 lines leave no room for the contacts. The well
+  ring grew by 1.46 um for it.
+- ML3 and ML7 stand beside the two latch buffers and share their gate straps, so XN and XP
+  end in the buffer row as before, each with three gates and a mirror-image strap.
+- Each half of the SR latch holds its pull-down (ML1 at the left, ML5 at the right) and the
+  keeper inverter that drives it from the other half. RN and SN, QI and QIB cross on metal3 at
+  four levels 0.7 um apart, each landing on a metal2 drop of its own.
+- The isolation NOR drives Q from MI2's drain, which keeps Q's port at x 5.22 um on the
+  bottom edge; MO1 to MO4 are gone.
+
+The extraction's wiring capacitance (each net's total, fF, from
+build/extracted/sense_col.spice) is the following, against the wire lumped on each net for
+the estimate of section 14.3.
+
+| net        | drawn | estimate |
+|------------|------:|---------:|
+| RBL        | 12.84 | 11.6     |
+| RREF       | 16.25 | 15.0     |
+| RBLN       | 11.44 | 10.2     |
+| VREF       | 14.41 | 14.4     |
+| XN, XP     | 8.98, 8.94 | 6.85 |
+| P1, P2     | 10.81, 10.82 | 7.2 |
+| T          | 10.21 | 4.3      |
+| SAEI       | 15.34 | 13.2     |
+| SN, RN, QI, QIB, Q | 2.53, 2.29, 3.30, 4.05, 1.89 | 1.7 to 3.1 |
+
+RREF carries 3.41 fF more than RBL against 3.40 in the estimate, which holds the pair's
+balance that the trip point needs. XN and XP differ by 0.05 fF and P1 and P2 by 0.01 fF.
+XN and XP each carry 1.72 fF to the other and 1.48 fF to their own P node, most of it along
+the two fingers of M3 and M4. T is heavier mostly because the strips' T rows are twice as long
+and couple 2.5 fF to each P node.
+
+The runs on the drawn column gave the following. The sense column's rows are from
+`signoff sim signoff/sense_col.toml offset` and `sense_col_delay` at tt, ss_cold and ff_hot;
+the macro's from `signoff sim signoff/isaram.toml` with `access --corner ss_cold`,
+`vref_step --corner ss_cold,fs_cold` (then sf_hot, tt and ff_hot) and `offset` at each of the
+five corners (30 samples). Each is compared with the estimate of section 14.3.
+
+| row                               | limit     | drawn                                   | estimate |
+|-----------------------------------|-----------|-----------------------------------------|----------|
+| trip_point (first row)            | ≤ 5 mV    | -0.88 tt, -2.24 ss_cold, +2.29 ff_hot   | -2.2 tt, -1.76 to -3.47 over five corners |
+| trip_point_second_row             | ≤ 5 mV    | -0.44 tt, -2.05 ss_cold, +3.32 ff_hot   | -1.30 to -3.21 over five corners |
+| decision_delay (stretch)          | ≤ 1.1 ns  | 0.793 tt, 1.174 ss_cold, 0.636 ff_hot   | 0.77, 1.073, 0.63 |
+| access_time_stretch               | ≤ 3 ns    | 3.120 ss_cold                           | 2.997 |
+| rbl_swing                         | ≥ 250 mV  | 363.4 ss_cold (odd 413.6)               | 272 even, 307 odd at fs_cold |
+| access_read1_margin               | ≥ 24 mV   | 86.9 ss_cold                            | 87.9 even, 93.1 odd |
+| access_read0_margin               | ≥ 24 mV   | 271.0 ss_cold                           | 182.8 even at fs_cold |
+| decode_enable_margin              | ≥ 100 ps  | 229.6 ss_cold                           | 115 at ff_hot |
+| vref_step_loss (1.62 V corners)   | ≤ 5 mV    | 3.77 ss_cold, 4.85 fs_cold, 4.06 sf_hot | 5.99, 7.65, 6.71 |
+| vref_settle                       | ≤ 1 mV    | 0.69 ss_cold, 0.25 fs_cold, 0.46 sf_hot, 0.19 tt, 0.05 ff_hot | 0.31, 0, 0.08, 0, 0 |
+| offset_sigma_stretch, 30 samples  | ≤ 4 mV    | 2.54 to 3.09 over five corners (2.62 tt) | 3.44 tt |
+| offset_sigma_second_row_stretch   | ≤ 4 mV    | 2.81 to 3.71 over five corners (3.34 tt, 3.71 ff_hot) | 3.53 tt |
+
+Every offset row of the macro is met at all five corners, the two stretch rows on the sigma
+included: the 30-sample means lie between -2.69 and +1.64 mV (first row) and -3.23 and +1.89
+mV (second row), and the nominal trip points between -2.72 and +2.22 mV and -2.53 and +3.26
+mV. The vref_step bench also gave a loss of 4.63 mV at tt and 5.45 mV at ff_hot, corners at which
+the row is not held (its step is taken at 1.62 V). Both vref rows are met on the drawn column
+where the schematic estimate missed vref_step_loss, and vref_settle is met at all five corners.
+
+The nominal trip point at ff_hot moved to the read-1 side (+2.29 and +3.32 mV) and holds its
+row with 1.7 mV to spare. The decision at ss_cold is 0.10 ns slower than the estimate and
+misses its stretch row by 0.074 ns, and the access time at ss_cold misses its stretch row by
+0.12 ns. Copies of the extraction run at ss_cold with one group of nets' capacitors removed
+(sense_col_delay, scratch configurations with `extracted` set) split the 0.10 ns: 1.154 ns
+without T's wire, 1.113 without P1's and P2's, 1.096 without XN's and XP's, against 1.174 ns.
+The excess lies in the devices' own rows (the strips' T rows and the fingers of M3 and M4)
+more than in any route, so meeting the stretch rows needs a change of the devices or of their
+fingering, which was not made. The decode-to-enable margin at ff_hot and the access bench at
+the other corners were not run on the drawn column.
+
+The planted layout fault (tests/cases/faults/layout_xn_riser_wide.patch) now draws XN's
+metal2 line from M3 down to its buffer row 0.42 um wide against XP's 0.14 um, the same slip as
+before on the new line. It adds 0.71 fF to XN (9.70 against 8.95 fF on XP), and on a patched
+copy `signoff sim signoff/isaram.toml offset --corner tt` gave offset_nominal 11.46 mV and
+offset_nominal_second_row 12.51 mV, so spec:offset_nominal still fails.
