@@ -1553,7 +1553,8 @@ and couple 2.5 fF to each P node.
 
 The runs on the drawn column gave the following. The sense column's rows are from
 `signoff sim signoff/sense_col.toml offset` and `sense_col_delay` at tt, ss_cold and ff_hot;
-the macro's from `signoff sim signoff/isaram.toml` with `access --corner ss_cold`,
+the macro's from `signoff sim signoff/isaram.toml` with `access --corner ss_cold` (then ff_hot
+and fs_cold),
 `vref_step --corner ss_cold,fs_cold` (then sf_hot, tt and ff_hot) and `offset` at each of the
 five corners (30 samples). Each is compared with the estimate of section 14.3.
 
@@ -1562,11 +1563,12 @@ five corners (30 samples). Each is compared with the estimate of section 14.3.
 | trip_point (first row)            | ≤ 5 mV    | -0.88 tt, -2.24 ss_cold, +2.29 ff_hot   | -2.2 tt, -1.76 to -3.47 over five corners |
 | trip_point_second_row             | ≤ 5 mV    | -0.44 tt, -2.05 ss_cold, +3.32 ff_hot   | -1.30 to -3.21 over five corners |
 | decision_delay (stretch)          | ≤ 1.1 ns  | 0.793 tt, 1.174 ss_cold, 0.636 ff_hot   | 0.77, 1.073, 0.63 |
-| access_time_stretch               | ≤ 3 ns    | 3.120 ss_cold                           | 2.997 |
-| rbl_swing                         | ≥ 250 mV  | 363.4 ss_cold (odd 413.6)               | 272 even, 307 odd at fs_cold |
-| access_read1_margin               | ≥ 24 mV   | 86.9 ss_cold                            | 87.9 even, 93.1 odd |
-| access_read0_margin               | ≥ 24 mV   | 271.0 ss_cold                           | 182.8 even at fs_cold |
-| decode_enable_margin              | ≥ 100 ps  | 229.6 ss_cold                           | 115 at ff_hot |
+| access_time_stretch               | ≤ 3 ns    | 3.120 ss_cold, 2.410 fs_cold, 1.587 ff_hot | 2.997, 2.33, 1.55 |
+| rbl_swing                         | ≥ 250 mV  | 281.9 fs_cold, 363.4 ss_cold            | 272 at fs_cold |
+| access_read1_margin               | ≥ 24 mV   | 86.9 ss_cold, 87.1 fs_cold              | 87.9 at ss_cold |
+| access_read0_margin               | ≥ 24 mV   | 190.8 fs_cold, 271.0 ss_cold            | 182.8 at fs_cold |
+| decode_enable_margin              | ≥ 100 ps  | 115.1 ff_hot, 159.5 fs_cold             | 115 at ff_hot |
+| sae_to_precharge                  | ≥ 1.0 ns  | 1.152 ff_hot                            | 1.15 at ff_hot |
 | vref_step_loss (1.62 V corners)   | ≤ 5 mV    | 3.77 ss_cold, 4.85 fs_cold, 4.06 sf_hot | 5.99, 7.65, 6.71 |
 | vref_settle                       | ≤ 1 mV    | 0.69 ss_cold, 0.25 fs_cold, 0.46 sf_hot, 0.19 tt, 0.05 ff_hot | 0.31, 0, 0.08, 0, 0 |
 | offset_sigma_stretch, 30 samples  | ≤ 4 mV    | 2.54 to 3.09 over five corners (2.62 tt) | 3.44 tt |
@@ -1587,8 +1589,8 @@ misses its stretch row by 0.074 ns, and the access time at ss_cold misses its st
 without T's wire, 1.113 without P1's and P2's, 1.096 without XN's and XP's, against 1.174 ns.
 The excess lies in the devices' own rows (the strips' T rows and the fingers of M3 and M4)
 more than in any route, so meeting the stretch rows needs a change of the devices or of their
-fingering, which was not made. The decode-to-enable margin at ff_hot and the access bench at
-the other corners were not run on the drawn column.
+fingering, which was not made. The access bench at tt and sf_hot and the sense column's rows at
+fs_cold and sf_hot were not run on the drawn column.
 
 The planted layout fault (tests/cases/faults/layout_xn_riser_wide.patch) now draws XN's
 metal2 line from M3 down to its buffer row 0.42 um wide against XP's 0.14 um, the same slip as
