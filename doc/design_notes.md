@@ -1553,9 +1553,8 @@ and couple 2.5 fF to each P node.
 
 The runs on the drawn column gave the following. The sense column's rows are from
 `signoff sim signoff/sense_col.toml offset` and `sense_col_delay` at tt, ss_cold and ff_hot;
-the macro's from `signoff sim signoff/isaram.toml` with `access --corner ss_cold` (then ff_hot
-and fs_cold),
-`vref_step --corner ss_cold,fs_cold` (then sf_hot, tt and ff_hot) and `offset` at each of the
+the macro's from `signoff sim signoff/isaram.toml` with `access --corner ss_cold` (then ff_hot and
+fs_cold), `vref_step --corner ss_cold,fs_cold` (then sf_hot, tt and ff_hot) and `offset` at each of the
 five corners (30 samples). Each is compared with the estimate of section 14.3.
 
 | row                               | limit     | drawn                                   | estimate |
@@ -1587,10 +1586,9 @@ misses its stretch row by 0.074 ns, and the access time at ss_cold misses its st
 0.12 ns. Copies of the extraction run at ss_cold with one group of nets' capacitors removed
 (sense_col_delay, scratch configurations with `extracted` set) split the 0.10 ns: 1.154 ns
 without T's wire, 1.113 without P1's and P2's, 1.096 without XN's and XP's, against 1.174 ns.
-The excess lies in the devices' own rows (the strips' T rows and the fingers of M3 and M4)
-more than in any route, so meeting the stretch rows needs a change of the devices or of their
-fingering, which was not made. The access bench at tt and sf_hot and the sense column's rows at
-fs_cold and sf_hot were not run on the drawn column.
+How much of each group's wire lies in the devices' own rows (the strips' T rows and the fingers
+of M3 and M4) and how much in the routes was not split, and no change was made to win the
+0.074 ns back. The access bench at tt and sf_hot was not run on the drawn column.
 
 The planted layout fault (tests/cases/faults/layout_xn_riser_wide.patch) now draws XN's
 metal2 line from M3 down to its buffer row 0.42 um wide against XP's 0.14 um, the same slip as
