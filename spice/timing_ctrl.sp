@@ -18,12 +18,12 @@ x1 d1 VSS VSS VDDP VDDP R sky130_fd_sc_hd__clkdlybuf4s25_1
 x2 R VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
 .ends timing_ctrl_wen_dly
 
-* SAE delay: one cell from RDEN. The even bits' heavier line (RBLN track) reads 0 with 272 mV
-* of swing at SAE at fs_cold, where slow read ports meet fast pfets in the delay cell; a
-* clkdlybuf4s15 left 213 mV there (access bench copy, schematic column with the extracted wire
-* lumped).
+* SAE delay: one clkdlybuf4s15 from RDEN. The even bits' heavier line (RBLN track) swings least,
+* 290 mV at SAE at ss_cold, where the swing row is held, against 309 mV with a clkdlybuf4s18
+* (access bench, extracted column). fs_cold, where slow read ports meet fast pfets in the delay
+* cell, leaves 225 mV but holds no swing row.
 .subckt timing_ctrl_sae_dly A X VDDP VSS
-x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
+x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s15_1
 .ends timing_ctrl_sae_dly
 
 .subckt timing_ctrl CLK CE WE RDY_I ISO A0 A1 A2 A3
@@ -33,9 +33,9 @@ x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
 + RDEN WREN WEN SAE PRE_B VDDP VSS
 
 * ---- clock -----------------------------------------------------------------------------------
-* root: buf_4 takes the pin load off the bench; drives the delays, five gates, the six access
+* root: buf_8 takes the pin load off the bench; drives the delays, five gates, the six access
 * flops and the branch
-xbck0 CLK VSS VSS VDDP VDDP clk_g sky130_fd_sc_hd__buf_4
+xbck0 CLK VSS VSS VDDP VDDP clk_g sky130_fd_sc_hd__buf_8
 Cw_clkg clk_g VSS 4f
 * data flop branch: 16 CLK pins (~1.8 fF each) and ~100 um of wire; buf_8 keeps the edge sharp
 xbck1 clk_g VSS VSS VDDP VDDP clk_f sky130_fd_sc_hd__buf_8
@@ -92,9 +92,9 @@ xdpr6 clkd5 VSS VSS VDDP VDDP clkd6 sky130_fd_sc_hd__clkdlybuf4s25_1
 * ---- wordline enables ------------------------------------------------------------------------
 * RDEN = rd_q & CLK & CLKr, WREN = wr_q & CLK & CLKw
 * RDEN rises after CLK to AQ plus the decoder's select delay plus >= 100 ps at ss_cold and
-* ff_hot; the bench prints it as dec_en_margin_ps. With CLKr and one and3_4 the margin is 237
-* ps at ss_cold and 115 ps at ff_hot (access bench, schematic column with the extracted wire
-* lumped); with CLKw, and3_1 and buf_2 it was 453 and 213 ps (CI, extracted column).
+* ff_hot; the bench prints it as dec_en_margin_ps. With CLKr and one and3_4 the margin is 232
+* ps at ss_cold and 116 ps at ff_hot (access bench, extracted column); with CLKw, and3_1 and
+* buf_2 it was 453 and 213 ps (CI, first-cut extracted column).
 * and3_4 alone for 16 NAND2 inputs of the decoder (~42 fF with wire)
 xgrden rd_q clk_g clkr VSS VSS VDDP VDDP RDEN sky130_fd_sc_hd__and3_4
 xgwren wr_q clk_g clkw VSS VSS VDDP VDDP wren_i sky130_fd_sc_hd__and3_1

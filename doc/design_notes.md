@@ -1595,3 +1595,51 @@ metal2 line from M3 down to its buffer row 0.42 um wide against XP's 0.14 um, th
 before on the new line. It adds 0.71 fF to XN (9.70 against 8.95 fF on XP), and on a patched
 copy `signoff sim signoff/isaram.toml offset --corner tt` gave offset_nominal 11.46 mV and
 offset_nominal_second_row 12.51 mV, so spec:offset_nominal still fails.
+
+### 14.5 Access time, attempts
+
+The drawn column stays as section 14.4 leaves it, and every attempt changes the schematic
+periphery in `spice/timing_ctrl.sp` alone. CLKw, CLKr, WREN, WEN and PRE_B keep their gates and
+delay cells. Each figure below is from `signoff sim signoff/isaram.toml access --corner C` on
+Magic's extraction of the drawn column, with the decoder, the array and the timing cells on
+their schematics.
+
+The attempts are the following.
+
+| attempt | change                                                              |
+|---------|---------------------------------------------------------------------|
+| 1       | the redesign as drawn (section 14.4)                                |
+| 2       | SAE delay cell clkdlybuf4s25 to clkdlybuf4s15, clock root buf_4 to buf_8 |
+| 3       | as attempt 2 with a clkdlybuf4s18 as the SAE delay cell             |
+| 4       | clock root buf_4 to buf_8 alone, SAE delay cell clkdlybuf4s25        |
+
+The access rows measured on each are the following. rbl_swing is the lesser of columns 14 and
+15 and is held at ss_cold alone.
+
+| attempt | corner  | t_access (ns) | rbl_swing (mV) | read-1 margin (mV) | read-0 margin (mV) | decode_enable_margin (ps) | sae_to_precharge (ns) |
+|---------|---------|--------------:|---------------:|-------------------:|-------------------:|--------------------------:|----------------------:|
+| 1       | ss_cold | 3.120         | 363.4          | 86.9               | 271.0              | not recorded              | not recorded          |
+| 1       | fs_cold | 2.410         | 281.9          | 87.1               | 190.8              | 159.5                     | not recorded          |
+| 1       | ff_hot  | 1.587         | not recorded   | not recorded       | not recorded       | 115.1                     | 1.152                 |
+| 2       | ss_cold | 2.931         | 289.8          | 87.0               | 198.4              | 231.9                     | 2.539                 |
+| 2       | fs_cold | 2.281         | 224.9          | 87.2               | 134.6              | 159.1                     | 1.833                 |
+| 2       | ff_hot  | 1.498         | 356.1          | 106.1              | 245.9              | 115.7                     | 1.154                 |
+| 2       | tt      | 1.891         | 288.5          | 96.2               | 188.0              | 130.2                     | 1.514                 |
+| 2       | sf_hot  | 2.378         | 308.4          | 87.4               | 217.2              | 203.5                     | 1.919                 |
+| 3       | ss_cold | 2.954         | 308.5          | 87.0               | 216.8              | 228.8                     | 2.535                 |
+| 3       | fs_cold | 2.295         | 237.0          | 87.2               | 146.6              | 158.5                     | 1.826                 |
+| 4       | ss_cold | 3.028         | 358.7          | 86.9               | 266.4              | 230.3                     | 2.548                 |
+
+Attempt 2 is kept. At ss_cold it takes 0.189 ns off the access, and it meets the stretch row
+with 69 ps to spare and rbl_swing with 40 mV. Attempt 4 splits the gain: the stronger root
+alone gives 0.092 ns and costs 5 mV of swing, and the faster SAE delay cell gives the other
+0.097 ns for 69 mV of swing. The even bit (column 14, on its neighbour's RBLN track) sets the
+swing at every corner run. The root drives the access flops and the delay chains alike, so
+CLKw, WREN, WEN and PRE_B move earlier with the flops, and decode_enable_margin is 115.7 ps at
+ff_hot against 115.1. The faster SAE leaves 224.9 mV of swing at fs_cold, where no swing row
+is held, and the read-0 margin there is 134.6 mV. Attempt 3 gives 19 mV more swing at ss_cold
+for 23 ps more access time, which leaves the stretch row 46 ps.
+
+The write benches (write_end, write_margin) and the setup and hold bench were not run on
+attempt 2. The root also moves the access flops' clock earlier, so the pins' setup times
+grow and their hold times shrink by its gain, which was not measured.
