@@ -1640,6 +1640,9 @@ ff_hot against 115.1. The faster SAE leaves 224.9 mV of swing at fs_cold, where 
 is held, and the read-0 margin there is 134.6 mV. Attempt 3 gives 19 mV more swing at ss_cold
 for 23 ps more access time, which leaves the stretch row 46 ps.
 
-The write benches (write_end, write_margin) and the setup and hold bench were not run on
-attempt 2. The root also moves the access flops' clock earlier, so the pins' setup times
-grow and their hold times shrink by its gain, which was not measured.
+The write_end bench on attempt 2 (`signoff sim signoff/isaram.toml write_end`) gave
+wen_lag_ps 879.6 at ss_cold and 398.7 at ff_hot, against the 870 and 396 ps given for the
+schematic before, with no write error and peaks of 0.42 and 0.55 mV on the held-low node at
+those two corners. The write_margin bench and the setup and hold bench were not run on it.
+The root also moves the access flops' clock earlier, so the pins' setup times grow and their
+hold times shrink by its gain, which was not measured.
