@@ -34,13 +34,13 @@ Xrb17 t16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
 Cw_vref VREF VSS 12f
 
 * ---- precharge and sense enable --------------------------------------------------------------
-* PRE_B rises at 50 ns and every 40 ns after it. SAE falls 1.0 ns before PRE_B does, no more
+* PRE_B rises at 50 ns and every 40 ns after it. SAE falls 2.0 ns before PRE_B does, no more
 * than in the macro at any corner (row sae_to_precharge, access bench), so the settling
 * figure is a bound on the macro's.
 Vpre pre_s 0 pulse(0 {vdd} 50n 0.2n 0.2n 20n 40n)
 xbpre pre_s VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_8
 Cw_pre PRE_B VSS 12f
-Vsae sae_s 0 pulse(0 {vdd} 51.5n 0.2n 0.2n 17.5n 40n)
+Vsae sae_s 0 pulse(0 {vdd} 51.5n 0.2n 0.2n 16.5n 40n)
 xbsae sae_s VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
 Cw_sae SAE VSS 12f
 Viso ISO 0 0

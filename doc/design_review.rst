@@ -8,7 +8,9 @@ Isaram design review
 The plan was reviewed before any circuit (findings R1 to R11), a second reading added S1 to S3,
 and a reading of the landed first cut added L1 to L5. Later work that changed the architecture
 was held to the same standard, and the cases it found are C1 to C10. The review of the drawn
-column added V1 to V3, and the review of the CI cuts added V4 to V6. Each case is given once,
+column added V1 to V3, and the review of the CI cuts added V4 to V6. The sense amp's redesign
+(design notes, section 14) was read and run on the schematic by a reviewer with no part in it
+before it was drawn, and added V7 to V9; it showed no serious fault. Each case is given once,
 with the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with the figure it printed.
 
@@ -325,21 +327,22 @@ The following table holds every case.
        the tap, read power was 278.5 + 133.4 = 411.9 µW, over 400 µW. In power-down that tap
        would draw 12 to 15 times the 5 µA limit unless switched off, and nothing said whether
        it may be.
-     - The tap is back to 18 units of 0.35 x 1.75 µm (37 µA at tt) in every bench. The pattern
-       bench prints read power with the tap, held at 400 µW at tt by the own row
-       read_power_tap. The datasheet (section 3.1) lets the VREF source be off from edge k+1 to
-       PD falling, and the ripple run switches its tap exactly so through a kit pfet. The cause
-       of the settling loss is left to a mend of the sense amp, so vref_settle is not met on
-       this tap yet.
-     - ``pattern`` at tt (rows read_power, read_power_tap). ``ripple`` at the five corners with
-       the tap off in power-down (rows function, wake_time, retention_errors and the ripple
-       margins, with vref_wake_ns and tap_off_na printed). ``vref_step`` at the five corners
-       (row vref_settle). ``signoff sim``, commits d9c9cf1 and 89a23ea.
-     - Read power 278.4 µW, 345.0 µW with the tap, tap 37.0 µA (tt). Ripple: 0 errors and 0
-       retention errors at all five corners, t_wake 160.90 to 163.22 ns, VREF within 1 mV 87.9
-       to 102.2 ns after PD falls, the tap 3.9 to 10.2 nA while off. vref_settle left open, not
-       met yet: 1.71 mV (sf_hot), 1.68 mV (ss_cold) and 1.04 mV (fs_cold) over the 1 mV row,
-       0.96 mV (tt) and 0.66 mV (ff_hot) within it.
+     - The tap is back to 18 units of 0.35 x 1.75 µm (37 µA at tt) in every bench. PRE_B now
+       falls on CLKd14, at least 2 ns after SAE at every corner, so the kick is back before
+       the precharge joins RREF to VREF. The row sae_to_precharge holds 2.0 ns and vref_step
+       takes that bound (design notes, section 14.7). The pattern bench prints read power
+       with the tap, held at 400 µW at tt by the own row read_power_tap. The datasheet
+       (section 3.1) lets the VREF source be off from edge k+1 to PD falling, and the ripple
+       run switches its tap exactly so through a kit pfet. The sense amp's redesign, which
+       mended the kick by resetting the tail node, drew 466 µW with the tap and was not
+       adopted (section 14.6).
+     - ``vref_step`` at the five corners (rows vref_settle, vref_step_loss), ``access`` (row
+       sae_to_precharge), ``pattern`` at tt (rows read_power, read_power_tap), ``ripple`` at
+       the five corners with the tap off in power-down (rows function, wake_time,
+       retention_errors and the ripple margins, with vref_wake_ns and tap_off_na printed).
+     - See section 4 for the clean-clone CI figures of these rows. Before the PRE_B change, on
+       the restored tap, vref_settle missed at 1.71 mV (sf_hot), 1.68 mV (ss_cold) and 1.04
+       mV (fs_cold) (``signoff sim``, commit d9c9cf1).
    * - V4
      - minor
      - The offset bisection spans ±40 mV in 12 steps and had no edge check. A trip point
@@ -379,6 +382,43 @@ The following table holds every case.
      - 0 cells wrong, 1.287 µA with VDDP at 0.46 mV (ff_hot, CI of commit 5946579). Crossings 0.160 to 1.287 µA and the x4 header 1.577 µA, each with 0 cells
        wrong (``signoff sim``, commit 00d97f3). 0 of 15,784 nodes differ with noopiter at all
        six.
+   * - V7
+     - minor
+     - The redesign's kick is larger: MRT holds T at VDDP, so the whole channel of the W 8 pair
+       forms at every SAE rise, and RBL falls from 1.628 to 1.12 V at ss_cold (1.29 V before).
+       Each fF of imbalance between RBL and RREF then moves the trip point by 6.0 to 7.4 mV at
+       ff_hot (4.3 before), so an RBL 2 fF lighter than the estimate put the trip point at
+       +9.9 mV at ff_hot (schematic with the wire lumped, reviewer's runs).
+     - The layout holds RBL and RREF to the estimate's difference: RREF carries 3.41 fF more
+       than RBL against 3.40 fF in the estimate, XN and XP differ by 0.05 fF and P1 and P2 by
+       0.01 fF (design notes, section 14.4).
+     - Rows offset_nominal, offset_nominal_second_row (every corner) and trip_point,
+       trip_point_second_row on the extracted column.
+     - Trip point −2.72 to +2.22 mV (first row) and −2.53 to +3.26 mV (second row) over the
+       five corners, +3.32 mV at ff_hot in sense_col (``signoff sim`` on the drawn column,
+       commit 48625e2).
+   * - V8
+     - minor
+     - The second-row figures of the redesign's plan came from an uncommitted copy of the offset
+       bench with RBLN's track added to RBL alone. Run as described, that copy gives −37.2 mV
+       at ss_cold, since in the macro the second cell's RREF carries its own RBLN track as
+       well.
+     - The committed offset bench holds both wirings on the drawn column, each cell on its own
+       16-port load, so the second-row figures are the extraction's (design notes, sections 13
+       and 14.4).
+     - Rows offset_nominal_second_row, offset_mean_second_row, offset_sigma_second_row and its
+       stretch row.
+     - Second-row sigma 2.81 to 3.71 mV over 30 samples at each corner, mean −3.23 to +1.89 mV
+       (``signoff sim`` on the drawn column, commit 48625e2).
+   * - V9
+     - minor
+     - The datasheet's setup and hold table still said that A's flops are D0's cell on D0's
+       clock branch. The address flops are now dfxtp_4 and, with the read and write flops,
+       take the clock one buffer earlier, so their setup at the pins grows.
+     - The setup and hold bench measures A0 as well, and the datasheet gives it (section 4).
+     - ``make setup-hold`` at five corners, commit 291ea0e.
+     - A0 setup −0.031 ns and hold 0.133 ns at worst, CE setup 0.109 ns (ss_cold, sf_hot),
+       D0 hold 0.320 ns (ss_cold).
    * - C9
      - serious
      - CI on two cores took 161 minutes on a slower host of this machine's kind, and its

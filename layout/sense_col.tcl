@@ -155,12 +155,9 @@ set X_VSSL  [expr {$WIDTH - $X_SHL}]
 # RREF leaves MREF at the mirror point of RBL
 set X_RREF  [expr {$WIDTH - $X_RBL}]
 
-# the pair's gate lines, one on each side of the input column, and the metal2 drops that
-# feed them: a drop over the gate line would pass 0.12 um from the right-hand shield
-set X_GATE_L [expr {$C - 2.275}]
-set X_GATE_R [expr {$C + 2.275}]
-set X_DROP_L [expr {$C - 1.6}]
-set X_DROP_R [expr {$C + 1.6}]
+# the pair's gate lines, one on each side of the input column
+set X_GATE_L [expr {$C - 1.275}]
+set X_GATE_R [expr {$C + 1.275}]
 
 # precharge devices and straps
 set Y_PREB   -0.35
@@ -177,12 +174,12 @@ set Y_DUMMY1 -9.18
 set Y_STRIP2 -11.675
 set Y_DUMMY2 -14.17
 set Y_RING_T -2.95
-set Y_TAIL   -15.6
-set Y_M34    -19.0
-set Y_M34PC  [expr {$Y_M34 - 2.275}]
-set Y_XP     [expr {$Y_M34PC - 0.45}]
-set Y_XN     [expr {$Y_XP - 0.4}]
-set Y_RING_B [expr {$Y_XN - 0.435}]
+set Y_TAIL   -15.76
+set Y_M34    -18.04
+set Y_M34PC  -19.315
+set Y_XP     -19.715
+set Y_XN     -20.115
+set Y_RING_B -20.55
 set Y_WIN    -15.42
 
 # CVR over the precharge and the column, CRA and CRB side by side below a window that
@@ -222,10 +219,10 @@ via2 $x_vdd_src -1.30
 # Each route is a list of metal2 points, RREF's the mirror image of RBL's about the axis.
 # They must stay equal: a difference of 1 fF between the two lines moves the trip point
 # by about 4 mV.
-set rbl_route  [list [list $X_RBL  $Y_PRE] [list $X_RBL  $Y_JOG] [list $X_DROP_L $Y_JOG] \
-                     [list $X_DROP_L $Y_WIN]]
-set rref_route [list [list $X_RREF $Y_PRE] [list $X_RREF $Y_JOG] [list $X_DROP_R $Y_JOG] \
-                     [list $X_DROP_R $Y_WIN]]
+set rbl_route  [list [list $X_RBL  $Y_PRE] [list $X_RBL  $Y_JOG] [list $X_GATE_L $Y_JOG] \
+                     [list $X_GATE_L $Y_WIN]]
+set rref_route [list [list $X_RREF $Y_PRE] [list $X_RREF $Y_JOG] [list $X_GATE_R $Y_JOG] \
+                     [list $X_GATE_R $Y_WIN]]
 proc draw_route {route layer w} {
     set prev {}
     foreach p $route {
@@ -347,8 +344,8 @@ vwire m2 $X_RBL $Y_TOP $Y_PRE 0.14
 # ---- input pair: ABBA column with dummies, in its own substrate ring ----------------
 # Each strip holds one finger of each device round a shared tail node, so P1 and P2 each
 # get one end of each strip. The dummies have their own diffusion, all on VSS.
-set strip [device nfet_01v8 4 1 2 1 1 0]
-set dummy [device nfet_01v8 4 1 1 1 1 0]
+set strip [device nfet_01v8 2 1 2 1 1 0]
+set dummy [device nfet_01v8 2 1 1 1 1 0]
 place xPAIR1 $strip $C $Y_STRIP1 90
 place xPAIR2 $strip $C $Y_STRIP2 90
 foreach {name y} [list xDUM0 $Y_DUMMY0 xDUM1 $Y_DUMMY1 xDUM2 $Y_DUMMY2] {
@@ -361,15 +358,13 @@ set gates_rref [list [expr {$Y_STRIP1-0.645}] [expr {$Y_STRIP2+0.645}]]
 foreach y $gates_rbl  { mcon $X_GATE_L $y }
 foreach y $gates_rref { mcon $X_GATE_R $y }
 
-# gate lines along the column, equal on both sides, fed from the drops above the column
+# gate lines along the column, equal on both sides
 set y_line_t [expr {$Y_DUMMY0+1.065}]
 set y_line_b [expr {$Y_DUMMY2-0.43}]
 vwire m1 $X_GATE_L $y_line_b $y_line_t 0.23
 vwire m1 $X_GATE_R $y_line_b $y_line_t 0.23
-hwire m1 $X_GATE_L $X_DROP_L $y_line_t 0.23
-hwire m1 $X_DROP_R $X_GATE_R $y_line_t 0.23
-via1 $X_DROP_L $y_line_t
-via1 $X_DROP_R $y_line_t
+via1 $X_GATE_L $y_line_t
+via1 $X_GATE_R $y_line_t
 
 # drains and sources: P1 on the left line, T in the middle, P2 on the right
 set X_P1 [expr {$C-0.5}]
@@ -382,73 +377,63 @@ via1 $C    $Y_STRIP2
 via1 $X_P1 [expr {$Y_STRIP2-1.29}]
 
 # substrate ring on VSS round the pair, the tail and the cross-coupled nfets
-set X_RING_L [expr {$C-2.94}]
-set X_RING_R [expr {$C+2.94}]
+set X_RING_L [expr {$C-1.8}]
+set X_RING_R [expr {$C+1.8}]
 ring p $X_RING_L $Y_RING_B $X_RING_R $Y_RING_T
 
 # dummies: gates to the ring on both sides, sources and drains to the gates
 foreach y [list $Y_DUMMY0 $Y_DUMMY1 $Y_DUMMY2] {
     foreach side {-1 1} {
-        set xi [expr {$C+$side*2.19}]
-        set xo [expr {$C+$side*2.94}]
+        set xi [expr {$C+$side*1.19}]
+        set xo [expr {$C+$side*1.8}]
         rect li $xi [expr {$y-0.085}] $xo [expr {$y+0.085}]
         foreach dir {1 -1} {
-            rect li [expr {$C+$side*2.02}] [expr {$y+$dir*0.4}] [expr {$C+$side*2.36}] [expr {$y+$dir*0.73}]
+            rect li [expr {$C+$side*1.02}] [expr {$y+$dir*0.4}] [expr {$C+$side*1.36}] [expr {$y+$dir*0.73}]
         }
     }
 }
 
 # ---- tail -------------------------------------------------------------------------
-# two devices of W 2 with horizontal gates, mirrored about the axis and contacted outside:
-# VSS on the upper row, tied to the last dummy, T on the lower row
-set tail [device nfet_01v8 2 0.15 1 0 1 100]
-place xM7A $tail [expr {$C-1.26}] $Y_TAIL 90
-place xM7B $tail [expr {$C+1.26}] $Y_TAIL 270
-rect m1 [expr {$C-2.0}] [expr {$Y_TAIL+0.2}] [expr {$C+2.0}] [expr {$Y_DUMMY2-0.7}]
-set y_tail_t [expr {$Y_TAIL-0.22}]
-hwire m1 [expr {$C-0.5}] [expr {$C+0.5}] $y_tail_t 0.23
-via1 $C $y_tail_t
-vwire m2 $C $Y_STRIP1 $y_tail_t 0.14
-
-# SAEI reaches each gate contact from a line outside the column
-set X_SAEI_L [expr {$C-2.15}]
-set X_SAEI_R [expr {$C+2.15}]
-set y_tail_pc [expr {$Y_TAIL-0.7}]
-foreach side {-1 1} xl [list $X_SAEI_L $X_SAEI_R] {
-    set xg [expr {$C+$side*2.535}]
-    lwire m1 $xg $Y_TAIL $xl $y_tail_pc 0.23
-    rect m1 [expr {$xg+$side*0.115}] [expr {$y_tail_pc-0.16}] [expr {$xl-$side*0.16}] [expr {$y_tail_pc+0.16}]
-    via1 $xl $y_tail_pc
+# two devices mirrored about the axis, T inside and VSS outside, gates contacted below
+set tail [device nfet_01v8 1 0.15 1 0 1 100]
+place xM7A $tail [expr {$C-0.5}] $Y_TAIL
+place xM7B $tail [expr {$C+0.5}] $Y_TAIL
+set y_tail_pc [expr {$Y_TAIL-0.775}]
+set y_vss_bar [expr {$Y_TAIL+0.775}]
+hwire m1 [expr {$C-0.395}] [expr {$C+0.395}] $Y_TAIL 0.26
+via1 $C $Y_TAIL
+vwire m2 $C $Y_STRIP1 $Y_TAIL 0.14
+foreach x [list [expr {$C-0.72}] [expr {$C+0.72}]] {
+    rect m1 [expr {$x-0.115}] [expr {$Y_TAIL+0.4}] [expr {$x+0.115}] $y_vss_bar
 }
+hwire m1 $X_RING_L $X_RING_R $y_vss_bar 0.23
+mcon $X_RING_L $y_vss_bar
+mcon $X_RING_R $y_vss_bar
+
+# SAEI reaches the tail from both sides
+set X_SAEI_L [expr {$C-2.02}]
+set X_SAEI_R [expr {$C+2.02}]
+hwire m1 $X_SAEI_L $X_SAEI_R $y_tail_pc 0.23
+via1 $X_SAEI_L $y_tail_pc
+via1 $X_SAEI_R $y_tail_pc
 
 # ---- cross-coupled nfets ------------------------------------------------------------
-# two fingers of 4 each, XN or XP on the middle column, P1 or P2 on the outer columns,
-# which a bar above the device joins
-set m34 [device nfet_01v8 4 0.5 2 0 1 0]
+set m34 [device nfet_01v8 2 0.5 1 0 1 0]
+place xM3 $m34 [expr {$C-0.895}] $Y_M34
+place xM4 $m34 [expr {$C+0.895}] $Y_M34
 set X_XN [expr {$C-1.29}]
 set X_XP [expr {$C+1.29}]
-place xM3 $m34 $X_XN $Y_M34
-place xM4 $m34 $X_XP $Y_M34
-set y_pbar [expr {$Y_M34+2.265}]
-foreach x [list $X_XN $X_XP] dir {-1 1} {
-    set xo [expr {$x-0.79}]
-    set xi [expr {$x+0.79}]
-    hwire m1 [expr {$xo-0.115}] [expr {$xi+0.115}] $y_pbar 0.23
-    foreach xc [list $xo $xi] { rect m1 [expr {$xc-0.115}] [expr {$Y_M34+1.9}] [expr {$xc+0.115}] $y_pbar }
-}
 foreach x [list $X_XN $X_P1 $X_P2 $X_XP] { via1v $x $Y_M34 }
-# the two fingers' gate contacts are separate pieces: one strap joins them
-foreach x [list $X_XN $X_XP] { hwire li [expr {$x-0.565}] [expr {$x+0.565}] $Y_M34PC 0.17 }
 
 # XP to M3's gate and XN to M4's gate cross on two levels below the devices, so the two
 # crossings sit equally far from the SAEI bar above; the gate stubs are interconnect
-vwire li [expr {$C-0.85}] $Y_M34PC $Y_XP 0.17
-mcon [expr {$C-0.85}] $Y_XP
-hwire m1 [expr {$C-0.85}] $X_XP $Y_XP 0.23
+vwire li [expr {$C-0.895}] $Y_M34PC $Y_XP 0.17
+mcon [expr {$C-0.895}] $Y_XP
+hwire m1 [expr {$C-0.895}] $X_XP $Y_XP 0.23
 via1 $X_XP $Y_XP
-vwire li [expr {$C+0.85}] $Y_M34PC $Y_XN 0.17
-mcon [expr {$C+0.85}] $Y_XN
-hwire m1 $X_XN [expr {$C+0.85}] $Y_XN 0.23
+vwire li [expr {$C+0.895}] $Y_M34PC $Y_XN 0.17
+mcon [expr {$C+0.895}] $Y_XN
+hwire m1 $X_XN [expr {$C+0.895}] $Y_XN 0.23
 via1 $X_XN $Y_XN
 
 # ---- capacitors ------------------------------------------------------------------
@@ -463,7 +448,7 @@ cap xCVR2 4.8  $L_CVR2 2.82 $Y_CVR2
 
 # bottom plates on VDD: one plate across the cell, open round the two stacks
 rect m3 0 $Y_PLATE_B $WIDTH $Y_PLATE_T
-foreach x [list $X_DROP_L $X_DROP_R] {
+foreach x [list $X_GATE_L $X_GATE_R] {
     box values [um [expr {$x-0.67}]] [um [expr {$Y_WIN-0.67}]] [um [expr {$x+0.67}]] [um [expr {$Y_WIN+0.67}]]
     erase m3
 }
@@ -473,12 +458,12 @@ rect m4 0.8 -2.2 1.4 [expr {$Y_VREF+0.16}]
 rect m4 3.6 -2.2 4.2 [expr {$Y_VREF+0.16}]
 via3 1.1 $Y_VREF
 via3 3.9 $Y_VREF
-foreach x [list $X_DROP_L $X_DROP_R] {
+foreach x [list $X_GATE_L $X_GATE_R] {
     stack24 $x $Y_WIN
     rect m3 [expr {$x-0.25}] [expr {$Y_WIN-0.25}] [expr {$x+0.25}] [expr {$Y_WIN+0.25}]
 }
-rect m4 1.25 -17.5 [expr {$X_DROP_L+0.165}] [expr {$Y_WIN+0.165}]
-rect m4 [expr {$X_DROP_R-0.165}] -17.5 [expr {$WIDTH-1.25}] [expr {$Y_WIN+0.165}]
+rect m4 1.25 -17.5 [expr {$X_GATE_L+0.165}] [expr {$Y_WIN+0.165}]
+rect m4 [expr {$X_GATE_R-0.165}] -17.5 [expr {$WIDTH-1.25}] [expr {$Y_WIN+0.165}]
 
 # CVR2's top plate reaches CVR's by a metal4 strap down the left edge, beside CRA. The strap
 # at the right edge, beside CRB, is its mirror image tied to VDD at CVR2's contact column,
@@ -492,38 +477,35 @@ rect m4 0    [expr {$y_cvr2_top-0.4}] 1.0    [expr {$y_cvr2_top+0.3}]
 rect m4 7.06 [expr {$y_cvr2_top-0.3}] $WIDTH -14.2
 rect m4 6.38 [expr {$y_cvr2_top-0.3}] $WIDTH [expr {$y_cvr2_top+0.3}]
 
-# ---- cross-coupled pfets, reset switches and MRT (VDDP), in their own well ring ----------
-set Y_NW_T    [expr {$Y_RING_B - 0.4}]
-set Y_NRING_T [expr {$Y_RING_B - 0.8}]
-set Y_XN2     [expr {$Y_RING_B - 1.2}]
-set Y_XP2     [expr {$Y_RING_B - 1.6}]
-set Y_M56PC   [expr {$Y_RING_B - 2.0}]
-set Y_M56     [expr {$Y_RING_B - 3.32}]
-set Y_VDDP1   [expr {$Y_RING_B - 4.61}]
-set Y_S12     [expr {$Y_RING_B - 5.4}]
-set Y_SPC     [expr {$Y_RING_B - 6.22}]
-set Y_S34     [expr {$Y_RING_B - 7.25}]
-set Y_NRING_B [expr {$Y_RING_B - 10.21}]
-set X_NRING_L [expr {$C-2.8}]
-set X_NRING_R [expr {$C+2.8}]
+# ---- cross-coupled pfets and reset switches (VDDP), in their own well ring ----------
+set Y_NW_T    -20.95
+set Y_NRING_T -21.35
+set Y_XN2     -21.75
+set Y_XP2     -22.15
+set Y_M56PC   -22.55
+set Y_M56     -23.87
+set Y_VDDP1   -25.16
+set Y_S12     -25.95
+set Y_SPC     -26.77
+set Y_S34     -27.8
+set Y_NRING_B -29.3
+set X_NRING_L [expr {$C-2.3}]
+set X_NRING_R [expr {$C+2.3}]
 
-# M5 and M6 drain on the XN and XP lines, their sources outside
 set m56 [device pfet_01v8 2 0.5 1 1 0 0]
-set X_M5 [expr {$X_XN-0.395}]
-set X_M6 [expr {$X_XP+0.395}]
-place xM5 $m56 $X_M5 $Y_M56
-place xM6 $m56 $X_M6 $Y_M56
+place xM5 $m56 [expr {$C-0.895}] $Y_M56
+place xM6 $m56 [expr {$C+0.895}] $Y_M56
 via1v $X_XN $Y_M56
 via1v $X_XP $Y_M56
 
 # XP to M5's gate and XN to M6's gate, as for M3 and M4
-vwire li $X_M5 $Y_M56PC $Y_XP2 0.17
-mcon $X_M5 $Y_XP2
-hwire m1 $X_M5 $X_XP $Y_XP2 0.23
+vwire li [expr {$C-0.895}] $Y_M56PC $Y_XP2 0.17
+mcon [expr {$C-0.895}] $Y_XP2
+hwire m1 [expr {$C-0.895}] $X_XP $Y_XP2 0.23
 via1 $X_XP $Y_XP2
-vwire li $X_M6 $Y_M56PC $Y_XN2 0.17
-mcon $X_M6 $Y_XN2
-hwire m1 $X_XN $X_M6 $Y_XN2 0.23
+vwire li [expr {$C+0.895}] $Y_M56PC $Y_XN2 0.17
+mcon [expr {$C+0.895}] $Y_XN2
+hwire m1 $X_XN [expr {$C+0.895}] $Y_XN2 0.23
 via1 $X_XN $Y_XN2
 
 # S1 and S2 share their VDDP source on the axis
@@ -538,7 +520,7 @@ via1v $X_P1 $Y_S34
 via1v $X_P2 $Y_S34
 
 # sources to VDDP: M5, M6 and the shared S1/S2 source by one bar, S3 and S4 sideways
-foreach x [list [expr {$X_M5-0.395}] [expr {$X_M6+0.395}]] {
+foreach x [list $X_P1 $X_P2] {
     rect m1 [expr {$x-0.115}] $Y_VDDP1 [expr {$x+0.115}] [expr {$Y_M56-0.9}]
 }
 rect m1 [expr {$C-0.115}] $Y_VDDP1 [expr {$C+0.115}] [expr {$Y_S12+0.4}]
@@ -557,213 +539,218 @@ foreach y [list $Y_SPC $Y_SPC2] {
     via1 $X_SAEI_R $y
 }
 
-
-# MRT on the axis below S3 and S4: its upper gate contact sits on the SAEI bar, SAEI from
-# the driver comes up to the lower one, T comes down the axis to its left column and its
-# right column reaches the ring on interconnect
-set Y_MRT    [expr {$Y_SPC2-0.82}]
-set y_mrt_pc [expr {$Y_MRT-0.82}]
-set mrt [device pfet_01v8 1 0.15 1 1 1 100]
-place xMRT $mrt $C $Y_MRT
-via1v [expr {$C-0.22}] $Y_MRT
-rect m2 [expr {$C-0.35}] [expr {$Y_MRT-0.18}] [expr {$C+0.07}] [expr {$Y_MRT+0.18}]
-vwire m2 $C $y_tail_t $Y_MRT 0.14
-via1 $C $y_mrt_pc
-rect li [expr {$C+0.135}] [expr {$Y_MRT-0.085}] $X_NRING_R [expr {$Y_MRT+0.085}]
-
 ring n $X_NRING_L $Y_NRING_B $X_NRING_R $Y_NRING_T
 rect nwell [expr {$X_NRING_L-0.43}] [expr {$Y_NRING_B-0.43}] [expr {$X_NRING_R+0.43}] $Y_NW_T
 
-# ---- latch buffers and the SR latch's data pull-ups (VDDP, pfets on top) --------------
-# XN and XP leave the column only into these two rows, mirrored about the axis: the buffer
-# and ML3 (ML7) share one gate strap. SAEI comes down between them on the axis.
-set Y_VDDP_T $Y_NRING_B
-set Y_D1P    [expr {$Y_VDDP_T - 0.97}]
-set Y_D1G    [expr {$Y_D1P - 0.81}]
-set Y_D1N    [expr {$Y_D1P - 1.935}]
-set Y_VSS1   [expr {$Y_D1P - 3.68}]
-set X_MB1    2.9
+# ---- metal2 lines through the column ---------------------------------------------
+vwire m2 $X_P1 [expr {$Y_STRIP1+1.29}] $Y_S34 0.14
+vwire m2 $X_P2 [expr {$Y_STRIP1+1.29}] $Y_S34 0.14
+vwire m2 $X_XN $Y_M34 -30.98 0.14
+vwire m2 $X_XP $Y_M34 -30.98 0.14
+vwire m2 $X_SAEI_L $y_tail_pc $Y_SPC2 0.14
+vwire m2 $X_SAEI_R $y_tail_pc $Y_SPC2 0.14
+
+# ---- latch buffers (VDDP, pfets on top) -------------------------------------------
+# XN and XP leave the column only into these two buffers, mirrored about the axis. SAEI
+# comes down between them on the axis; SAE and SAEB stay in the driver at the bottom.
+set Y_VDDP_T -29.3
+set Y_D1P    -30.17
+set Y_D1N    -32.105
+set Y_VSS1   -33.85
+set X_MB1    2.66
 set X_MB2    [expr {2*$C - $X_MB1}]
-set X_ML3    1.7
-set X_ML7    [expr {2*$C - $X_ML3}]
 
 hwire m1 0 $WIDTH $Y_VDDP_T 0.3
 for {set x [expr {$X_NRING_L+0.3}]} {$x < $X_NRING_R-0.2} {set x [expr {$x+0.5}]} { mcon $x $Y_VDDP_T }
-rect nwell [expr {$X_NRING_L-0.43}] [expr {$Y_D1P-1.03}] [expr {$X_NRING_R+0.43}] $Y_NW_T
-rect nwell 0.0 [expr {$Y_D1P-1.03}] $WIDTH [expr {$Y_VDDP_T-0.3}]
+rect nwell [expr {$X_NRING_L-0.43}] -31.2 [expr {$X_NRING_R+0.43}] $Y_NW_T
+rect nwell 0.0 -31.2 $WIDTH -29.6
 
 set pbuf [device pfet_01v8 0.84 0.15 1 0 1 100]
 set nbuf [device nfet_01v8 0.42 0.15 1 1 0 100]
-set pml3 [device pfet_01v8 1.0 0.15 1 0 1 100]
-foreach {name x dir xl xline} [list MB1 $X_MB1 -1 $X_ML3 $X_XN MB2 $X_MB2 1 $X_ML7 $X_XP] {
+foreach {name x dir} [list MB1 $X_MB1 -1 MB2 $X_MB2 1] {
     place x${name}P $pbuf $x $Y_D1P
     place x${name}N $nbuf $x $Y_D1N
-    rect m1 [expr {$x-0.145}] [expr {$Y_D1N+0.37}] [expr {$x+0.145}] [expr {$Y_D1P-0.625}]
+    rect m1 [expr {$x-0.145}] -31.735 [expr {$x+0.145}] -30.795
     # supplies outward
     set xs [expr {$x+$dir*0.22}]
-    rect m1 [expr {$xs-0.115}] $Y_VDDP_T [expr {$xs+0.115}] [expr {$Y_D1P+0.27}]
-    rect m1 [expr {$xs-0.115}] [expr {$Y_D1N-0.095}] [expr {$xs+0.115}] $Y_VSS1
-    # ML3 (ML7) beside it, bottoms level so that the gate contacts line up
-    place x${name}L $pml3 $xl [expr {$Y_D1P+0.08}]
-    set xv [expr {$xl+$dir*0.22}]
-    rect m1 [expr {$xv-0.115}] $Y_VDDP_T [expr {$xv+0.115}] [expr {$Y_D1P+0.27}]
-    # the gate strap, fed by the XN (XP) line
-    hwire m1 $xl $x $Y_D1G 0.23
-    via1 $xline $Y_D1G
+    rect m1 [expr {$xs-0.115}] $Y_VDDP_T [expr {$xs+0.115}] -29.9
+    rect m1 [expr {$xs-0.115}] -32.2 [expr {$xs+0.115}] $Y_VSS1
 }
 
-# SN and RN out of the buffers, QI and QIB out of ML3 and ML7
+# XN and XP into the buffers, SN and RN out
+via1 $X_XN -30.98
+hwire m1 $X_XN $X_MB1 -30.98 0.23
+via1 $X_XP -30.98
+hwire m1 $X_MB2 $X_XP -30.98 0.23
 set X_SN [expr {$X_MB1+0.22}]
 set X_RN [expr {$X_MB2-0.22}]
 foreach x [list $X_SN $X_RN] { via1v $x $Y_D1P; via1v $x $Y_D1N }
-set X_QI  [expr {$X_ML3+0.22}]
-set X_QIB [expr {$X_ML7-0.22}]
-foreach x [list $X_QI $X_QIB] { via1v $x [expr {$Y_D1P+0.08}] }
+
+# SAEI from the driver at the bottom, up the axis to the reset bar
+via1 $C $Y_SPC2
 
 hwire m1 0 $WIDTH $Y_VSS1 0.3
 tap p 0.3 [expr {$Y_VSS1-0.085}] [expr {$WIDTH-0.3}] [expr {$Y_VSS1+0.085}]
 for {set x 0.5} {$x < $WIDTH-0.3} {set x [expr {$x+0.5}]} { mcon $x $Y_VSS1 }
 
-# ---- SR latch pull-downs and keepers (VDDP, nfets on top) ---------------------------------
-# Each half holds its pull-down and the keeper inverter that drives it from the other half:
-# ML1, ML2 and ML4 on QI at the left, ML5, ML6 and ML8 on QIB at the right. Nfets share
-# their bottom edge and pfets their top edge, so that the gate contacts line up.
-set Y_NB2    [expr {$Y_VSS1 - 1.29}]
-set Y_D2PC   [expr {$Y_NB2 - 0.275}]
-set Y_PT2    [expr {$Y_NB2 - 0.85}]
-set Y_VDDP_B [expr {$Y_PT2 - 0.93}]
-set X_ML1    1.32
-set X_KL     2.52
-set X_ML5    [expr {2*$C - $X_ML1}]
-set X_KR     [expr {2*$C - $X_KL}]
+# ---- SR latch: two NOR gates mirrored about the axis (VDDP, nfets on top) ---------------
+set Y_D2N   -34.51
+set Y_D2PC  -34.995
+set Y_D2CY  -35.65
+set Y_D2P   -36.37
+set Y_VDDP_B -37.3
+set Y_QI3   -33.55
+set Y_QIB3  -34.2
 
-set ml1 [device nfet_01v8 0.84 0.15 1 0 1 100 100 0]
-set ml5 [device nfet_01v8 0.84 0.15 1 0 1 100 0 100]
-set kln [device nfet_01v8 0.42 0.3 1 0 1 100 0 100]
-set krn [device nfet_01v8 0.42 0.3 1 0 1 100 100 0]
-set klp [device pfet_01v8 0.42 0.3 1 0 0 100 0 100]
-set krp [device pfet_01v8 0.42 0.3 1 0 0 100 100 0]
-place xML1 $ml1 $X_ML1 [expr {$Y_NB2+0.42}]
-place xML5 $ml5 $X_ML5 [expr {$Y_NB2+0.42}]
-place xML2 $kln $X_KL  [expr {$Y_NB2+0.21}]
-place xML6 $krn $X_KR  [expr {$Y_NB2+0.21}]
-place xML4 $klp $X_KL  [expr {$Y_PT2-0.21}]
-place xML8 $krp $X_KR  [expr {$Y_PT2-0.21}]
-foreach x [list $X_KL $X_KR] {
-    rect poly [expr {$x-0.15}] [expr {$Y_PT2+0.05}] [expr {$x+0.15}] [expr {$Y_D2PC-0.1}]
+set nnor {nfet_01v8 0.42}
+set pnor {pfet_01v8 0.84}
+
+# one NOR2 cell: gate a on the supply side of the pfet stack, gate b on the output side,
+# dir +1 puts b to the right of a. The output and the pfets' inner node run on local
+# interconnect (their columns carry no metal1), so metal1 stays free for the supplies.
+set NOR_PITCH 1.2
+proc nor2 {prefix xa dir nmodel pmodel yn yp ycy vss_y vdd_y} {
+    global NOR_PITCH
+    set xb [expr {$xa + $dir*$NOR_PITCH}]
+    set in [expr {$dir*0.22}]
+    lassign $nmodel nm nw
+    lassign $pmodel pm pw
+    # drain is the left column, source the right one
+    if {$dir > 0} {
+        set na [device $nm $nw 0.15 1 0 1 100 100 0]
+        set nb [device $nm $nw 0.15 1 0 1 100 0 100]
+        set pa [device $pm $pw 0.15 1 0 0 100 100 0]
+        set pb [device $pm $pw 0.15 1 0 0 100 0 0]
+    } else {
+        set na [device $nm $nw 0.15 1 0 1 100 0 100]
+        set nb [device $nm $nw 0.15 1 0 1 100 100 0]
+        set pa [device $pm $pw 0.15 1 0 0 100 0 100]
+        set pb [device $pm $pw 0.15 1 0 0 100 0 0]
+    }
+    place x${prefix}AN $na $xa $yn
+    place x${prefix}BN $nb $xb $yn
+    place x${prefix}AP $pa $xa $yp
+    place x${prefix}BP $pb $xb $yp
+    # nfets: output between the two gates, VSS outside
+    hwire li [expr {$xa+$in}] [expr {$xb-$in}] $yn 0.17
+    foreach x [list [expr {$xa-$in}] [expr {$xb+$in}]] {
+        rect m1 [expr {$x-0.115}] $yn [expr {$x+0.115}] $vss_y
+    }
+    # pfets: supply outside gate a, inner node between, output outside gate b
+    hwire li [expr {$xa+$in}] [expr {$xb-$in}] $yp 0.17
+    set xs [expr {$xa-$in}]
+    rect m1 [expr {$xs-0.115}] $yp [expr {$xs+0.115}] $vdd_y
+    set xm [expr {($xa+$xb)/2.0}]
+    set xo [expr {$xb+$in}]
+    lwire li $xm $yn $xo $ycy 0.17
+    vwire li $xo $ycy $yp 0.17
+    return $xm
+}
+proc nor2_bridges {xa dir ypc yptop} {
+    global NOR_PITCH
+    bridge $xa [expr {$yptop+0.1}] [expr {$ypc-0.15}]
+    bridge [expr {$xa+$dir*$NOR_PITCH}] [expr {$yptop+0.1}] [expr {$ypc-0.15}]
 }
 
-# sources outward to VSS and VDDP, drains joined on interconnect and brought to metal2
-foreach xn [list [expr {$X_ML1-0.22}] [expr {$X_KL+0.295}] [expr {$X_ML5+0.22}] [expr {$X_KR-0.295}]] {
-    rect m1 [expr {$xn-0.115}] [expr {$Y_NB2+0.1}] [expr {$xn+0.115}] $Y_VSS1
-}
-foreach xp [list [expr {$X_KL+0.295}] [expr {$X_KR-0.295}]] {
-    rect m1 [expr {$xp-0.115}] $Y_VDDP_B [expr {$xp+0.115}] [expr {$Y_PT2-0.1}]
-}
-set y_join [expr {$Y_NB2+0.21}]
-set y_kp   [expr {$Y_PT2-0.21}]
-foreach {xa xk xq} [list [expr {$X_ML1+0.22}] [expr {$X_KL-0.295}] $X_QI \
-                         [expr {$X_ML5-0.22}] [expr {$X_KR+0.295}] $X_QIB] {
-    hwire li $xa $xk $y_join 0.17
-    mcon $xq $y_join
-    via1 $xq $y_join
-    rect m2 [expr {$xq-0.13}] $y_kp [expr {$xq+0.13}] $y_join
-    rect m2 [expr {min($xq,$xk)-0.16}] [expr {$y_kp-0.18}] [expr {max($xq,$xk)+0.16}] [expr {$y_kp+0.18}]
-    mcon $xk $y_kp
-    via1 $xk $y_kp
-}
+set X_NORB_A $X_SN
+set X_NORA_A $X_RN
+set xm_b [nor2 NB $X_NORB_A -1 $nnor $pnor $Y_D2N $Y_D2P $Y_D2CY $Y_VSS1 $Y_VDDP_B]
+set xm_a [nor2 NA $X_NORA_A  1 $nnor $pnor $Y_D2N $Y_D2P $Y_D2CY $Y_VSS1 $Y_VDDP_B]
+nor2_bridges $X_NORB_A -1 $Y_D2PC -35.95
+nor2_bridges $X_NORA_A  1 $Y_D2PC -35.95
 
-# RN and SN cross on metal3 to the pull-downs, QI and QIB to the keepers; each lands on a
-# metal2 drop of its own, off the lines that carry the others
-set Y_XC_RN [expr {$Y_D1N - 0.55}]
-set Y_XC_SN [expr {$Y_XC_RN - 0.7}]
-set Y_XC_QI [expr {$Y_XC_SN - 0.7}]
-set Y_XC_QB [expr {$Y_XC_QI - 0.7}]
-set X_RN_IN [expr {$X_ML1+0.2}]
-set X_SN_IN [expr {$X_ML5-0.2}]
-proc cross {xfrom xto y ypad} {
-    via2 $xfrom $y
-    hwire m3 $xfrom $xto $y 0.3
-    via2 $xto $y
-    vwire m2 $xto $y $ypad 0.14
-    via1 $xto $ypad
-}
-vwire m2 $X_RN $Y_D1P $Y_XC_RN 0.14
-vwire m2 $X_SN $Y_D1P $Y_XC_SN 0.14
-cross $X_RN $X_RN_IN $Y_XC_RN $Y_D2PC
-cross $X_SN $X_SN_IN $Y_XC_SN $Y_D2PC
-hwire m1 $X_ML1 $X_RN_IN $Y_D2PC 0.23
-hwire m1 $X_SN_IN $X_ML5 $Y_D2PC 0.23
-cross $X_QI  $X_KR $Y_XC_QI $Y_D2PC
-cross $X_QIB $X_KL $Y_XC_QB $Y_D2PC
-vwire m2 $X_QI  [expr {$Y_D1P+0.08}] $y_join 0.14
-rect m2 [expr {$X_QIB-0.13}] $y_join [expr {$X_QIB+0.13}] $Y_XC_QB
+# SN and RN end on gate a of each NOR
+vwire m2 $X_SN $Y_D1P $Y_D2PC 0.14
+vwire m2 $X_RN $Y_D1P $Y_D2PC 0.14
+via1 $X_SN $Y_D2PC
+via1 $X_RN $Y_D2PC
+
+# QI and QIB cross over on metal3 to gate b of the other NOR
+set X_QI_IN  [expr {$X_NORB_A-$NOR_PITCH}]
+set X_QIB_IN [expr {$X_NORA_A+$NOR_PITCH}]
+mcon $xm_a $Y_D2N
+mcon $xm_b $Y_D2N
+via1 $xm_a $Y_D2N
+vwire m2 $xm_a $Y_D2N $Y_QI3 0.14
+via2 $xm_a $Y_QI3
+hwire m3 $X_QI_IN $xm_a $Y_QI3 0.3
+via2 $X_QI_IN $Y_QI3
+vwire m2 $X_QI_IN $Y_QI3 $Y_D2PC 0.14
+via1 $X_QI_IN $Y_D2PC
+via1 $xm_b $Y_D2N
+via2 $xm_b $Y_QIB3
+hwire m3 $xm_b $X_QIB_IN $Y_QIB3 0.3
+via2 $X_QIB_IN $Y_QIB3
+vwire m2 $X_QIB_IN $Y_QIB3 $Y_D2PC 0.14
+via1 $X_QIB_IN $Y_D2PC
 
 hwire m1 0 $WIDTH $Y_VDDP_B 0.3
-rect nwell 0 [expr {$Y_VDDP_B-0.3}] $WIDTH [expr {$Y_PT2+0.45}]
+rect nwell 0 -37.6 $WIDTH -35.5
 tap n 0.3 [expr {$Y_VDDP_B-0.085}] [expr {$WIDTH-0.3}] [expr {$Y_VDDP_B+0.085}]
 for {set x 0.5} {$x < $WIDTH-0.3} {set x [expr {$x+0.5}]} { mcon $x $Y_VDDP_B }
 
-# ---- isolation NOR driving Q (VDD, high-Vt pfets) ------------------------------------------
-# MI1 (ISO) and MI2 (QIB) in series from VDD to Q, MI3 (ISO) and MI4 (QIB) from Q to VSS
-set Y_VSS2  [expr {$Y_VDDP_B - 0.55}]
-set Y_NB3   [expr {$Y_VSS2 - 1.45}]
-set Y_D3PC  [expr {$Y_NB3 - 0.275}]
-set Y_D3CY  [expr {$Y_D3PC - 0.405}]
-set Y_PT3   [expr {$Y_D3PC - 0.755}]
-set Y_D3P   [expr {$Y_PT3 - 1.25}]
-set Y_VDD_B [expr {$Y_PT3 - 3.07}]
+# ---- isolation NOR and output stage (VDD, high-Vt pfets) ----------------------------------
+set Y_VSS2  -37.85
+set Y_D3N   -38.51
+set Y_D3PC  -38.995
+set Y_D3CY  -39.4
+set Y_D3P   -40.17
+set Y_VDD_B -42.0
 set Y_ISO   $Y_D3PC
-set X_ISO_A 3.8
-set X_ISO_B 5.0
-set X_Q     [expr {$X_ISO_B+0.22}]
-set X_ISO_V [expr {($X_ISO_A+$X_ISO_B)/2.0}]
+set X_ISO_A [expr {$X_SN-1.5*$NOR_PITCH}]
+set X_INV1  3.9
+set X_INV2  5.0
 
 hwire m1 0 $WIDTH $Y_VSS2 0.3
 tap p 0.3 [expr {$Y_VSS2-0.085}] [expr {$WIDTH-0.3}] [expr {$Y_VSS2+0.085}]
 for {set x 0.5} {$x < $WIDTH-0.3} {set x [expr {$x+0.5}]} { mcon $x $Y_VSS2 }
 
-place xMI3 [device nfet_01v8 0.42 0.15 1 0 1 100 100 0] $X_ISO_A [expr {$Y_NB3+0.21}]
-place xMI4 [device nfet_01v8 1.0 0.15 1 0 1 100 0 100]  $X_ISO_B [expr {$Y_NB3+0.5}]
-place xMI1 [device pfet_01v8_hvt 2.5 0.15 1 0 0 100 100 0] $X_ISO_A $Y_D3P
-place xMI2 [device pfet_01v8_hvt 2.5 0.15 1 0 0 100 0 0]   $X_ISO_B $Y_D3P
-foreach x [list $X_ISO_A $X_ISO_B] { bridge $x [expr {$Y_PT3+0.1}] [expr {$Y_D3PC-0.15}] }
+set xm_i [nor2 NI $X_ISO_A 1 $nnor {pfet_01v8_hvt 0.84} $Y_D3N $Y_D3P $Y_D3CY $Y_VSS2 $Y_VDD_B]
+nor2_bridges $X_ISO_A 1 $Y_D3PC -39.75
 
-# Q between the nfets and outside MI2, VSS outside the nfets, VDD outside MI1
-set y_q_n [expr {$Y_NB3+0.21}]
-hwire li [expr {$X_ISO_A+0.22}] [expr {$X_ISO_B-0.22}] $y_q_n 0.17
-foreach x [list [expr {$X_ISO_A-0.22}] [expr {$X_ISO_B+0.22}]] {
-    rect m1 [expr {$x-0.115}] [expr {$Y_NB3+0.1}] [expr {$x+0.115}] $Y_VSS2
+# QO from the NOR's output track to the first inverter
+set x_qo_out [expr {$X_ISO_A+$NOR_PITCH+0.22}]
+lwire li $X_INV1 $Y_D3PC $x_qo_out $Y_D3CY 0.17
+
+place xMO1 [device nfet_01v8 0.42 0.15 1 0 1 0] $X_INV1 $Y_D3N
+place xMO2 [device pfet_01v8_hvt 0.84 0.15 1 0 0 100] $X_INV1 $Y_D3P
+bridge $X_INV1 -39.65 [expr {$Y_D3PC-0.15}]
+set mo3 [device nfet_01v8 0.84 0.15 1 0 1 100]
+set mo4 [device pfet_01v8_hvt 1.68 0.15 1 0 0 100]
+place xMO3 $mo3 $X_INV2 -38.67
+place xMO4 $mo4 $X_INV2 -40.59
+bridge $X_INV2 -39.65 -39.5
+
+foreach x [list $X_INV1 $X_INV2] {
+    set xs [expr {$x-0.22}]
+    rect m1 [expr {$xs-0.115}] $Y_VSS2 [expr {$xs+0.115}] -38.4
+    rect m1 [expr {$xs-0.115}] -40.4 [expr {$xs+0.115}] $Y_VDD_B
 }
-hwire li [expr {$X_ISO_A+0.22}] [expr {$X_ISO_B-0.22}] $Y_D3P 0.17
-set xs [expr {$X_ISO_A-0.22}]
-rect m1 [expr {$xs-0.115}] $Y_VDD_B [expr {$xs+0.115}] $Y_D3P
-lwire li $X_ISO_V $y_q_n $X_Q $Y_D3CY 0.17
-vwire li $X_Q $Y_D3CY $Y_D3P 0.17
-mcon $X_Q $Y_D3P
-via1 $X_Q $Y_D3P
+set X_QOB [expr {$X_INV1+0.22}]
+set X_Q   [expr {$X_INV2+0.22}]
+vwire m1 $X_QOB $Y_D3N $Y_D3P 0.23
+hwire m1 $X_QOB $X_INV2 -39.365 0.23
+via1v $X_Q -38.67
+via1v $X_Q -40.59
 
 # ISO from its strap, QIB down from the latch
 hwire m3 0 $WIDTH $Y_ISO 0.3
-stack13 $X_ISO_V $Y_ISO
-hwire m1 $X_ISO_A $X_ISO_V $Y_ISO 0.23
-vwire m2 $X_QIB [expr {$Y_D1P+0.08}] $Y_D3PC 0.14
-via1 $X_QIB $Y_D3PC
-hwire m1 $X_ISO_B $X_QIB $Y_D3PC 0.23
+stack13 $X_ISO_A $Y_ISO
+vwire m2 $xm_b $Y_QIB3 $Y_D3PC 0.14
+via1 $xm_b $Y_D3PC
 
 hwire m1 0 $WIDTH $Y_VDD_B 0.3
-rect nwell 0 [expr {$Y_VDD_B-0.35}] $WIDTH [expr {$Y_PT3+0.31}]
+rect nwell 0 -42.35 $WIDTH -39.44
 tap n 0.3 [expr {$Y_VDD_B-0.085}] [expr {$WIDTH-0.3}] [expr {$Y_VDD_B+0.085}]
 for {set x 0.5} {$x < $WIDTH-0.3} {set x [expr {$x+0.5}]} { mcon $x $Y_VDD_B }
 
 # ---- local SAE driver (VDDP, nfets on top), far from XN and XP ----------------------------
-set Y_VSS3    [expr {$Y_VDD_B - 0.6}]
-set Y_NB4     [expr {$Y_VSS3 - 1.45}]
-set Y_D4PC    [expr {$Y_NB4 - 0.275}]
-set Y_PT4     [expr {$Y_D4PC - 0.675}]
-set Y_D4N     [expr {$Y_NB4 + 0.5}]
-set Y_D4P     [expr {$Y_PT4 - 1.0}]
-set Y_VDDP_B2 [expr {$Y_PT4 - 2.5}]
+set Y_VSS3   -42.6
+set Y_D4N    -43.3
+set Y_D4PC   -43.825
+set Y_D4CH   -44.25
+set Y_D4P    -45.0
+set Y_VDDP_B2 -46.0
 set X_MS1    2.0
 set X_MS2A   3.1
 set X_MS2B   4.26
@@ -773,31 +760,30 @@ tap p 0.3 [expr {$Y_VSS3-0.085}] [expr {$WIDTH-0.3}] [expr {$Y_VSS3+0.085}]
 for {set x 0.5} {$x < $WIDTH-0.3} {set x [expr {$x+0.5}]} { mcon $x $Y_VSS3 }
 
 # first stage SAE to SAEB; its gate contact is brought out on interconnect
-place xMS1N [device nfet_01v8 0.84 0.15 1 0 1 0] $X_MS1 [expr {$Y_NB4+0.42}]
-place xMS1P [device pfet_01v8 1.68 0.15 1 0 0 100] $X_MS1 [expr {$Y_PT4-0.84}]
-bridge $X_MS1 [expr {$Y_PT4+0.1}] [expr {$Y_D4PC-0.075}]
+place xMS1N [device nfet_01v8 0.42 0.15 1 0 1 0] $X_MS1 -43.26
+place xMS1P [device pfet_01v8 0.84 0.15 1 0 0 100] $X_MS1 -44.92
+bridge $X_MS1 -44.4 -43.9
 set x_sae_in 1.2
-set Y_SAE $Y_D4PC
-hwire li $x_sae_in [expr {$X_MS1+0.085}] $Y_SAE 0.17
-mcon $x_sae_in $Y_SAE
-stack13 $x_sae_in $Y_SAE
+hwire li $x_sae_in [expr {$X_MS1+0.085}] -43.745 0.17
+mcon $x_sae_in -43.745
+stack13 $x_sae_in -43.745
 set X_SAEB [expr {$X_MS1+0.22}]
-via1v $X_SAEB [expr {$Y_NB4+0.42}]
-via1v $X_SAEB [expr {$Y_PT4-0.84}]
-vwire m2 $X_SAEB [expr {$Y_PT4-0.84}] [expr {$Y_NB4+0.42}] 0.14
-rect m1 [expr {$X_MS1-0.335}] $Y_VSS3 [expr {$X_MS1-0.105}] [expr {$Y_NB4+0.58}]
-rect m1 [expr {$X_MS1-0.335}] [expr {$Y_PT4-1.12}] [expr {$X_MS1-0.105}] $Y_VDDP_B2
+via1v $X_SAEB -43.26
+via1v $X_SAEB -44.92
+vwire m2 $X_SAEB -44.92 -43.26 0.14
+rect m1 [expr {$X_MS1-0.335}] $Y_VSS3 [expr {$X_MS1-0.105}] -43.1
+rect m1 [expr {$X_MS1-0.335}] -45.2 [expr {$X_MS1-0.105}] $Y_VDDP_B2
 
 # second stage SAEB to SAEI as two halves side by side, outputs inside
-set ms2n [device nfet_01v8 1.0 0.15 1 0 1 100]
-set ms2p [device pfet_01v8 2.0 0.15 1 0 0 100]
+set ms2n [device nfet_01v8 0.5 0.15 1 0 1 100]
+set ms2p [device pfet_01v8 1.0 0.15 1 0 0 100]
 foreach x [list $X_MS2A $X_MS2B] dir {-1 1} {
     place xMS2N$dir $ms2n $x $Y_D4N
     place xMS2P$dir $ms2p $x $Y_D4P
-    bridge $x [expr {$Y_PT4+0.1}] [expr {$Y_D4PC-0.075}]
+    bridge $x -44.4 -43.9
     set xs [expr {$x+$dir*0.22}]
-    rect m1 [expr {$xs-0.115}] $Y_VSS3 [expr {$xs+0.115}] [expr {$Y_D4N+0.2}]
-    rect m1 [expr {$xs-0.115}] [expr {$Y_D4P-0.4}] [expr {$xs+0.115}] $Y_VDDP_B2
+    rect m1 [expr {$xs-0.115}] $Y_VSS3 [expr {$xs+0.115}] -43.1
+    rect m1 [expr {$xs-0.115}] -45.4 [expr {$xs+0.115}] $Y_VDDP_B2
     set xo [expr {$x-$dir*0.22}]
     via1v $xo $Y_D4N
     via1v $xo $Y_D4P
@@ -807,41 +793,35 @@ foreach x [list $X_MS2A $X_MS2B] dir {-1 1} {
 hwire m1 $X_SAEB $X_MS2B $Y_D4PC 0.23
 via1 $X_SAEB $Y_D4PC
 hwire m2 [expr {$X_MS2A+0.22}] [expr {$X_MS2B-0.22}] $Y_D4N 0.14
+vwire m2 $C $Y_SPC2 $Y_D4N 0.14
 
-hwire m3 0 $WIDTH $Y_SAE 0.3
+hwire m3 0 $WIDTH -43.745 0.3
 hwire m1 0 $WIDTH $Y_VDDP_B2 0.3
-rect nwell 0 [expr {$Y_VDDP_B2-0.35}] $WIDTH [expr {$Y_PT4+0.4}]
+rect nwell 0 -46.35 $WIDTH -44.1
 tap n 0.3 [expr {$Y_VDDP_B2-0.085}] [expr {$WIDTH-0.3}] [expr {$Y_VDDP_B2+0.085}]
 for {set x 0.5} {$x < $WIDTH-0.3} {set x [expr {$x+0.5}]} { mcon $x $Y_VDDP_B2 }
-set Y_BOTTOM [expr {$Y_VDDP_B2 - 0.4}]
-
-# ---- metal2 lines through the column ---------------------------------------------
-vwire m2 $X_P1 [expr {$Y_STRIP1+1.29}] $Y_S34 0.14
-vwire m2 $X_P2 [expr {$Y_STRIP1+1.29}] $Y_S34 0.14
-vwire m2 $X_XN $Y_M34 $Y_D1G 0.14
-vwire m2 $X_XP $Y_M34 $Y_D1G 0.14
-vwire m2 $X_SAEI_L $y_tail_pc $Y_SPC2 0.14
-vwire m2 $X_SAEI_R $y_tail_pc $Y_SPC2 0.14
-# SAEI up the axis from the driver to MRT's lower gate contact
-vwire m2 $C $y_mrt_pc $Y_D4N 0.14
+set Y_SAE -43.745
+set Y_BOTTOM -46.4
 
 # ---- supplies and the feed-through ----------------------------------------------------
 # VSS: the neighbour's shields, the mirror line on the left, the rings and the straps
 foreach x [list $X_SHL $X_SHR] { vwire m2 $x $Y_BOTTOM $Y_TOP 0.14 }
 vwire m2 $X_RBLN $Y_BOTTOM $Y_TOP 0.14
 vwire m2 $X_VSSL $Y_RING_B $Y_RING_T 0.14
-hwire m1 $X_RING_L $X_VSSL $Y_RING_B 0.23
-hwire m1 $X_SHL $X_RING_R $Y_RING_B 0.23
-mcon $X_RING_L $Y_RING_B
-mcon $X_RING_R $Y_RING_B
-via1 $X_VSSL $Y_RING_B
-via1 $X_SHL $Y_RING_B
+foreach y [list $Y_RING_T $Y_RING_B] {
+    hwire m1 $X_VSSL $X_RING_L $y 0.23
+    hwire m1 $X_RING_R $X_SHL $y 0.23
+    mcon $X_RING_L $y
+    mcon $X_RING_R $y
+    via1 $X_VSSL $y
+    via1 $X_SHL $y
+}
 foreach y [list $Y_VSS1 $Y_VSS2 $Y_VSS3] {
     via1 $X_SHL $y
     via1 $X_SHR $y
 }
 
-# VDD: the bottom strap up to the capacitor plate; VDDP: the three VDDP straps
+# VDD: the bottom strap up to the capacitor plate; VDDP: the two latch straps
 set X_VDD_LINE  0.3
 set X_VDDP_LINE 0.7
 rect m3 0 -26.3 0.7 -25.85
@@ -854,7 +834,7 @@ via1 $X_VDDP_LINE $Y_VDDP_B
 via1 $X_VDDP_LINE $Y_VDDP_B2
 
 # Q leaves at the bottom edge
-vwire m2 $X_Q $Y_BOTTOM $Y_D3P 0.14
+vwire m2 $X_Q $Y_BOTTOM -38.67 0.14
 
 # ---- move to the first quadrant, label the ports, write -----------------------------------
 set HEIGHT [expr {$Y_TOP-$Y_BOTTOM}]

@@ -9,21 +9,18 @@
 * dlygate4sd3_1 is avoided because its L 0.5 hvt pfet fails the model's parameter check at ss_cold.
 
 * CLKw: three cells, longer than the flop branch plus clock-to-Q, so no enable taking CLKw
-* pulses at the edge after an access while rd_q or wr_q still falls. CLKr, the second cell's
-* output, times RDEN alone: rd_q's flop takes clk_g, so CLKr still rises 105 ps (ff_hot) to
-* 206 ps (ss_cold) after a falling rd_q (replica flop in a copy of the access bench).
-.subckt timing_ctrl_wen_dly A X R VDDP VSS
+* pulses at the edge after an access while rd_q or wr_q still falls.
+.subckt timing_ctrl_wen_dly A X VDDP VSS
 x0 A VSS VSS VDDP VDDP d1 sky130_fd_sc_hd__clkdlybuf4s25_1
-x1 d1 VSS VSS VDDP VDDP R sky130_fd_sc_hd__clkdlybuf4s25_1
-x2 R VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
+x1 d1 VSS VSS VDDP VDDP d2 sky130_fd_sc_hd__clkdlybuf4s25_1
+x2 d2 VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
 .ends timing_ctrl_wen_dly
 
-* SAE delay: one clkdlybuf4s15 from RDEN. The even bits' heavier line (RBLN track) swings least,
-* 290 mV at SAE at ss_cold, where the swing row is held, against 309 mV with a clkdlybuf4s18
-* (access bench, extracted column). fs_cold, where slow read ports meet fast pfets in the delay
-* cell, leaves 225 mV but holds no swing row.
+* SAE delay: one cell from RDEN. With two, the access bench (schematic, run 2026-12-25) saw
+* 1267 mV of read-0 swing at SAE at ss_cold against the 250 mV needed, and the extra swing of
+* a neighbouring line reading 0 only costs read-1 margin by coupling.
 .subckt timing_ctrl_sae_dly A X VDDP VSS
-x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s15_1
+x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s25_1
 .ends timing_ctrl_sae_dly
 
 .subckt timing_ctrl CLK CE WE RDY_I ISO A0 A1 A2 A3
@@ -33,11 +30,10 @@ x0 A VSS VSS VDDP VDDP X sky130_fd_sc_hd__clkdlybuf4s15_1
 + RDEN WREN WEN SAE PRE_B VDDP VSS
 
 * ---- clock -----------------------------------------------------------------------------------
-* root: buf_8 takes the pin load off the bench; drives the delays, five gates, the six access
-* flops and the branch
-xbck0 CLK VSS VSS VDDP VDDP clk_g sky130_fd_sc_hd__buf_8
+* root: buf_4 takes the pin load off the bench; drives the delays, five gates and the branch
+xbck0 CLK VSS VSS VDDP VDDP clk_g sky130_fd_sc_hd__buf_4
 Cw_clkg clk_g VSS 4f
-* data flop branch: 16 CLK pins (~1.8 fF each) and ~100 um of wire; buf_8 keeps the edge sharp
+* flop branch: 22 CLK pins (~1.8 fF each) and ~100 um of wire; buf_8 keeps the edge sharp
 xbck1 clk_g VSS VSS VDDP VDDP clk_f sky130_fd_sc_hd__buf_8
 Cw_clkf clk_f VSS 15f
 
@@ -51,16 +47,13 @@ xgwr CE RDY_I WE VSS VSS VDDP VDDP wr sky130_fd_sc_hd__and3_1
 * in a random state, and a wr_q that woke at 1 with CLK high wrote a random row before ISO fell
 * (wake bench). The access at edge k completes before ISO rises at k+1.
 xiiso ISO VSS VSS VDDP VDDP iso_b sky130_fd_sc_hd__inv_1
-* The access flops (rd, wr, A) take clk_g, one buffer ahead of the data flops, for 0.16 ns
-* less of CLK to AQ at ss_cold; their setup time at the pins grows by that buffer's delay.
-xfrd clk_g rd iso_b VSS VSS VDDP VDDP rd_q sky130_fd_sc_hd__dfrtp_1
-xfwr clk_g wr iso_b VSS VSS VDDP VDDP wr_q sky130_fd_sc_hd__dfrtp_1
-* AQ: flop Q drives the decoder's input inverter and predecode NAND2s directly (~20 fF);
-* dfxtp_4 for the edge into that load
-xfa0 clk_g A0 VSS VSS VDDP VDDP AQ0 sky130_fd_sc_hd__dfxtp_4
-xfa1 clk_g A1 VSS VSS VDDP VDDP AQ1 sky130_fd_sc_hd__dfxtp_4
-xfa2 clk_g A2 VSS VSS VDDP VDDP AQ2 sky130_fd_sc_hd__dfxtp_4
-xfa3 clk_g A3 VSS VSS VDDP VDDP AQ3 sky130_fd_sc_hd__dfxtp_4
+xfrd clk_f rd iso_b VSS VSS VDDP VDDP rd_q sky130_fd_sc_hd__dfrtp_1
+xfwr clk_f wr iso_b VSS VSS VDDP VDDP wr_q sky130_fd_sc_hd__dfrtp_1
+* AQ: flop Q drives the decoder's input inverter and predecode NAND2s directly (~20 fF)
+xfa0 clk_f A0 VSS VSS VDDP VDDP AQ0 sky130_fd_sc_hd__dfxtp_1
+xfa1 clk_f A1 VSS VSS VDDP VDDP AQ1 sky130_fd_sc_hd__dfxtp_1
+xfa2 clk_f A2 VSS VSS VDDP VDDP AQ2 sky130_fd_sc_hd__dfxtp_1
+xfa3 clk_f A3 VSS VSS VDDP VDDP AQ3 sky130_fd_sc_hd__dfxtp_1
 * DQ: each flop drives one write driver's data gates (a few fF)
 xfd0 clk_f D0 VSS VSS VDDP VDDP DQ0 sky130_fd_sc_hd__dfxtp_1
 xfd1 clk_f D1 VSS VSS VDDP VDDP DQ1 sky130_fd_sc_hd__dfxtp_1
@@ -80,23 +73,31 @@ xfd14 clk_f D14 VSS VSS VDDP VDDP DQ14 sky130_fd_sc_hd__dfxtp_1
 xfd15 clk_f D15 VSS VSS VDDP VDDP DQ15 sky130_fd_sc_hd__dfxtp_1
 
 * ---- delayed clocks --------------------------------------------------------------------------
-xdwen clk_g clkw clkr VDDP VSS timing_ctrl_wen_dly
+xdwen clk_g clkw VDDP VSS timing_ctrl_wen_dly
 * CLKd2: a cell after CLKw; the far-end WWL falls 0.64 ns after CLK at tt (write_end bench)
 xdpre clkw VSS VSS VDDP VDDP clkd2 sky130_fd_sc_hd__clkdlybuf4s25_1
-* CLKd6: four cells more, for PRE_B alone
+* CLKd14: twelve cells more, for PRE_B alone
 xdpr3 clkd2 VSS VSS VDDP VDDP clkd3 sky130_fd_sc_hd__clkdlybuf4s25_1
 xdpr4 clkd3 VSS VSS VDDP VDDP clkd4 sky130_fd_sc_hd__clkdlybuf4s25_1
 xdpr5 clkd4 VSS VSS VDDP VDDP clkd5 sky130_fd_sc_hd__clkdlybuf4s25_1
 xdpr6 clkd5 VSS VSS VDDP VDDP clkd6 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr7 clkd6 VSS VSS VDDP VDDP clkd7 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr8 clkd7 VSS VSS VDDP VDDP clkd8 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr9 clkd8 VSS VSS VDDP VDDP clkd9 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr10 clkd9 VSS VSS VDDP VDDP clkd10 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr11 clkd10 VSS VSS VDDP VDDP clkd11 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr12 clkd11 VSS VSS VDDP VDDP clkd12 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr13 clkd12 VSS VSS VDDP VDDP clkd13 sky130_fd_sc_hd__clkdlybuf4s25_1
+xdpr14 clkd13 VSS VSS VDDP VDDP clkd14 sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * ---- wordline enables ------------------------------------------------------------------------
-* RDEN = rd_q & CLK & CLKr, WREN = wr_q & CLK & CLKw
-* RDEN rises after CLK to AQ plus the decoder's select delay plus >= 100 ps at ss_cold and
-* ff_hot; the bench prints it as dec_en_margin_ps. With CLKr and one and3_4 the margin is 232
-* ps at ss_cold and 116 ps at ff_hot (access bench, extracted column); with CLKw, and3_1 and
-* buf_2 it was 453 and 213 ps (CI, first-cut extracted column).
-* and3_4 alone for 16 NAND2 inputs of the decoder (~42 fF with wire)
-xgrden rd_q clk_g clkr VSS VSS VDDP VDDP RDEN sky130_fd_sc_hd__and3_4
+* RDEN = rd_q & CLK & CLKw, WREN = wr_q & CLK & CLKw
+* CLKw rises after CLK to AQ plus the decoder's select delay plus >= 100 ps at ss_cold and
+* ff_hot. With one more cell (access bench, schematic, run 2026-12-25) the margin was 931 ps
+* at ss_cold and 404 ps at ff_hot; the bench prints it as dec_en_margin_ps.
+* and3_1 then buf_2 for 16 NAND2 inputs of the decoder (~42 fF with wire)
+xgrden rd_q clk_g clkw VSS VSS VDDP VDDP rden_i sky130_fd_sc_hd__and3_1
+xbrden rden_i VSS VSS VDDP VDDP RDEN sky130_fd_sc_hd__buf_2
 xgwren wr_q clk_g clkw VSS VSS VDDP VDDP wren_i sky130_fd_sc_hd__and3_1
 xbwren wren_i VSS VSS VDDP VDDP WREN sky130_fd_sc_hd__buf_2
 
@@ -117,12 +118,12 @@ xgsae rd_q clk_g rden_d VSS VSS VDDP VDDP sae_i sky130_fd_sc_hd__and3_1
 xbsae sae_i VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__buf_8
 
 * ---- precharge -------------------------------------------------------------------------------
-* PRE_B = rd_q & (CLK | CLKd6): high (precharge off) for a read, falling after the RWL fell.
-* PRE_B falls on CLKd6, not CLKd2, so the sense amps' reset has lifted RREF back before the
-* precharge joins it to VREF; the returning kick otherwise lands on VREF, and over consecutive
-* reads the tap lost more than 1 mV of gap at ss_cold (vref_step, extracted sense column).
-* o21a: X = (A1 | A2) & B1; buf_1 drives the one isolation gate into VDD
-xgpre clk_g clkd6 rd_q VSS VSS VDDP VDDP pre_i sky130_fd_sc_hd__o21a_1
+* PRE_B = rd_q & (CLK | CLKd14): high (precharge off) for a read, falling after the RWL fell.
+* PRE_B falls on CLKd14, at least 2 ns after SAE at every corner, so that the sense amps' reset
+* has lifted RBL and RREF back from the pair's kick before the precharge joins RREF to VREF.
+* On CLKd6 (1.15 ns after SAE at ff_hot, 2.5 at ss_cold) the returning kick landed on VREF, and
+* on the 37 uA tap five consecutive reads lost up to 1.7 mV of gap (vref_step, extracted column).
+xgpre clk_g clkd14 rd_q VSS VSS VDDP VDDP pre_i sky130_fd_sc_hd__o21a_1
 xbpre pre_i VSS VSS VDDP VDDP PRE_B sky130_fd_sc_hd__buf_1
 
 .ends timing_ctrl

@@ -56,12 +56,11 @@ The macro's pins are given below in their SPICE order.
 | Q0..Q15   | output    | read data, valid t_access after a read's edge, 0 while ISO is high |
 | READY     | output    | high when the next edge may start an access |
 
-VREF is loaded by the 16 columns' precharge at every read. To keep the RBL-RREF gap within
-1 mV over consecutive reads at 25 MHz, its source must stay under about 1.6 kΩ with the
-macro's own VREF decoupling (design notes, section 8.2). The benches' tap (37 µA at tt,
-2.3 to 2.8 kΩ) lies above that, and vref_settle is missed on it at ss_cold, fs_cold and
-sf_hot (design notes, section 8.4). The VREF source may be off from the edge after the one
-that samples PD high until PD falls (datasheet, section 3.1).
+VREF is loaded by the 16 columns' precharge at every read. PRE_B falls at least 2 ns after
+SAE, so the latch's kick is back before the precharge joins RREF to VREF, and on the benches'
+tap (37 µA at tt, 2.3 to 2.8 kΩ) the RBL-RREF gap settles within 1 mV over consecutive reads at
+every corner (design notes, section 14.7). The VREF source may be off from the edge after the
+one that samples PD high until PD falls (datasheet, section 3.1).
 
 ## 3. Results
 
@@ -148,18 +147,16 @@ caught and the L 0.5 um case not caught, as listed.
 ## 4. Sense column
 
 The sense column is drawn by `layout/sense_col.tcl` with Magic's device generators, at a pitch
-of two bitcell columns (7.36 x 55.86 µm, 411.13 µm², as the layout script prints it on
-`make layout` for the redrawn column of design notes section 14.4; the first cut was 7.36 x
-49.77 µm). The input pair is an ABBA column with dummies at both ends in its own ring, RBL and
+of two bitcell columns (7.36 x 49.77 µm, 366.34 µm² as `signoff run signoff/sense_col.toml`
+prints it). The input pair is an ABBA column with dummies at both ends in its own ring, RBL and
 RREF enter it as mirror images, and the neighbour column's RBL passes as RBLN between two VSS
 shields. RREF carries 20 replica read ports in place of the array's 16 on RBL and its wire.
 The image below is `layout/sense_col.png`, rendered from the built GDS by `layout/render.py`.
 
 ![sense column layout](layout/sense_col.png)
 
-The sense column's own configuration gave the following on the first cut's extraction alone
-(same CI run), whose last line was `SIGNOFF PASS`. The redrawn column's figures are in design
-notes section 14.4.
+The sense column's own configuration gave the following, on its extraction alone (same CI run).
+Its last line was `SIGNOFF PASS`.
 
 | item                                   | limit      | tt    | ss_cold | ff_hot | status |
 |----------------------------------------|------------|-------|---------|--------|--------|
@@ -185,6 +182,7 @@ made each, are in the design notes (sections 9, 10 and 11) and the datasheet. In
 | `make wake-flat`         | the wake bench on a flat supply, five corners: 2 µs of power-down, every word read back | 160.9 to 163.1 ns, 0 bits lost |
 | `make ripple-iso-pd`     | ripple at tt on a copy whose sense columns take ISO from the PD pin (a planted case) | 16 retention errors, caught |
 | `make offset-window-edge`| offset at tt on a copy whose trip point lies 60 mV out, past the bisection's window | the run fails, as it must |
+| `make sense-record`      | offset sigma by device group (a ±1σ gate source on each device, kit matching) and the access split, drawn column | first cut: latch nfets 4.65, pair 2.81, reset 0.89 mV of 5.51 (design notes, section 14.1) |
 
 ## 6. Build and test
 

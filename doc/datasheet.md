@@ -69,7 +69,7 @@ The macro is specified and simulated over the conditions below.
 | junction temperature              | −40   | 25    | 85    | °C   |
 | CLK frequency, 50 % duty          |       | 25    | 25    | MHz  |
 | VREF, as a fraction of VDD        |       | 17/18 |       |      |
-| VREF source resistance at 25 MHz  |       |       | 1.6   | kΩ   |
+| VREF source resistance at 25 MHz  |       |       | 2.8   | kΩ   |
 | Q load (kit inv_1 and wire)       |       |       | 5     | fF of wire |
 
 The five corners of the tables below are tt (1.8 V, 25 °C), ss_cold (ss, 1.62 V, −40 °C),
@@ -77,14 +77,15 @@ ff_hot (ff, 1.98 V, 85 °C), fs_cold (fs, 1.62 V, −40 °C) and sf_hot (sf, 1.6
 
 ### 3.1 VREF source
 
-The VREF source is loaded by the 16 columns' precharge at every read. With the present sense
-amp, the RBL-RREF gap settles by more than 1 mV between consecutive reads at 25 MHz above about
-1.6 kΩ (design notes, sections 8.2 and 8.4), which sets the limit in the table above.
+The VREF source is loaded by the 16 columns' precharge at every read. PRE_B falls at least 2 ns
+after SAE, so the latch's kick on RBL and RREF is back before the precharge joins RREF to VREF
+(design notes, section 14.7), and on the benches' tap below the RBL-RREF gap settles within
+1 mV over consecutive reads at 25 MHz at every corner. The tap's Thevenin resistance at ss_cold,
+2.8 kΩ, sets the limit in the table above, since no higher one was simulated.
 
 The benches feed VREF from a tap of 18 identical kit poly units (res_high_po, 0.35 x 1.75 µm)
 between VDD and VSS, one above VREF and 17 below, so VREF is 17/18 of VDD at every corner. Its
-Thevenin resistance is 2.3 to 2.8 kΩ over the corners, above the 1.6 kΩ limit, and it draws
-37.0 µA at tt. The tap's top is a kit pfet switch of about 1 % of that resistance. The
+Thevenin resistance is 2.3 to 2.8 kΩ over the corners, and it draws 37.0 µA at tt. The tap's top is a kit pfet switch of about 1 % of that resistance. The
 following table gives the tap's figures (`signoff sim` at each corner on the commits named,
 extracted sense column). The ripple figures are those of the run of section 6, with the tap
 switched off in power-down as described below.
@@ -93,12 +94,11 @@ switched off in power-down as described below.
 |---------------------------------------------------|-------:|--------:|-------:|--------:|-------:|-----|
 | tap current (µA)                                  | 37.0   |         |        |         |        | pattern, 89a23ea |
 | read power with the tap (µW)                      | 345.0  |         |        |         |        | pattern, 89a23ea |
-| gap lost over five reads, vref_settle ≤ 1 mV (mV) | 0.96   | 1.68    | 0.66   | 1.04    | 1.71   | vref_step, d9c9cf1 |
+| gap lost over five reads, vref_settle ≤ 1 mV (mV) | 0.40   | 0.68    | 0.38   | 0.42    | 0.74   | vref_step, first-cut column, SAE 2 ns before PRE_B |
 | tap current while powered down (nA)               | 6.7    | 10.2    | 3.9    | 4.9     | 7.8    | ripple, 89a23ea and d9c9cf1 |
 | VREF after PD falls, within 1 mV (ns)             | 96.3   | 102.2   | 87.9   | 97.1    | 98.5   | ripple, 89a23ea and d9c9cf1 |
 
-On this tap vref_settle is missed at ss_cold, fs_cold and sf_hot. Read power with the tap is
-held at 400 µW at tt by the project's own row read_power_tap.
+Read power with the tap is held at 400 µW at tt by the project's own row read_power_tap.
 
 The VREF source may be switched off while the macro is powered down, from the rising CLK edge
 k+1 after the edge k that samples PD high (section 6). The access of edge k, which may be a
@@ -294,9 +294,8 @@ across an edge. A test over the stimulus holds this map (`tests/test_stimulus.py
 
 ## 8. Sense column
 
-The sense column is drawn in Magic at a pitch of two bitcell columns, 7.36 x 55.86 µm
-(411.13 µm², the redrawn column of design notes section 14.4; the figures below are the first
-cut's, 7.36 x 49.77 µm). Its input pair is an ABBA column with dummies at both ends in its own ring, the
+The sense column is drawn in Magic at a pitch of two bitcell columns, 7.36 x 49.77 µm
+(366.34 µm²). Its input pair is an ABBA column with dummies at both ends in its own ring, the
 cross-coupled pairs are matched, RBL and RREF enter the pair as mirror images, and the
 neighbour column's RBL passes as RBLN between two VSS shields. RREF carries 20 replica read
 ports in place of the array's ports and wire on RBL. The cell's own configuration

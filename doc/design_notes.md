@@ -1646,3 +1646,41 @@ schematic before, with no write error and peaks of 0.42 and 0.55 mV on the held-
 those two corners. The write_margin bench and the setup and hold bench were not run on it.
 The root also moves the access flops' clock earlier, so the pins' setup times grow and their
 hold times shrink by its gain, which was not measured.
+
+### 14.6 Redesign not adopted: read power
+
+A clean-clone CI run of commit e40881a (the redesign as drawn with attempt 2's timing, stopped
+before its end to free the machine) gave read_power_uw 399.55 µW and read_power_tap_uw 466.15
+µW at tt (pattern, 0 errors), against 278.4 and 345.0 µW on the first cut (section 8.4). The
+locked read_power row held by 0.45 µW, and the own row read_power_tap missed its 400 µW by
+66 µW. The redesign was therefore not adopted. The sense amp, its layout and the read path's
+timing are back at the first cut (commit 684bc6b), and sections 14.3 to 14.5 stay as the
+record of the attempt.
+
+The same run's other figures held. access gave 1.891 (tt), 2.931 (ss_cold), 1.498 (ff_hot),
+2.281 (fs_cold) and 2.378 ns (sf_hot), so access_time_stretch was met at every corner, with
+rbl_swing 289.8 mV at ss_cold and a least read-0 margin of 134.6 mV (fs_cold). The ripple runs
+that ended (ff_hot, sf_hot) read no bit wrong and lost none in retention, with t_wake 160.44
+and 161.44 ns and least read-1 margins of 100.48 and 84.02 mV.
+
+The extra 121 µW is the larger latch's switched charge, which the arithmetic below accounts
+for in the main. MRT holds the tail node T at VDDP through the reset, so at each SAE the pair's
+whole channel forms again (16 um2 of gate, about 150 fC a column at 1.1 V of overdrive) and MRT
+returns it at the next reset, with T's own 15 fF. That is about 0.3 pJ a column and a read,
+some 110 µW over 16 columns at 25 MHz. In the first cut T floats through the reset and rises
+only to about a threshold under the gates, so the channel is not rebuilt at every read. M3 and
+M4, four times wider, add about 30 µW on XN and XP. These are estimates from the device areas,
+not runs. A redesign that keeps read power with the tap under 400 µW must leave T to float (or
+reset it to a level near the gates' threshold) and buy the kick's recovery by timing, as the
+next section does for the first cut.
+
+### 14.7 Reference settling on the restored tap: PRE_B later
+
+On the restored 37 µA tap the first cut lost 1.68 mV (ss_cold), 1.04 mV (fs_cold) and 1.71 mV
+(sf_hot) of gap over five consecutive reads (section 8.4), because the latch's kick on RBL and
+RREF returns while PRE_B already joins RREF to VREF. PRE_B now falls on CLKd14, eight delay
+cells later than CLKd6, so it falls at least 2 ns after SAE at every corner, and the row
+sae_to_precharge holds that at 2.0 ns (it held 1.0 ns). vref_step takes SAE falling 2.0 ns
+before PRE_B, the least that the row allows, so its settling figure remains a bound on the
+macro's. Precharge still has the rest of the clock's low phase and the next high phase up to
+the wordline, more than 10 ns at every corner, to bring a read-0 RBL back from 0 V.
