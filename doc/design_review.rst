@@ -10,7 +10,8 @@ and a reading of the landed first cut added L1 to L5. Later work that changed th
 was held to the same standard, and the cases it found are C1 to C10. The review of the drawn
 column added V1 to V3, and the review of the CI cuts added V4 to V6. The sense amp's redesign
 (design notes, section 14) was read and run on the schematic by a reviewer with no part in it
-before it was drawn, and added V7 to V9; it showed no serious fault. Each case is given once,
+before it was drawn, and added V7 to V9; it showed no serious fault. The redesign was drawn
+and then not adopted, because its read power with the tap was 466 µW (section 14.6). Each case is given once,
 with the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with the figure it printed.
 
@@ -340,7 +341,9 @@ The following table holds every case.
        sae_to_precharge), ``pattern`` at tt (rows read_power, read_power_tap), ``ripple`` at
        the five corners with the tap off in power-down (rows function, wake_time,
        retention_errors and the ripple margins, with vref_wake_ns and tap_off_na printed).
-     - See section 4 for the clean-clone CI figures of these rows. Before the PRE_B change, on
+     - vref_settle 0.38 to 0.74 mV (sf_hot), vref_step_loss 4.31 mV at fs_cold at worst of the
+       1.62 V corners, sae_to_precharge 2.14 ns at ff_hot, read power 287.2 µW and 353.7 µW
+       with the tap (tt), clean-clone CI of commit 91ed986. Before the PRE_B change, on
        the restored tap, vref_settle missed at 1.71 mV (sf_hot), 1.68 mV (ss_cold) and 1.04
        mV (fs_cold) (``signoff sim``, commit d9c9cf1).
    * - V4
@@ -389,14 +392,14 @@ The following table holds every case.
        Each fF of imbalance between RBL and RREF then moves the trip point by 6.0 to 7.4 mV at
        ff_hot (4.3 before), so an RBL 2 fF lighter than the estimate put the trip point at
        +9.9 mV at ff_hot (schematic with the wire lumped, reviewer's runs).
-     - The layout holds RBL and RREF to the estimate's difference: RREF carries 3.41 fF more
-       than RBL against 3.40 fF in the estimate, XN and XP differ by 0.05 fF and P1 and P2 by
-       0.01 fF (design notes, section 14.4).
+     - The drawn redesign held RBL and RREF to the estimate's difference (RREF 3.41 fF over RBL
+       against 3.40 fF, design notes, section 14.4). The redesign was then not adopted for its
+       read power (section 14.6), and the first cut's column stands.
      - Rows offset_nominal, offset_nominal_second_row (every corner) and trip_point,
-       trip_point_second_row on the extracted column.
-     - Trip point −2.72 to +2.22 mV (first row) and −2.53 to +3.26 mV (second row) over the
-       five corners, +3.32 mV at ff_hot in sense_col (``signoff sim`` on the drawn column,
-       commit 48625e2).
+       trip_point_second_row.
+     - On the drawn redesign, trip point −2.72 to +2.22 mV (first row) and −2.53 to +3.26 mV
+       (second row) over the five corners (``signoff sim``, commit 48625e2). The first cut's
+       figures are those of V1.
    * - V8
      - minor
      - The second-row figures of the redesign's plan came from an uncommitted copy of the offset
@@ -408,17 +411,19 @@ The following table holds every case.
        and 14.4).
      - Rows offset_nominal_second_row, offset_mean_second_row, offset_sigma_second_row and its
        stretch row.
-     - Second-row sigma 2.81 to 3.71 mV over 30 samples at each corner, mean −3.23 to +1.89 mV
-       (``signoff sim`` on the drawn column, commit 48625e2).
+     - On the drawn redesign, second-row sigma 2.81 to 3.71 mV over 30 samples at each corner
+       (commit 48625e2). On the first cut, as V1.
    * - V9
      - minor
-     - The datasheet's setup and hold table still said that A's flops are D0's cell on D0's
-       clock branch. The address flops are now dfxtp_4 and, with the read and write flops,
-       take the clock one buffer earlier, so their setup at the pins grows.
+     - The datasheet's setup and hold table said that A's flops are D0's cell on D0's clock
+       branch, which the redesign's timing changed (dfxtp_4 address flops, and the access
+       flops one buffer earlier), and A was never measured.
      - The setup and hold bench measures A0 as well, and the datasheet gives it (section 4).
-     - ``make setup-hold`` at five corners, commit 291ea0e.
-     - A0 setup −0.031 ns and hold 0.133 ns at worst, CE setup 0.109 ns (ss_cold, sf_hot),
-       D0 hold 0.320 ns (ss_cold).
+       The first cut's timing stands, with the flops as before.
+     - ``make setup-hold`` at five corners.
+     - A0 setup −0.125 ns and hold 0.203 ns at tt, equal to D0's at tt, ff_hot and sf_hot
+       (commit 91ed986). ss_cold and fs_cold ran past the record's 20-minute time-out beside
+       CI and gave no figure.
    * - C9
      - serious
      - CI on two cores took 161 minutes on a slower host of this machine's kind, and its

@@ -10,7 +10,9 @@ import re
 import statistics
 import sys
 
-from isaram_meas.waves import WaveError, read_wrdata
+# run as a script from any folder: the measurement package sits beside tools/
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from isaram_meas.waves import WaveError, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 

@@ -64,14 +64,13 @@ one that samples PD high until PD falls (datasheet, section 3.1).
 
 ## 3. Results
 
-The figures below are from the clean-clone CI run of commit 5946579 (`.ci/run`, 2026-12-26)
-on eight cores. The ripple run now holds the macro's whole cycle under 50 mV of square ripple
-on VDD: the full pattern, a power-down of 2.36 µs between the inverse writes and the inverse
-reads, the wake and every word read back. wake_time and retention_errors are therefore measured
-under the ripple (design notes, section 9.6). The standby run now holds the written
-checkerboard (section 9.7), and the model bench takes four offset samples a corner (section
-9.8). Every other transistor figure equals that of the CI run of commit 35a94b6 to the last
-digit.
+The figures below are from the clean-clone CI run of commit 91ed986 (`.ci/run`, 2026-12-27)
+on eight cores. Against the CI run of commit 5946579, the reference tap is back at 37 µA (18
+units of 0.35 x 1.75 µm) and is switched off in the ripple run's power-down, PRE_B falls at
+least 2 ns after SAE (design notes, section 14.7), the offset bench holds both row wirings and
+the access bench measures the heavier even-bit line of column 14 beside column 15 (section 13).
+The sense amp's redesign of section 14 was drawn and then not adopted (section 14.6), so the
+sense column is the first cut.
 Every bench that holds the sense column simulates Magic's extraction of its drawn layout, and
 every other block its schematic. header_ramp and write_margin hold no sense column and run on
 the schematic alone. Routes outside the sense column are still estimated in the benches: the
@@ -83,40 +82,45 @@ covers all five. The model and logic rows below the table come from later runs, 
 |---------------------------------------------|-----------|------------------------|---------|--------------------|--------------|--------|
 | function_tt, pattern read errors            | 0 bits    | 0                      | tt      |                    | extracted    | met    |
 | function, full pattern on the ripple run    | 0 bits    | 0                      | all     |                    | extracted    | met    |
-| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                   | ss_cold | 1.94 to 3.98       | extracted    | met    |
-| access_time_stretch                         | ≤ 3 ns    | 3.98                   | ss_cold | 3 corners over     | extracted    | missed (stretch) |
-| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                   | tt      |                    | extracted    | met    |
-| offset_sigma_stretch                        | ≤ 4 mV    | 5.72                   | tt      |                    | extracted    | missed (stretch) |
-| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                    | ss_cold |                    | extracted    | met    |
+| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.99                   | ss_cold | 1.94 to 3.99       | extracted    | met    |
+| access_time_stretch                         | ≤ 3 ns    | 3.99                   | ss_cold | 3 corners over     | extracted    | missed (stretch) |
+| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.69                   | tt      |                    | extracted    | met    |
+| offset_sigma_stretch                        | ≤ 4 mV    | 5.69                   | tt      |                    | extracted    | missed (stretch) |
+| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 369                    | ss_cold |                    | extracted    | met    |
 | ripple_errors, full pattern under ripple    | 0 bits    | 0                      | all     |                    | extracted    | met    |
 | wake_time, release to first correct read    | ≤ 200 ns  | 163.2 (under ripple)   | ss_cold | 160.9 to 163.2     | extracted    | met    |
 | retention_errors, from PD rising on         | 0 bits    | 0 (under ripple)       | all     |                    | extracted    | met    |
 | pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)    | ff_hot  |                    | extracted    | met    |
-| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.5 (tap apart, 74 µA) | tt    |                    | extracted    | met    |
-| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)           | all     |                    | extracted    | met    |
-| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.7                   | ss_cold | 78.7 to 100.1      | extracted    | met    |
-| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.7                   | ss_cold | 78.7 to 100.1      | extracted    | met    |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 287.2 (tap apart, 37 µA) | tt    |                    | extracted    | met    |
+| *own* read_power_tap, with the VREF tap     | ≤ 400 µW  | 353.7                  | tt      |                    | extracted    | met    |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)           | tt      |                    | extracted    | met    |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.9                   | ss_cold | 78.9 to 101.3      | extracted    | met    |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.9                   | ss_cold | 78.9 to 101.3      | extracted    | met    |
 | *own* standby_state_errors                  | 0 bits    | 0 of 256 cells         | ff_hot  |                    | extracted    | met    |
-| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.25                   | fs_cold | 3.35 to 4.25       | extracted    | met    |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.92                   | ss_cold | 0.34 to 0.92       | extracted    | met    |
-| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                   | ss_cold | 92.3 to 113.4      | extracted    | met    |
-| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                  | fs_cold | 240.3 to 386.0     | extracted    | met    |
-| *own* decode_enable_margin                  | ≥ 100 ps  | 213                    | ff_hot  | 213 to 459         | extracted    | met    |
-| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                   | ff_hot  | 1.15 to 2.53       | extracted    | met    |
-| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                  | tt      |                    | extracted    | met    |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.31                   | fs_cold | 3.36 to 4.31       | extracted    | met    |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.74                   | sf_hot  | 0.38 to 0.74       | extracted    | met    |
+| *own* access_read1_margin                   | ≥ 24 mV   | 87.1                   | fs_cold | 87.1 to 105.7      | extracted    | met    |
+| *own* access_read0_margin                   | ≥ 24 mV   | 196.9                  | fs_cold | 196.9 to 314.5     | extracted    | met    |
+| *own* decode_enable_margin                  | ≥ 100 ps  | 212                    | ff_hot  | 212 to 460         | extracted    | met    |
+| *own* sae_to_precharge                      | ≥ 2.0 ns  | 2.14                   | ff_hot  | 2.14 to 4.66       | extracted    | met    |
+| *own* offset_mean, 30 samples               | ±5 mV     | −1.09                  | tt      |                    | extracted    | met    |
 | *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                   | ss_cold | −1.37 to 0.96      | extracted    | met    |
+| *own* offset_nominal_second_row             | ≤ 5 mV    | 1.06                   | ss_cold | −1.26 to 1.06      | extracted    | met    |
+| *own* offset_mean_second_row, 30 samples    | ±5 mV     | 1.20                   | tt      |                    | extracted    | met    |
+| *own* offset_sigma_second_row, 30 samples   | ≤ 8 mV    | 5.62                   | tt      |                    | extracted    | met    |
+| *own* offset_sigma_second_row_stretch       | ≤ 4 mV    | 5.62                   | tt      |                    | extracted    | missed (stretch) |
 | *own* sa_iso_current                        | ≤ 100 nA  | 6.67                   | ff_hot  |                    | extracted    | met    |
 | *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                 | ff_hot  |                    | extracted    | met    |
 | *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                   | fs_cold |                    | none         | met    |
-| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                    | ff_hot  | 389 to 862         | extracted    | met    |
-| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                   | ff_hot  | 0.37 to 0.60       | extracted    | met    |
+| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 390                    | ff_hot  | 390 to 858         | extracted    | met    |
+| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.59                   | ff_hot  | 0.40 to 0.59       | extracted    | met    |
 | *own* write_end_errors                      | 0 bits    | 0                      | all     |                    | extracted    | met    |
 | *own* wen_next_edge                         | ≤ 100 mV  | 0.58                   | ff_hot  | 0.17 to 0.58       | extracted    | met    |
 | *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                   | ss_cold | 14.2 to 29.9       | none         | met    |
 | *own* header_inrush                         | ≤ 5 mA    | 2.84                   | ff_hot  | 1.35 to 2.84       | none         | met    |
 
 The last line of `signoff run signoff/isaram.toml` in that run was `SIGNOFF OPEN`: not signed
-off, with all 40 rows met, four of the five planted faults caught, and the fifth, a slip that
+off, with all 44 rows met, four of the five planted faults caught, and the fifth, a slip that
 is not caught, standing in `signoff/pending` as a listed miss. signoff names each transistor
 row "on the schematic" in its table because the blocks other than the sense column are not
 drawn.
@@ -126,15 +130,15 @@ sections 7, 10 and 11) gives them in full.
 
 | row (locked unless marked *own*)            | limit     | figure, worst       | corner  | run |
 |---------------------------------------------|-----------|---------------------|---------|-----|
-| model_agreement, model against transistors  | ≤ 15 %    | 2.5 %               | tt      | model, CI 5946579 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.4 % (1.3 to 4.4)  | ss_cold | model, CI 5946579 |
-| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, CI 5946579 |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5               | ss_cold | model, CI 5946579 |
-| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, CI 5946579 |
-| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, CI 5946579 |
-| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, CI 5946579 |
-| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, CI 5946579 |
-| seq_route_violations                        | 0         | 0                   |         | seq_flow, CI 5946579 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.2 %               | tt      | model, CI 91ed986 |
+| *own* model_agreement_corners               | ≤ 15 %    | 3.8 % (1.2 to 3.8)  | sf_hot  | model, CI 91ed986 |
+| *own* model_function, model read errors     | 0 bits    | 0                   | all     | model, CI 91ed986 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 522.3               | ss_cold | model, CI 91ed986 |
+| seq_bench_failures                          | 0 checks  | 0 of 268            |         | seq_bench, CI 91ed986 |
+| seq_reset_unknowns                          | 0 outputs | 0                   |         | seq_bench, CI 91ed986 |
+| seq_setup_slack, slow and fast              | ≥ 0 ns    | 16.99               | slow    | seq_flow, CI 91ed986 |
+| seq_hold_slack, slow and fast               | ≥ 0 ns    | 0.112               | fast    | seq_flow, CI 91ed986 |
+| seq_route_violations                        | 0         | 0                   |         | seq_flow, CI 91ed986 |
 
 The model's figures compare its own equations with the transistors' critical read, which the
 model bench runs itself on the extracted sense column. Its planted fault (the bitcell's
@@ -161,7 +165,8 @@ Its last line was `SIGNOFF PASS`.
 | item                                   | limit      | tt    | ss_cold | ff_hot | status |
 |----------------------------------------|------------|-------|---------|--------|--------|
 | DRC, LVS, capacitance extraction       |            |       |         |        | pass   |
-| trip_point, no mismatch                | ≤ 5 mV     | 0.45  | 1.04    | 0.15   | met    |
+| trip_point, no mismatch                | ≤ 5 mV     | 0.49  | 1.08    | 0.18   | met    |
+| trip_point_second_row, no mismatch     | ≤ 5 mV     | 0.77  | 1.18    | 0.72   | met    |
 | decision_delay, SAE to Q (stretch)     | ≤ 1.1 ns   | 1.04  | 1.52    | 0.83   | missed at ss_cold (stretch) |
 
 ## 5. Records outside CI
@@ -221,7 +226,10 @@ minutes (`make test` 98, the spec group 5492 s, the fault check 386 s). For the 
 of the two-core run, records ran on the other six cores, two whole-macro runs at a time. The
 following table gives the minutes of each run of the two-core run from its run folder's file
 times, beside the two-core runs of commit 35a94b6 and of another host of the same kind
-(commit ecb4a84, the same benches as 35a94b6).
+(commit ecb4a84, the same benches as 35a94b6). The clean-clone CI run of commit 91ed986 (eight cores, `signoff run -j 6`) took 55 minutes
+(`make test` 54, the spec group 3052 s, the fault check 199 s). A setup and hold record ran
+beside it for its first 35 minutes, and its ripple run at sf_hot took about 50 minutes. No
+two-core run of that commit was made.
 
 | runs                                   | 35a94b6, minutes a run | ecb4a84 on the slower host | 5946579, minutes a run | 5946579, sum (min) |
 |----------------------------------------|------------------------|----------------------------|------------------------|-------------------:|

@@ -118,45 +118,54 @@ at tt), which is not part of the power-down current of section 5.
 ## 4. Timing
 
 The input setup and hold times below are measured at the pins by bisection (`make setup-hold`,
-commit 291ea0e with the redesigned read path's timing, schematic of timing_ctrl and the header,
-inputs through 200 Ω with 0.2 ns edges).
+schematic of timing_ctrl and the header, inputs through 200 Ω with 0.2 ns edges). D0 and CE are
+from commit 280df81. A0 was added to the bench later and run on commit 91ed986, whose flops and
+clock are those of 280df81. It gave D0's and CE's figures again at tt, ff_hot and sf_hot, and
+its runs at ss_cold and fs_cold passed the record's 20-minute time-out beside a CI run, so A0
+has no figure there.
 Setup is the least time the input must be stable before CLK's 50 % point and hold the least
 time after it, the worse of a rising and a falling input. A negative figure means the input may
 change after (setup) or before (hold) the edge.
 
 | input       | figure      | tt     | ss_cold | ff_hot | fs_cold | sf_hot | worst  |
 |-------------|-------------|-------:|--------:|-------:|--------:|-------:|-------:|
-| D0          | setup (ns)  | −0.148 | −0.219  | −0.125 | −0.195  | −0.148 | −0.125 |
-| D0          | hold (ns)   |  0.203 |  0.320  |  0.180 |  0.227  |  0.273 |  0.320 |
-| A0          | setup (ns)  | −0.031 | −0.055  | −0.031 | −0.078  | −0.031 | −0.031 |
-| A0          | hold (ns)   |  0.109 |  0.133  |  0.109 |  0.109  |  0.133 |  0.133 |
-| CE (and WE) | setup (ns)  |  0.063 |  0.109  |  0.039 |  0.039  |  0.109 |  0.109 |
-| CE (and WE) | hold (ns)   |  0.016 | −0.031  |  0.039 | −0.008  |  0.039 |  0.039 |
+| D0          | setup (ns)  | −0.125 | −0.195  | −0.102 | −0.172  | −0.125 | −0.102 |
+| D0          | hold (ns)   |  0.203 |  0.297  |  0.180 |  0.227  |  0.250 |  0.297 |
+| A0          | setup (ns)  | −0.125 |         | −0.102 |         | −0.125 |        |
+| A0          | hold (ns)   |  0.203 |         |  0.180 |         |  0.250 |        |
+| CE (and WE) | setup (ns)  | −0.031 | −0.031  | −0.031 | −0.078  |  0.016 |  0.016 |
+| CE (and WE) | hold (ns)   |  0.109 |  0.156  |  0.109 |  0.086  |  0.133 |  0.156 |
 
-The bisection resolves 8 to 23 ps. The address flops (dfxtp_4) and the read and write flops take
-the clock one buffer ahead of the data flops, so their setup times are about one buffer's delay
-longer than D0's and their hold times shorter. WE enters the same two gates as CE, so its times
-are expected to be close to CE's; it was not measured apart.
+The bisection resolves 23 ps. A's flops are the same kit cell as D0's on the same clock branch,
+and WE enters the same two gates as CE, which was not measured apart. The clock reaches the
+flops through two buffers, so the setup times are near zero or negative and the hold times
+positive.
 
 Every whole-macro bench moves its inputs 1 ns after each rising edge, which meets these times
 at every corner.
 
 The access time is measured from CLK's 50 % point to the last Q at 50 % on the critical row and
-column (row 14 then row 15, column 15, all 16 sense amps on one VREF tap), with the sense
-column extracted from its layout. The following table gives it and the read margins at the
-latch's decision (clean-clone CI run of commit 529b1f7).
+column (rows 14 and 15, columns 14 and 15, all 16 sense amps on one VREF tap), with the sense
+column extracted from its layout. Column 14 is an even bit, whose RBL also carries the RBLN
+track through its neighbour's cell, and column 15 an odd one. The table gives the later access
+of the two and the lesser margins at the latch's decision (clean-clone CI run of commit
+91ed986).
 
-| corner  | access time (ns) | read-1 margin (mV) | read-0 margin (mV) |
-|---------|-----------------:|-------------------:|-------------------:|
-| tt      | 2.48             | 102.9              | 310.5              |
-| ss_cold | 3.98             | 92.3               | 322.4              |
-| ff_hot  | 1.94             | 113.4              | 386.0              |
-| fs_cold | 3.03             | 92.7               | 240.3              |
-| sf_hot  | 3.05             | 92.5               | 347.8              |
+| corner  | access time (ns) | read-1 margin (mV) | read-0 margin (mV) | read-0 swing at SAE (mV) |
+|---------|-----------------:|-------------------:|-------------------:|-------------------------:|
+| tt      | 2.48             | 96.1               | 253.7              | 362.1                    |
+| ss_cold | 3.99             | 87.1               | 270.6              | 369.4                    |
+| ff_hot  | 1.94             | 105.7              | 314.5              | 434.7                    |
+| fs_cold | 3.03             | 87.1               | 196.9              | 293.7                    |
+| sf_hot  | 3.05             | 87.6               | 289.6              | 390.3                    |
 
 The limit is 6 ns at every corner. The 3 ns stretch is missed at ss_cold, fs_cold and sf_hot.
-The read-0 swing of RBL at SAE is 425 mV at ss_cold, against at least 250 mV. The split of the
-access time is given in section 9.
+The read-0 swing is held at 250 mV at ss_cold. The split of the access time is given in
+section 9. The plot below shows the critical read at ss_cold from the same run: column 15 reads
+0 and column 14 reads 1, each line against its RREF. The pair's kick moves both lines and their
+references alike at SAE, and they come back as the latch resets, before PRE_B falls at 105.3 ns.
+
+![critical read at ss_cold](critical_read.png)
 
 ![access time and margins over the corners](access_corners.png)
 
@@ -228,64 +237,63 @@ the project's own.
 
 | row (locked unless marked *own*)            | limit     | figure, worst            | corner  | from         | run |
 |---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
-| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | sim 89a23ea |
-| function, full pattern on the ripple run    | 0 bits    | 0                        | all     | extracted    | sim d9c9cf1, 89a23ea |
-| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.98                     | ss_cold | extracted    | CI 5946579 |
-| access_time_stretch                         | ≤ 3 ns    | 3.98 (stretch missed)    | ss_cold | extracted    | CI 5946579 |
-| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.72                     | tt      | extracted    | CI 5946579 |
-| offset_sigma_stretch                        | ≤ 4 mV    | 5.72 (stretch missed)    | tt      | extracted    | CI 5946579 |
-| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 425                      | ss_cold | extracted    | CI 5946579 |
-| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | sim d9c9cf1, 89a23ea |
-| wake_time, under ripple                     | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | sim d9c9cf1, 89a23ea |
-| retention_errors, from PD rising on         | 0 bits    | 0                        | all     | extracted    | sim d9c9cf1, 89a23ea |
-| pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 5946579 |
-| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 278.4 (tap apart, 37 µA) | tt      | extracted    | sim 89a23ea |
-| *own* read_power_tap, with the VREF tap     | ≤ 400 µW  | 345.0                    | tt      | extracted    | sim 89a23ea |
-| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | all     | extracted    | sim d9c9cf1, 89a23ea |
-| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.9                     | ss_cold | extracted    | sim d9c9cf1, 89a23ea |
-| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.9                     | ss_cold | extracted    | sim d9c9cf1, 89a23ea |
-| *own* standby_state_errors                  | 0 bits    | 0 of 256 cells           | ff_hot  | extracted    | CI 5946579 |
-| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.31                     | fs_cold | extracted    | sim d9c9cf1 |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 1.71 (missed)            | sf_hot  | extracted    | sim d9c9cf1 |
-| *own* access_read1_margin                   | ≥ 24 mV   | 92.3                     | ss_cold | extracted    | CI 5946579 |
-| *own* access_read0_margin                   | ≥ 24 mV   | 240.3                    | fs_cold | extracted    | CI 5946579 |
-| *own* decode_enable_margin                  | ≥ 100 ps  | 213                      | ff_hot  | extracted    | CI 5946579 |
-| *own* sae_to_precharge                      | ≥ 1.0 ns  | 1.15                     | ff_hot  | extracted    | CI 5946579 |
-| *own* offset_mean, 30 samples               | ±5 mV     | −0.35                    | tt      | extracted    | CI 5946579 |
-| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 5946579 |
-| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 5946579 |
-| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 5946579 |
-| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 5946579 |
-| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 389                      | ff_hot  | extracted    | CI 5946579 |
-| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.60                     | ff_hot  | extracted    | CI 5946579 |
-| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 5946579 |
-| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 5946579 |
-| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 5946579 |
-| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 5946579 |
-| model_agreement, model against transistors  | ≤ 15 %    | 2.5 %                    | tt      | model        | CI 5946579 |
-| *own* model_agreement_corners               | ≤ 15 %    | 4.4 %                    | ss_cold | model        | CI 5946579 |
-| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | CI 5946579 |
-| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 528.5                    | ss_cold | model        | CI 5946579 |
-| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | CI 5946579 |
-| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | CI 5946579 |
-| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | CI 5946579 |
-| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | CI 5946579 |
-| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | CI 5946579 |
+| function_tt, pattern read errors            | 0 bits    | 0                        | tt      | extracted    | CI 91ed986  |
+| function, full pattern on the ripple run    | 0 bits    | 0                        | all     | extracted    | CI 91ed986           |
+| access_time, clock edge to valid Q          | ≤ 6 ns    | 3.99                     | ss_cold | extracted    | CI 91ed986 |
+| access_time_stretch                         | ≤ 3 ns    | 3.99 (stretch missed)    | ss_cold | extracted    | CI 91ed986 |
+| offset_sigma, 30 samples                    | ≤ 8 mV    | 5.69                     | tt      | extracted    | CI 91ed986 |
+| offset_sigma_stretch                        | ≤ 4 mV    | 5.69 (stretch missed)    | tt      | extracted    | CI 91ed986 |
+| rbl_swing, read-0 swing at SAE              | ≥ 250 mV  | 369                      | ss_cold | extracted    | CI 91ed986 |
+| ripple_errors, full pattern under ripple    | 0 bits    | 0                        | all     | extracted    | CI 91ed986           |
+| wake_time, under ripple                     | ≤ 200 ns  | 163.2                    | ss_cold | extracted    | CI 91ed986           |
+| retention_errors, from PD rising on         | 0 bits    | 0                        | all     | extracted    | CI 91ed986           |
+| pd_current, settled, CLK running            | ≤ 5 µA    | 1.29 (VDDP 0.46 mV)      | ff_hot  | extracted    | CI 91ed986 |
+| read_power, continuous 25 MHz reads         | ≤ 400 µW  | 287.2 (tap apart, 37 µA) | tt      | extracted    | CI 91ed986  |
+| *own* read_power_tap, with the VREF tap     | ≤ 400 µW  | 353.7                    | tt      | extracted    | CI 91ed986  |
+| *own* ripple_phase_gaps                     | 0 steps   | 0 (21 of 21)             | tt      | extracted    | CI 91ed986           |
+| *own* ripple_read1_margin                   | ≥ 24 mV   | 78.9                     | ss_cold | extracted    | CI 91ed986           |
+| *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.9                     | ss_cold | extracted    | CI 91ed986           |
+| *own* standby_state_errors                  | 0 bits    | 0 of 256 cells           | ff_hot  | extracted    | CI 91ed986 |
+| *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.31                     | fs_cold | extracted    | CI 91ed986  |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.74 (missed)            | sf_hot  | extracted    | CI 91ed986  |
+| *own* access_read1_margin                   | ≥ 24 mV   | 87.1                     | fs_cold | extracted    | CI 91ed986 |
+| *own* access_read0_margin                   | ≥ 24 mV   | 196.9                    | fs_cold | extracted    | CI 91ed986 |
+| *own* decode_enable_margin                  | ≥ 100 ps  | 212                      | ff_hot  | extracted    | CI 91ed986 |
+| *own* sae_to_precharge                      | ≥ 2.0 ns  | 2.14                     | ff_hot  | extracted    | CI 91ed986 |
+| *own* offset_mean, 30 samples               | ±5 mV     | −1.09                    | tt      | extracted    | CI 91ed986 |
+| *own* offset_nominal, no mismatch           | ≤ 5 mV    | 0.96                     | ss_cold | extracted    | CI 91ed986 |
+| *own* offset_nominal_second_row             | ≤ 5 mV    | 1.06                     | ss_cold | extracted    | CI 91ed986 |
+| *own* offset_mean_second_row, 30 samples    | ±5 mV     | 1.20                     | tt      | extracted    | CI 91ed986 |
+| *own* offset_sigma_second_row, 30 samples   | ≤ 8 mV    | 5.62                     | tt      | extracted    | CI 91ed986 |
+| *own* offset_sigma_second_row_stretch       | ≤ 4 mV    | 5.62 (stretch missed)    | tt      | extracted    | CI 91ed986 |
+| *own* sa_iso_current                        | ≤ 100 nA  | 6.67                     | ff_hot  | extracted    | CI 91ed986 |
+| *own* sa_iso_q                              | ≤ 100 mV  | 3.4e-5                   | ff_hot  | extracted    | CI 91ed986 |
+| *own* write_margin, shortest WWL pulse      | ≤ 5 ns    | 0.16                     | fs_cold | none         | CI 91ed986 |
+| *own* write_end_lag, WEN after far-end WWL  | ≥ 100 ps  | 390                      | ff_hot  | extracted    | CI 91ed986 |
+| *own* write_end_disturb, written 0 node     | ≤ 50 mV   | 0.59                     | ff_hot  | extracted    | CI 91ed986 |
+| *own* write_end_errors                      | 0 bits    | 0                        | all     | extracted    | CI 91ed986 |
+| *own* wen_next_edge                         | ≤ 100 mV  | 0.58                     | ff_hot  | extracted    | CI 91ed986 |
+| *own* header_settle, HDR_B to VDDP at 99 %  | ≤ 36 ns   | 29.9                     | ss_cold | none         | CI 91ed986 |
+| *own* header_inrush                         | ≤ 5 mA    | 2.84                     | ff_hot  | none         | CI 91ed986 |
+| model_agreement, model against transistors  | ≤ 15 %    | 2.2 %                    | tt      | model        | CI 91ed986 |
+| *own* model_agreement_corners               | ≤ 15 %    | 3.8 %                    | sf_hot  | model        | CI 91ed986 |
+| *own* model_function, model read errors     | 0 bits    | 0                        | all     | model        | CI 91ed986 |
+| *own* model_rbl_swing, model read-0 swing   | ≥ 250 mV  | 522.3                    | ss_cold | model        | CI 91ed986 |
+| seq_bench_failures                          | 0 checks  | 0 of 268                 |         | Icarus       | CI 91ed986 |
+| seq_reset_unknowns                          | 0 outputs | 0                        |         | Icarus       | CI 91ed986 |
+| seq_setup_slack, slow and fast, 5 % derate  | ≥ 0 ns    | 16.99                    | slow    | OpenROAD     | CI 91ed986 |
+| seq_hold_slack, slow and fast, 5 % derate   | ≥ 0 ns    | 0.112                    | fast    | OpenROAD     | CI 91ed986 |
+| seq_route_violations                        | 0         | 0                        |         | OpenROAD     | CI 91ed986 |
 
-Runs named "CI 5946579" are the clean-clone CI run of that commit (`.ci/run`, 2026-12-26) on
-eight cores. Its last line of `signoff run signoff/isaram.toml` was `SIGNOFF OPEN`: all 40 rows
-met, four of the five planted faults caught, and the fifth (fault_read_stack_half, not caught)
-standing in `signoff/pending` as a listed miss. The pattern without ripple runs at tt alone,
-for function_tt and read_power. The main function at the other corners is held on the ripple
-run, which writes and reads the same full pattern with 50 mV of square ripple on VDD and
-powers the macro down and wakes it in between. Figures of the benches unchanged since commit
-35a94b6 equal those of its CI run to the last digit.
-
-Runs named "sim" are `signoff sim` runs of one bench at each corner on the commit named, one
-folder a corner, on the tap of 37 µA restored in commit c21f53f, and the ripple runs among them
-switch that tap off in power-down. The CI run of commit 5946579 was made on the former tap of
-74 µA. The access, write_end and model benches hold the tap too, and they were not run again
-on the restored tap.
+Runs named "CI 91ed986" are the clean-clone CI run of that commit (`.ci/run`, 2026-12-27) on
+eight cores, with the first-cut sense column, the 37 µA tap switched off in the ripple run's
+power-down and PRE_B falling at least 2 ns after SAE. Its last line of `signoff run
+signoff/isaram.toml` was `SIGNOFF OPEN`: all 44 rows met, four of the five planted faults
+caught, and the fifth (fault_read_stack_half, not caught) standing in `signoff/pending` as a
+listed miss. The pattern without ripple runs at tt alone, for function_tt and read_power. The
+main function at the other corners is held on the ripple run, which writes and reads the same
+full pattern with 50 mV of square ripple on VDD and powers the macro down and wakes it in
+between.
 
 Under the ripple each row is read on one supply level or on both. Taken over each read from
 its clock edge to 3.3 ns after it (the latch's decision at ss_cold), rows 2, 8 and 13 are read
@@ -299,13 +307,14 @@ The sense column is drawn in Magic at a pitch of two bitcell columns, 7.36 x 49.
 cross-coupled pairs are matched, RBL and RREF enter the pair as mirror images, and the
 neighbour column's RBL passes as RBLN between two VSS shields. RREF carries 20 replica read
 ports in place of the array's ports and wire on RBL. The cell's own configuration
-(`signoff run signoff/sense_col.toml`, clean-clone CI of commit 529b1f7) gave the following on
+(`signoff run signoff/sense_col.toml`, clean-clone CI of commit 91ed986) gave the following on
 its extraction alone, with the last line `SIGNOFF PASS`.
 
 | item                                   | limit      | tt    | ss_cold | ff_hot | status |
 |----------------------------------------|------------|-------|---------|--------|--------|
 | DRC, LVS, capacitance extraction       |            |       |         |        | pass   |
-| trip_point, no mismatch (mV)           | ≤ 5        | 0.45  | 1.04    | 0.15   | met    |
+| trip_point, no mismatch (mV)           | ≤ 5        | 0.49  | 1.08    | 0.18   | met    |
+| trip_point_second_row (mV)             | ≤ 5        | 0.77  | 1.18    | 0.72   | met    |
 | decision_delay, SAE to Q (ns)          | ≤ 1.1      | 1.04  | 1.52    | 0.83   | stretch, missed at ss_cold |
 
 ![sense column layout](../layout/sense_col.png)

@@ -1684,3 +1684,16 @@ sae_to_precharge holds that at 2.0 ns (it held 1.0 ns). vref_step takes SAE fall
 before PRE_B, the least that the row allows, so its settling figure remains a bound on the
 macro's. Precharge still has the rest of the clock's low phase and the next high phase up to
 the wordline, more than 10 ns at every corner, to bring a read-0 RBL back from 0 V.
+
+The clean-clone CI run of commit 91ed986 (first-cut column, PRE_B on CLKd14, 37 µA tap) gave
+the following. vref_settle is met at every corner and read power with the tap holds its row.
+
+| figure                          | tt     | ss_cold | ff_hot | fs_cold | sf_hot |
+|---------------------------------|-------:|--------:|-------:|--------:|-------:|
+| vref_settle, reads_loss_mv      | 0.40   | 0.68    | 0.38   | 0.42    | 0.74   |
+| vref_step_loss, gap_loss_mv     | 4.12   | 3.36    | 4.82   | 4.31    | 3.58   |
+| sae_to_precharge (ns)           | 2.80   | 4.66    | 2.14   | 3.37    | 3.55   |
+| access time (ns)                | 2.480  | 3.986   | 1.939  | 3.029   | 3.047  |
+
+The pattern at tt gave read_power_uw 287.2 µW and read_power_tap_uw 353.7 µW, against 278.4 and
+345.0 µW with PRE_B on CLKd6: the eight delay cells that PRE_B now waits for add about 9 µW.
