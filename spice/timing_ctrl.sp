@@ -123,6 +123,7 @@ xbsae sae_i VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__buf_8
 * has lifted RBL and RREF back from the pair's kick before the precharge joins RREF to VREF.
 * On CLKd6 (1.15 ns after SAE at ff_hot, 2.5 at ss_cold) the returning kick landed on VREF, and
 * on the 37 uA tap five consecutive reads lost up to 1.7 mV of gap (vref_step, extracted column).
+* o21a: X = (A1 | A2) & B1; buf_1 drives the one isolation gate into VDD
 xgpre clk_g clkd14 rd_q VSS VSS VDDP VDDP pre_i sky130_fd_sc_hd__o21a_1
 xbpre pre_i VSS VSS VDDP VDDP PRE_B sky130_fd_sc_hd__buf_1
 
