@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# run as a script: the figure parser and its error are the model bench's
+sys.path.insert(0, str(ROOT))
+from tools.model_bench import BenchError, parse_figures  # noqa: E402
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NGSPICE_JOBS = max(1, min(3, len(os.sched_getaffinity(0))))
@@ -30,10 +34,6 @@ GROUPS = ["pair", "latch_n", "latch_p", "reset", "tail", "reference", "rest"]
 # bisection: the nominal trip point over 80 mV, then each perturbed one over 16 mV around it
 NOMINAL_WINDOW_MV, NOMINAL_STEPS = 40.0, 12
 SHIFTED_WINDOW_MV, SHIFTED_STEPS = 8.0, 10
-
-
-class BenchError(Exception):
-    pass
 
 
 # ---- kit mismatch ------------------------------------------------------------------------------
@@ -217,25 +217,6 @@ def deck(header, netlist, elements, indices, trip0_mv=None):
 
 
 # ---- runs --------------------------------------------------------------------------------------
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def parse_figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        m = re.match(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", line)
-        if m:
-            found[m.group(1).lower()] = float(m.group(2))
-    missing = [n for n in names if n.lower() not in found]
-    if missing:
-        raise BenchError(f"figures missing from the output: {', '.join(missing)}")
-    values = {n: found[n.lower()] for n in names}
-    bad = [n for n, v in values.items() if not math.isfinite(v)]
-    if bad:
-        raise BenchError(f"figures not finite: {', '.join(bad)}")
-    return values
-
-
 def run_ngspice(name, text, names, workdir):
     path = workdir / f"{name}.sp"
     path.write_text(text)
