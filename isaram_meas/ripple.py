@@ -5,7 +5,7 @@ import sys
 
 from .expect import read_expect
 from .pattern import VDD_NAME, count_errors
-from .wake import CLK_NAME, PD_NAME, READY_NAME, first_after, wake_time
+from .wake import PD_NAME, release_edges, wake_time
 from .waves import WaveError, read_wrdata
 
 BIN_NS              = 1.0
@@ -87,13 +87,7 @@ def vref_wake(waves, period):
     # counted, is compared with itself one ripple period later, which a settled VREF repeats.
     # The figure is the time from PD's last fall to the last point at which the two differ by
     # more than the band, up to the first CLK edge after READY rose (the first read).
-    vdd = max(waves.vector(VDD_NAME))
-    releases = waves.crossings(PD_NAME, vdd / 2, rising=False)
-    if not releases:
-        raise WaveError("PD never falls: no release")
-    t_rel = releases[-1]
-    t_ready = first_after(waves.crossings(READY_NAME, vdd / 2, rising=True), t_rel, "READY rise")
-    t_edge = first_after(waves.crossings(CLK_NAME, vdd / 2, rising=True), t_ready, "CLK edge")
+    t_rel, _, t_edge = release_edges(waves)
     t_stop = t_edge - period
     if t_stop <= t_rel:
         raise WaveError("the first read after the release comes within one ripple period of it")

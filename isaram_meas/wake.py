@@ -40,9 +40,8 @@ def settle_time(waves, t_edge, word):
     return settled
 
 
-def wake_time(waves, rows):
-    # From PD's last falling 50 % crossing to the settling of the first read after READY
-    # rose, the read at the first CLK edge after it, of address 0's next expected word.
+def release_edges(waves):
+    # PD's last falling 50 % crossing, READY's rise after it and the first CLK edge after that
     vdd = max(waves.vector(VDD_NAME))
     releases = waves.crossings(PD_NAME, vdd / 2, rising=False)
     if not releases:
@@ -50,6 +49,13 @@ def wake_time(waves, rows):
     t_rel = releases[-1]
     t_ready = first_after(waves.crossings(READY_NAME, vdd / 2, rising=True), t_rel, "READY rise")
     t_edge = first_after(waves.crossings(CLK_NAME, vdd / 2, rising=True), t_ready, "CLK edge")
+    return t_rel, t_ready, t_edge
+
+
+def wake_time(waves, rows):
+    # From PD's last falling 50 % crossing to the settling of the first read after READY
+    # rose, the read at the first CLK edge after it, of address 0's next expected word.
+    t_rel, t_ready, t_edge = release_edges(waves)
     later = [(t, w) for t, a, w in rows if a == 0 and t > t_rel]
     if not later:
         raise WaveError("no expected read of address 0 after the release")
