@@ -13,7 +13,7 @@ An access happens at a rising CLK edge when READY was high before it and CE is h
 Rising-edge flops capture A, WE, CE and D. The wordline enable rises only after the row select
 has settled. For a read, RWL rises, a stored 0 discharges RBL, SAE fires the latch, and an SR
 latch drives Q, which holds through writes and idle cycles. After CLK falls the wordlines and
-SAE fall, WEN falls after the wordlines, and PRE_B falls four delay cells after that, so every
+SAE fall, WEN falls after the wordlines, and PRE_B falls twelve delay cells after that, so every
 sense amp has reset before precharge joins RREF to VREF. The periphery runs on VDDP behind a
 soft-started header, and the array and the precharge run on VDD. In power-down pd_seq lowers
 READY, raises ISO one edge later and turns the header off one edge after that. The header then
@@ -48,7 +48,7 @@ The macro's pins are given below in their SPICE order.
 | VDD, VSS  | supply    | 1.8 V supply (1.62 to 1.98 V) and ground |
 | VREF      | input     | read reference, a tap 100 mV below VDD at 1.8 V (a ratio of VDD) |
 | CLK       | input     | 25 MHz clock, 50 % duty |
-| RST_N     | input     | asynchronous reset, active low, puts pd_seq in power-down |
+| RST_N     | input     | asynchronous reset, active low, puts pd_seq in power-down; hold low from power-up until VDD is within its range |
 | PD        | input     | power-down request, synchronous |
 | CE, WE    | input     | access enable and write enable, synchronous |
 | A0..A3    | input     | word address |
@@ -72,11 +72,15 @@ the access bench measures the heavier even-bit line of column 14 beside column 1
 The sense amp's redesign of section 14 was drawn and then not adopted (section 14.6), so the
 sense column is the first cut.
 Every bench that holds the sense column simulates Magic's extraction of its drawn layout, and
-every other block its schematic. header_ramp and write_margin hold no sense column and run on
-the schematic alone. Routes outside the sense column are still estimated in the benches: the
-array's wordlines and bitlines, PRE_B, SAE and VREF across the 16 columns (12 fF each), and
-5 fF on each Q. Where a row holds at several corners, the worst corner is given and the range
-covers all five. The model and logic rows below the table come from later runs, named there.
+every other block its schematic. The kit's standard cells (timing_ctrl, the synthesised pd_seq,
+the top level's ISO, HDR_B and PRE_B gates and buffers) are simulated from the kit's
+sky130_fd_sc_hd SPICE netlists, which give no junction areas and no layout parasitics, so the
+timing and power figures are lower than the drawn cells give (datasheet, sections 4 and 5).
+header_ramp and write_margin hold no sense column and run on the schematic alone. Routes
+outside the sense column are still estimated in the benches: the array's wordlines and
+bitlines, PRE_B, SAE and VREF across the 16 columns (12 fF each), and 5 fF on each Q. Where a
+row holds at several corners, the worst corner is given and the range covers all five. The
+model and logic rows below the table come from later runs, named there.
 
 | row (locked unless marked *own*)            | limit     | figure, worst          | corner  | range over corners | sense column | status |
 |---------------------------------------------|-----------|------------------------|---------|--------------------|--------------|--------|

@@ -36,7 +36,7 @@ An access happens at a rising CLK edge when READY was high before it and CE is h
 Rising-edge flops capture A, WE, CE and D. The wordline enable rises only after the row select
 has settled. For a read, RWL rises, a stored 0 discharges RBL, SAE fires the latch and an SR
 latch drives Q, which then holds through writes and idle cycles. After CLK falls the wordlines
-and SAE fall, WEN falls after the wordlines, and PRE_B falls four delay cells after that, so
+and SAE fall, WEN falls after the wordlines, and PRE_B falls twelve delay cells after that, so
 every sense amp has reset before precharge joins RREF to VREF again.
 
 The macro contains no feedback amplifier and no self-biased block. The StrongARM latch is
@@ -51,7 +51,7 @@ The pins are given below in the macro's SPICE order.
 | VDD, VSS  | supply    | supply and ground |
 | VREF      | input     | read reference, a tap 100 mV below VDD at 1.8 V (a ratio of VDD) |
 | CLK       | input     | clock |
-| RST_N     | input     | asynchronous reset, active low, puts pd_seq in power-down |
+| RST_N     | input     | asynchronous reset, active low, puts pd_seq in power-down; hold low from power-up until VDD is within its range |
 | PD        | input     | power-down request, sampled at the rising edge |
 | CE, WE    | input     | access enable and write enable, sampled at the rising edge |
 | A0..A3    | input     | word address, sampled at the rising edge |
@@ -85,15 +85,16 @@ after SAE, so the latch's kick on RBL and RREF is back before the precharge join
 
 The benches feed VREF from a tap of 18 identical kit poly units (res_high_po, 0.35 x 1.75 µm)
 between VDD and VSS, one above VREF and 17 below, so VREF is 17/18 of VDD at every corner. Its
-Thevenin resistance is 2.3 to 2.8 kΩ over the corners, and it draws 37.0 µA at tt. The tap's top is a kit pfet switch of about 1 % of that resistance. The
-following table gives the tap's figures (`signoff sim` at each corner on the commits named,
+Thevenin resistance is 2.3 to 2.8 kΩ over the corners, and it draws 37.0 µA at tt. The tap's
+top is a kit pfet switch of about 1 % of that resistance. The following table gives the tap's
+figures (`signoff sim` at each corner on the commits named, or the clean-clone CI run named,
 extracted sense column). The ripple figures are those of the run of section 6, with the tap
 switched off in power-down as described below.
 
 | figure                                            | tt     | ss_cold | ff_hot | fs_cold | sf_hot | run |
 |---------------------------------------------------|-------:|--------:|-------:|--------:|-------:|-----|
 | tap current (µA)                                  | 37.0   |         |        |         |        | pattern, 89a23ea |
-| read power with the tap (µW)                      | 345.0  |         |        |         |        | pattern, 89a23ea |
+| read power with the tap (µW)                      | 353.7  |         |        |         |        | CI 91ed986 |
 | gap lost over five reads, vref_settle ≤ 1 mV (mV) | 0.40   | 0.68    | 0.38   | 0.42    | 0.74   | vref_step, first-cut column, SAE 2 ns before PRE_B |
 | tap current while powered down (nA)               | 6.7    | 10.2    | 3.9    | 4.9     | 7.8    | ripple, 89a23ea and d9c9cf1 |
 | VREF after PD falls, within 1 mV (ns)             | 96.3   | 102.2   | 87.9   | 97.1    | 98.5   | ripple, 89a23ea and d9c9cf1 |
@@ -125,7 +126,9 @@ its runs at ss_cold and fs_cold passed the record's 20-minute time-out beside a 
 has no figure there.
 Setup is the least time the input must be stable before CLK's 50 % point and hold the least
 time after it, the worse of a rising and a falling input. A negative figure means the input may
-change after (setup) or before (hold) the edge.
+change after (setup) or before (hold) the edge. The flops, gates and clock buffers are the kit's
+standard cells, simulated from the kit's netlists without junction areas or layout parasitics.
+With them the hold times are larger and the setup times less negative than given here.
 
 | input       | figure      | tt     | ss_cold | ff_hot | fs_cold | sf_hot | worst  |
 |-------------|-------------|-------:|--------:|-------:|--------:|-------:|-------:|
@@ -160,6 +163,8 @@ of the two and the lesser margins at the latch's decision (clean-clone CI run of
 | sf_hot  | 3.05             | 87.6               | 289.6              | 390.3                    |
 
 The limit is 6 ns at every corner. The 3 ns stretch is missed at ss_cold, fs_cold and sf_hot.
+With the kit cells' junction areas and layout parasitics, which the benches leave out (above),
+the access time is longer than given.
 The read-0 swing is held at 250 mV at ss_cold. The split of the access time is given in
 section 9. The plot below shows the critical read at ss_cold from the same run: column 15 reads
 0 and column 14 reads 1, each line against its RREF. The pair's kick moves both lines and their
@@ -178,14 +183,18 @@ power-down with CLK running, and it leaves out the VREF source.
 
 | parameter                               | figure      | corner | limit    | run |
 |-----------------------------------------|-------------|--------|----------|-----|
-| read power, 25 MHz continuous reads     | 278.4 µW    | tt     | 400 µW   | `signoff sim` pattern, commit 89a23ea |
-| read power with the VREF tap            | 345.0 µW    | tt     | 400 µW   | same |
-| VREF tap current                        | 37.0 µA     | tt     |          | same |
+| read power, 25 MHz continuous reads     | 287.2 µW    | tt     | 400 µW   | clean-clone CI, commit 91ed986 |
+| read power with the VREF tap            | 353.7 µW    | tt     | 400 µW   | same |
+| VREF tap current                        | 37.0 µA     | tt     |          | `signoff sim` pattern, commit 89a23ea |
 | power-down current                      | 1.287 µA    | ff_hot | 5 µA     | clean-clone CI, commit 5946579 |
 | VDDP in power-down                      | 0.46 mV     | ff_hot |          | same |
 
 The power-down current is taken with the written checkerboard held in every cell (0 of 256
 cells off it, row standby_state_errors).
+
+The benches simulate the kit's standard cells (timing_ctrl, pd_seq, the top level's gates and
+buffers) from the kit's netlists, without junction areas or layout parasitics. With them the
+read power and the power-down current are larger than given.
 
 The power-down current at each corner is plotted below (`signoff sim signoff/isaram.toml
 standby` at each corner, commit 5946579, extracted sense column, every cell on the stored
@@ -232,8 +241,11 @@ The following table gives every row of the sign-off with its worst figure, its c
 source of the figure and the run that made it. "Extracted" means a transistor run in which the
 sense column is Magic's extraction of its layout and every other block its schematic, "none" a
 transistor run that holds no sense column (schematic only), and "model" a figure of the
-real-number model, whose parameters come from block runs on the extracted sense column. Rows marked *own* are
-the project's own.
+real-number model, whose parameters come from block runs on the extracted sense column. In
+every transistor run the kit's standard cells (timing_ctrl, the synthesised pd_seq, the top
+level's ISO, HDR_B and PRE_B gates and buffers) are simulated from the kit's sky130_fd_sc_hd
+SPICE netlists, which give no junction areas and no layout parasitics (sections 4 and 5). Rows
+marked *own* are the project's own.
 
 | row (locked unless marked *own*)            | limit     | figure, worst            | corner  | from         | run |
 |---------------------------------------------|-----------|--------------------------|---------|--------------|-----|
@@ -255,7 +267,7 @@ the project's own.
 | *own* ripple_read1_after_offset             | ≥ 70 mV   | 78.9                     | ss_cold | extracted    | CI 91ed986           |
 | *own* standby_state_errors                  | 0 bits    | 0 of 256 cells           | ff_hot  | extracted    | CI 91ed986 |
 | *own* vref_step_loss, 50 mV step at PRE_B   | ≤ 5 mV    | 4.31                     | fs_cold | extracted    | CI 91ed986  |
-| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.74 (missed)            | sf_hot  | extracted    | CI 91ed986  |
+| *own* vref_settle, five consecutive reads   | ≤ 1 mV    | 0.74                     | sf_hot  | extracted    | CI 91ed986  |
 | *own* access_read1_margin                   | ≥ 24 mV   | 87.1                     | fs_cold | extracted    | CI 91ed986 |
 | *own* access_read0_margin                   | ≥ 24 mV   | 196.9                    | fs_cold | extracted    | CI 91ed986 |
 | *own* decode_enable_margin                  | ≥ 100 ps  | 212                      | ff_hot  | extracted    | CI 91ed986 |
@@ -389,7 +401,7 @@ that of ten samples at every corner, and it moves the model's access time by 0.1
 
 The model overstates the read-0 swing (542.7 mV against 423.4 mV at tt), because it holds the
 read current constant as RBL falls. Its read power (165.5 µW at tt) leaves out the write
-drivers and most of the array, so the transistors' 278.5 µW stands.
+drivers and most of the array, so the transistors' 287.2 µW (CI 91ed986) stands.
 
 `make model-offset-sweep` uses the model for a record too long for CI: the checkerboard 50
 rounds a run with each column's offset drawn from 20 seeds, at clock periods of 40, 20, 10 and
