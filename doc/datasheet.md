@@ -126,9 +126,9 @@ its runs at ss_cold and fs_cold passed the record's 20-minute time-out beside a 
 has no figure there.
 Setup is the least time the input must be stable before CLK's 50 % point and hold the least
 time after it, the worse of a rising and a falling input. A negative figure means the input may
-change after (setup) or before (hold) the edge. The flops, gates and clock buffers are the kit's
-standard cells, simulated from the kit's netlists without junction areas or layout parasitics.
-With them the hold times are larger and the setup times less negative than given here.
+change after (setup) or before (hold) the edge. With the kit cells' junction areas and layout
+parasitics, which the benches leave out (section 7), the hold times are larger and the setup
+times less negative than given here.
 
 | input       | figure      | tt     | ss_cold | ff_hot | fs_cold | sf_hot | worst  |
 |-------------|-------------|-------:|--------:|-------:|--------:|-------:|-------:|
@@ -163,8 +163,8 @@ of the two and the lesser margins at the latch's decision (clean-clone CI run of
 | sf_hot  | 3.05             | 87.6               | 289.6              | 390.3                    |
 
 The limit is 6 ns at every corner. The 3 ns stretch is missed at ss_cold, fs_cold and sf_hot.
-With the kit cells' junction areas and layout parasitics, which the benches leave out (above),
-the access time is longer than given.
+With the kit cells' junction areas and layout parasitics (section 7), the access time is longer
+than given.
 The read-0 swing is held at 250 mV at ss_cold. The split of the access time is given in
 section 9. The plot below shows the critical read at ss_cold from the same run: column 15 reads
 0 and column 14 reads 1, each line against its RREF. The pair's kick moves both lines and their
@@ -192,9 +192,8 @@ power-down with CLK running, and it leaves out the VREF source.
 The power-down current is taken with the written checkerboard held in every cell (0 of 256
 cells off it, row standby_state_errors).
 
-The benches simulate the kit's standard cells (timing_ctrl, pd_seq, the top level's gates and
-buffers) from the kit's netlists, without junction areas or layout parasitics. With them the
-read power and the power-down current are larger than given.
+With the kit cells' junction areas and layout parasitics, which the benches leave out (section
+7), the read power and the power-down current are larger than given.
 
 The power-down current at each corner is plotted below (`signoff sim signoff/isaram.toml
 standby` at each corner, commit 5946579, extracted sense column, every cell on the stored
